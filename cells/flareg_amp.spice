@@ -13,7 +13,9 @@ XRS7 RS6 RS7 VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRS8 RS7 RS8 VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRS9 RS8 RS9 VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRS10 RS9 VREFI VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XCS VREFI VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50
+XCS1 VREFI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ ramp unit, three make 5.5 pF
+XCS2 VREFI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ ramp unit
+XCS3 VREFI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ ramp unit
 * discharges the ramp while EN is low, so every enable starts from zero
 XSS VREFI ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -43,7 +43,23 @@ XMSB GATE Y VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.
 * MILLER COMPENSATION
 * 30 pF from VOUT to GATE keeps the margin near 50 degrees at 1 mA, the worst load, and 60 at
 * 0.1 mA, where the output pole is lowest
-XCM VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=120 L=120
+* sixteen 30 um units, 29.2 pF, because the kit's generator draws at most 30 um a side
+XCM1 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM2 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM3 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM4 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM5 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM6 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM7 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM8 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM9 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM10 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM11 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM12 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM13 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM14 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM15 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM16 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 
 * DISABLE
 * GATE and the PMOS mirror to VIN while EN is low, to turn the pass device off

@@ -2,11 +2,21 @@
 * VBP is not used here.
 
 * COUPLING CAPACITORS
-XC1A VOUT S sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 ; Ct1 unit, four make 19.9 pF
-XC1B VOUT S sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 ; Ct1 unit
-XC1C VOUT S sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 ; Ct1 unit
-XC1D VOUT S sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 ; Ct1 unit
-XC2 VOUT P sky130_fd_pr__cap_mim_m3_1 W=49.7 L=49.7 ; Ct2, 5 pF against 0.35 pF of mirror gates
+* 30 um units, the largest the kit's generator draws
+XCA1 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit, eleven make 20 pF
+XCA2 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCA3 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCA4 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCA5 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCA6 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCA7 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCA8 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCA9 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCA10 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCA11 VOUT S sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct1 unit
+XCB1 VOUT P sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct2 unit, three make 5.5 pF against 0.35 pF of mirror gates
+XCB2 VOUT P sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct2 unit
+XCB3 VOUT P sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; Ct2 unit
 
 * COMMON-GATE SINK
 XMT1 GATE G1 S VSS sky130_fd_pr__nfet_01v8 W=80 L=0.15 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 ; short L, weak inversion at 10 uA
