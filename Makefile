@@ -1,5 +1,5 @@
 CONFIG  := signoff/flareg.toml
-BENCHES := $(sort $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name = /{gsub(/"/,"",$$3); print $$3}' $(CONFIG)))
+BENCHES := $(sort $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name = /{gsub(/"/,"",$$3); print $$3}' signoff/benches.toml))
 LIMITS  := signoff/flareg.limits.toml
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' $(LIMITS))
 BENCH   ?= loadstep

@@ -3,7 +3,8 @@
 * SOFT START
 * The amplifier's copy of VREF rises with a 1 us time constant, so that the loop stays closed
 * through start-up instead of VOUT running through 1.2 V with VC at its upper rail.
-XRS1 VREF RS1 VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XSV VREF EN RS0 VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ opens the string while disabled
+XRS1 RS0 RS1 VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRS2 RS1 RS2 VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRS3 RS2 RS3 VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRS4 RS3 RS4 VSS sky130_fd_pr__res_high_po W=0.35 L=16
@@ -16,24 +17,39 @@ XRS10 RS9 VREFI VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XCS1 VREFI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ ramp unit, three make 5.5 pF
 XCS2 VREFI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ ramp unit
 XCS3 VREFI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ ramp unit
-* discharges the ramp while EN is low, so every enable starts from zero
-XSS VREFI ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While disabled the ramp follows VFB, so an enable starts from the present output: from zero
+* on a cold start, and from the regulated value when EN is lowered only briefly.
+XSS VREFI ENB VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL
-* three bias units, 30 uA, wide lvt for 0.2 V of headroom at ss, -40 C
+* two bias units, 20 uA, with the pair's wells on the tail for 0.28 V of headroom at sf, -40 C
 XMT1 TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMT2 TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMT3 TAIL VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * INPUT PAIR
-* 60 um2 each, near weak inversion; wider would lower the tail and starve the output side at ff, 125 C
-XMA1 DL VREFI TAIL VIN sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=35.8 ps=47.6
-XMA2 VC_AMP VFB TAIL VIN sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=35.8 ps=47.6
+* Each half runs into its own NMOS diode, so the pair's drains sit one Vgs above VSS at every
+* corner instead of at VC, which at fs, 125 C came within 0.17 V of the tail.
+XMA1 DL VREFI TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=35.8 ps=47.6
+XMA2 DR VFB TAIL TAIL sky130_fd_pr__pfet_01v8_lvt W=60 L=1 nf=6 ad=8.7 as=11.6 pd=35.8 ps=47.6
 
-* MIRROR LOAD
-* long, because VC_AMP sits up to 0.4 V away from DL over the corners
-XML1 DL DL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32
-XML2 VC_AMP DL VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=4 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32
+* DIODE LOADS
+XMLL DL DL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32   $ lvt and wide, DL stays near 0.5 V at every corner
+XMLR DR DR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32   $ same as XMLL
+
+* OUTPUT MIRRORS
+* The reference side sinks from VC_AMP directly. The feedback side is turned over by a PMOS
+* mirror and sources into VC_AMP, so VC_AMP falls as VFB rises, as in the plain FVF.
+XMNO VC_AMP DL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32   $ copy of XMLL
+XMNF PD DR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32   $ copy of XMLR
+* The PMOS mirror runs from VOUT, not VIN: from VIN its drain-source change with the supply
+* cost 17 dB of supply rejection. Weak inversion keeps it saturated with VOUT - VC at 0.4 V.
+XMPD PD PD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=20.32 ps=30.48
+XMPO VC_AMP PD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=20.32 ps=30.48   $ copy of XMPD
+
+* RELEASE KICK
+* A rising VOUT lifts DL through 1.8 pF, so XMNO pulls VC down within a few ns of a load release
+* and M1 and the release boost turn on before the amplifier's own slewing would let them.
+XCK VOUT DL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * M1 REPLICA
 * near M1's current density on about 1/30 of its current, so the balanced output is VOUT - Vsg1
@@ -44,4 +60,5 @@ XMX VC_AMP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6
 
 * DISABLE
 XSL DL ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSR DR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends flareg_amp

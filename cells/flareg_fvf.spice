@@ -31,19 +31,21 @@ XMB GATE VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1.75 nf=1 ad=2.32 as=2.32 pd=
 
 * LOW-I1 PULL-DOWN
 * After a rising load step M1 is cut off, and Ib alone would have to move the Miller capacitor's
-* charge. A copy of I1 (0.3 of it) is taken from 5 uA at node Y, and what is left over, once I1
-* falls below about 17 uA, flows into the diode XMYD and is mirrored 10 times onto GATE, at most
-* 50 uA. At the operating point Y sits at VSS and XMSB is off, so the small-signal loop is
-* unchanged. A bang-bang comparator here set up a limit cycle with no load.
+* charge. A copy of I1 (0.3 of it) is taken from 9 uA at node Y, and what is left over, once I1
+* falls below about 29 uA (two thirds of its standing value), flows into the diode XMYD and is
+* mirrored 10 times onto GATE. At the operating point Y sits at VSS and XMSB is off, so the
+* small-signal loop is unchanged. The threshold also stands in for the slew block's standing
+* sink while its source node recovers after a rising step, which at 17 uA left VOUT 15 mV low
+* for 600 ns at fs, 1.62 V, 125 C. A bang-bang comparator here set up a limit cycle with no load.
 XMN3 Y D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 0.3 of XMN1
-XMTH Y VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ half a bias unit
+XMTH Y VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 0.9 of a bias unit
 XMYD Y Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB GATE Y VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ ten times XMYD
 
 * MILLER COMPENSATION
-* 30 pF from VOUT to GATE keeps the margin near 50 degrees at 1 mA, the worst load, and 60 at
-* 0.1 mA, where the output pole is lowest
-* sixteen 30 um units, 29.2 pF, because the kit's generator draws at most 30 um a side
+* 40 pF from VOUT to GATE holds the margin at 1 mA, the worst load, above 45 degrees at ss,
+* 1.62 V, 125 C, where 29 pF gave 42. Drawn as 22 units of 30 um, the largest the kit's
+* generator draws.
 XCM1 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM2 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM3 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
@@ -60,6 +62,12 @@ XCM13 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM14 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM15 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM16 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM17 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM18 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM19 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM20 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM21 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM22 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 
 * DISABLE
 * GATE and the PMOS mirror to VIN while EN is low, to turn the pass device off

@@ -1,0 +1,26 @@
+* flareg enable low for 1 us with the output still charged, then high again
+.param iload=0
+.include ../cells/flareg.spice
+
+* SUPPLY, REFERENCE AND ENABLE
+* EN rises at 1 us, falls at 10 us and rises again at 11 us.
+.include supply.inc
+VENS ENS 0 PWL(0 0 1u 0 1.001u {vdd} 10u {vdd} 10.001u 0 11u 0 11.001u {vdd})
+REN ENS EN 1k
+
+XDUT VIN 0 VOUT VREF EN flareg
+
+* LOAD
+CLOAD VOUT 0 200p
+BLOAD VOUT 0 I = {iload} * min(1, max(v(vout), 0) / 0.3)
+
+.control
+save v(vout)
+tran 2n 20u
+meas tran vout_release_v find v(vout) at=11u
+meas tran vout_min_v min v(vout) from=11u to=20u
+meas tran vout_end_v avg v(vout) from=19u to=20u
+let drop_mv = max(vout_release_v - vout_min_v, 0) * 1000
+print drop_mv
+.endc
+.end
