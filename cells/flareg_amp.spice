@@ -47,9 +47,18 @@ XMPD PD PD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 p
 XMPO VC_AMP PD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=20.32 ps=30.48   $ copy of XMPD
 
 * RELEASE KICK
-* A rising VOUT lifts DL through 1.8 pF, so XMNO pulls VC down within a few ns of a load release
+* A rising VOUT lifts DL through 3.6 pF, so XMNO pulls VC down within a few ns of a load release
 * and M1 and the release boost turn on before the amplifier's own slewing would let them.
-XCK VOUT DL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCK1 VOUT DL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XCK2 VOUT DL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* OUTPUT DAMPING
+* 50 kohm and 0.25 pF on VC. Without them the boost loop rang at 12 MHz while the soft start
+* ramped VOUT, and the main loop's margin at 1 mA was 9 degrees lower at ss, 1.62 V, 125 C.
+XRV1 VC_AMP RV1 VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRV2 RV1 RV2 VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XRV3 RV2 RV3 VSS sky130_fd_pr__res_high_po W=0.35 L=16
+XCV RV3 VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11
 
 * M1 REPLICA
 * near M1's current density on about 1/30 of its current, so the balanced output is VOUT - Vsg1
@@ -61,4 +70,9 @@ XMX VC_AMP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6
 * DISABLE
 XSL DL ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSR DR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VC is held at VFB while disabled, near its regulated value whenever the output is charged.
+* Left to the replica it sat at VOUT, so M1 was off at the enable and the pull-downs drove
+* GATE low: with the pass array's leakage charging the idle output to 1.3 V at ff, 125 C,
+* VOUT then rose 257 mV above its final value.
+XSC VC_AMP ENB VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends flareg_amp

@@ -9,11 +9,4 @@ XFVF VIN VSS VOUT VC_M1 GATE VBN VBP EN ENB flareg_fvf
 XAMP VIN VSS VREF VFB VC_AMP VOUT VBN VBP EN ENB flareg_amp
 XSLEW VIN VSS VOUT GATE VBN VBP EN ENB flareg_slew
 
-* ESTIMATED WIRE LOADS
-* Removed once the core is drawn and extracted.
-CWG GATE VSS 50f
-CWO VOUT VSS 50f
-CWN VBN VSS 30f
-CWP VBP VSS 30f
-CWC VC_M1 VSS 10f
 .ends flareg_core

@@ -43,9 +43,10 @@ XMYD Y Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 
 XMSB GATE Y VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ ten times XMYD
 
 * MILLER COMPENSATION
-* 40 pF from VOUT to GATE holds the margin at 1 mA, the worst load, above 45 degrees at ss,
-* 1.62 V, 125 C, where 29 pF gave 42. Drawn as 22 units of 30 um, the largest the kit's
-* generator draws.
+* 33 pF from VOUT to GATE, with the damping on VC in the amplifier, holds the margin at 1 mA,
+* the worst load, near 50 degrees at ss, 1.62 V, 125 C, where 29 pF alone gave 42. More would
+* slow the release at fs, 1.62 V, 125 C past the overshoot limit. Drawn as 18 units of 30 um,
+* the largest the kit's generator draws.
 XCM1 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM2 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM3 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
@@ -64,10 +65,6 @@ XCM15 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM16 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM17 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM18 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM19 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM20 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM21 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM22 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 
 * DISABLE
 * GATE and the PMOS mirror to VIN while EN is low, to turn the pass device off
