@@ -2,10 +2,13 @@ CONFIG  := signoff/flareg.toml
 BENCHES := $(sort $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name = /{gsub(/"/,"",$$3); print $$3}' signoff/benches.toml))
 LIMITS  := signoff/flareg.limits.toml
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' $(LIMITS))
+CORNER_LIST := $(shell echo $(CORNERS) | tr ' ' ,)
+CROSSINGS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' signoff/crossings.toml | paste -sd,)
+CROSSINGS_1V62 := $(shell awk '/^name = /{n=$$3} /^vdd = 1.62/{gsub(/"/,"",n); print n}' signoff/crossings.toml | paste -sd,)
 BENCH   ?= loadstep
 CORNER  ?= tt
 
-.PHONY: all sim test unit signoff blocks review plots tools clean check-names
+.PHONY: all sim test unit signoff blocks review mismatch crossings plots layout tools clean check-names
 
 # HEADLINE LOAD STEP
 all: BENCH = loadstep
@@ -52,19 +55,52 @@ RECORD  = > $(REVIEW)/$(1).txt 2>&1; echo "exit status $$?" >> $(REVIEW)/$(1).tx
 review: tools
 	mkdir -p $(REVIEW)
 	signoff sim $(CONFIG) loop --corner tt,ff_hot --out build/review/loop $(call RECORD,loop)
+	signoff sim $(CONFIG) loop auxloop --corner tt --at vref=0.3,0.4,0.45,0.5,0.55 --at iload=1e-3 \
+	  --out build/review/ramp $(call RECORD,ramp_margins)
 	signoff sim $(CONFIG) vout --corner tt --samples 0 --at temp=-40,27,125 --out build/review/dc $(call RECORD,dc_temperature)
 	signoff sim $(CONFIG) slew --corner tt,ff_hot --out build/review/slew $(call RECORD,slew_block)
-	signoff sim $(CONFIG) loadstep_trace --corner tt,ss_cold,ff_hot --schematic --out build/review/trace $(call RECORD,loadstep_trace)
+	signoff sim $(CONFIG) loadstep_trace --corner $(CORNER_LIST) --schematic --out build/review/trace $(call RECORD,loadstep_trace)
 	signoff sim $(CONFIG) startup --corner tt --at iload=0,1e-3 --out build/review/startup $(call RECORD,startup_loads)
-	signoff sim $(CONFIG) startup restart --corner tt,ss_cold,ff_hot --out build/review/restart $(call RECORD,startup_corners)
+	signoff sim $(CONFIG) startup restart reenable --corner $(CORNER_LIST) --out build/review/restart $(call RECORD,startup_corners)
 	signoff sim $(CONFIG) divider_ac --corner ss_cold --out build/review/divider $(call RECORD,divider_ac)
 	signoff sim $(CONFIG) auxloop --corner ff_hot --out build/review/auxloop $(call RECORD,auxloop_ff_hot)
+	signoff sim $(CONFIG) release --corner $(CORNER_LIST) --schematic --out build/review/release $(call RECORD,release_corners)
+	signoff sim signoff/crossings.toml release --corner $(CROSSINGS) --schematic \
+	  --out build/review/release_crossings $(call RECORD,release_crossings)
+
+# MISMATCH
+# 30 fixed-seed samples at tt of the main transient, loop and supply figures.
+mismatch: tools
+	mkdir -p $(REVIEW)
+	signoff sim $(CONFIG) loadstep iq psr --corner tt --samples 30 --out build/review/mismatch $(call RECORD,mismatch)
+	signoff sim $(CONFIG) loop --corner tt --at iload=1e-3 --samples 30 --out build/review/mismatch_loop \
+	  $(call RECORD,mismatch_loop)
+
+# CROSSINGS
+# Each block's short bench and the short regulator benches, once at the crossings beyond the
+# five sign-off corners (signoff/crossings.toml, which CI does not run), on the schematic. The
+# divider has no supply, so it runs only at the crossings of one supply, which cover every
+# passive corner and both temperatures.
+crossings: tools
+	mkdir -p $(REVIEW)
+	signoff sim signoff/crossings.toml pass amp fvf slew bias vout loadstep psr startup \
+	  --corner $(CROSSINGS) --samples 0 --schematic --out build/crossings/main $(call RECORD,crossings)
+	signoff sim signoff/crossings.toml loop --corner $(CROSSINGS) --at iload=1e-3 --samples 0 --schematic \
+	  --out build/crossings/loop $(call RECORD,crossings_loop)
+	signoff sim signoff/crossings.toml divider --corner $(CROSSINGS_1V62) --schematic \
+	  --out build/crossings/divider $(call RECORD,crossings_divider)
 
 # PLOTS
 # doc/plots/*.png are made from the review runs by gnuplot (Debian package gnuplot-nox).
 plots:
+	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
 	gnuplot -e "trace='build/review/trace/spec/loadstep_trace/tt/loadstep_trace.dat'; \
 	  startup='build/review/restart/spec/startup/tt/startup.dat'" doc/plots/plots.gp
+
+# DRAWN CORE
+# Magic draws the core with the kit's device generators into build/layout/flareg_core.gds.
+layout:
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/flareg_core.tcl </dev/null
 
 clean:
 	rm -rf build

@@ -10,17 +10,17 @@ XMC D2 VSS D1 VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=2
 * RELEASE BOOST
 * Regular-Vt device on M1's gate. At the operating point its Vsg is 0.45 to 0.8 V, below threshold,
 * so the loop gain is unchanged. When VOUT jumps and the amplifier drives VC to its rail it adds
-* 0.5 to 1 mA to the mirror input. The drain goes to D2 because the cascode drops out at that current.
-XM1B D2 VC_M1 VOUT VOUT sky130_fd_pr__pfet_01v8 W=40 L=0.2 nf=8 ad=5.8 as=7.25 pd=24.64 ps=30.8   $ L 0.2 holds the ff, 125 C leakage near 10 uA, L 0.15 leaks 30 uA
+* 1 to 2 mA to the mirror input. The drain goes to D2 because the cascode drops out at that current.
+XM1B D2 VC_M1 VOUT VOUT sky130_fd_pr__pfet_01v8 W=80 L=0.2 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28   $ L 0.2 holds the ff, 125 C leakage near 20 uA, L 0.15 leaked three times as much
 
 * NMOS MIRROR 2:1
 * The whole K = 0.5 is taken here, so the PMOS diode carries I1/2 instead of I1.
-XMN1 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=2.9 as=4.35 pd=12.32 ps=18.48   $ lvt and wide, D2 stays near 1 V at the boost current
-XMN2 D3 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=1.45 as=2.9 pd=6.6 ps=13.2   $ half of XMN1
+XMN1 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ lvt and wide, D2 stays near 1 V at the boost current
+XMN2 D3 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   $ half of XMN1
 
 * PMOS MIRROR 1:1
-XMP1 D3 D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58   $ short lvt, keeps the mirror pole high
-XMP2 GATE D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58   $ same as XMP1
+XMP1 D3 D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   $ short lvt, keeps the mirror pole high
+XMP2 GATE D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   $ same as XMP1
 
 * IB SINK
 * About 16 uA at tt. With the slew block's 10 uA standing sink K I1 = 26 uA.
@@ -33,19 +33,19 @@ XMB GATE VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1.75 nf=1 ad=2.32 as=2.32 pd=
 * After a rising load step M1 is cut off, and Ib alone would have to move the Miller capacitor's
 * charge. A copy of I1 (0.3 of it) is taken from 9 uA at node Y, and what is left over, once I1
 * falls below about 29 uA (two thirds of its standing value), flows into the diode XMYD and is
-* mirrored 10 times onto GATE. At the operating point Y sits at VSS and XMSB is off, so the
+* mirrored 15 times onto GATE. At the operating point Y sits at VSS and XMSB is off, so the
 * small-signal loop is unchanged. The threshold also stands in for the slew block's standing
 * sink while its source node recovers after a rising step, which at 17 uA left VOUT 15 mV low
 * for 600 ns at fs, 1.62 V, 125 C. A bang-bang comparator here set up a limit cycle with no load.
 XMN3 Y D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 0.3 of XMN1
 XMTH Y VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 0.9 of a bias unit
 XMYD Y Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSB GATE Y VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ ten times XMYD
+XMSB GATE Y VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ fifteen times XMYD
 
 * MILLER COMPENSATION
-* 33 pF from VOUT to GATE, with the damping on VC in the amplifier, holds the margin at 1 mA,
-* the worst load, near 50 degrees at ss, 1.62 V, 125 C, where 29 pF alone gave 42. More would
-* slow the release at fs, 1.62 V, 125 C past the overshoot limit. Drawn as 18 units of 30 um,
+* 29 pF from VOUT to GATE, with the damping on VC in the amplifier, holds the margin at 1 mA,
+* the worst load, above 45 degrees at ss, 1.62 V, 125 C (42 without the damping). More would
+* slow the release at fs, 1.62 V, 125 C past the overshoot limit. Drawn as 16 units of 30 um,
 * the largest the kit's generator draws.
 XCM1 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM2 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
@@ -63,8 +63,6 @@ XCM13 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM14 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM15 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XCM16 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM17 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM18 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 
 * DISABLE
 * GATE and the PMOS mirror to VIN while EN is low, to turn the pass device off

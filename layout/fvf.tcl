@@ -1,0 +1,62 @@
+block_begin flareg_fvf
+set x0 $devices_x0
+set y $fvf_rows_y0
+
+proc units {name count model w l d g s} {
+    set entries {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend entries [list ${name}_$index $model $w $l 1 $d $g $s]
+    }
+    return $entries
+}
+
+# NMOS
+# The 2:1 mirror in 5 um units, XMN2 between pairs of XMN1, then its 0.3 copy and the sinks.
+# XMSB is split into 5 um units too, because a 15 um finger puts its far end out of reach
+# of the row's taps (LU.2).
+set mirror {}
+foreach {name index} {XMN1 1 XMN2 1 XMN1 2 XMN1 3 XMN2 2 XMN1 4} {
+    set drain [expr {$name eq "XMN1" ? "D2" : "D3"}]
+    lappend mirror [list ${name}_$index nfet_01v8_lvt 5 0.5 1 $drain D2 VSS]
+}
+set y [row fvf_n n VSS $x0 $y [concat $mirror {
+    {XMN3 nfet_01v8_lvt 6 0.5 1 Y D2 VSS}
+    {XMYD nfet_01v8 1 0.5 1 Y Y VSS}
+} [units XMSB 3 nfet_01v8 5 0.5 GATE Y VSS] {
+    {XMB nfet_01v8 8 1.75 1 GATE VBN VSS}
+    {XSY nfet_01v8 1 0.15 1 Y ENB VSS}
+}]]
+
+# PMOS ON VIN
+set y [row fvf_p p VIN $x0 [expr {$y + 0.6}] {
+    {XMC pfet_01v8_lvt 10 0.5 4 D2 VSS D1}
+    {XMP1_1 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}
+    {XMP2_1 pfet_01v8_lvt 5 0.5 1 GATE D3 VIN}
+    {XMP2_2 pfet_01v8_lvt 5 0.5 1 GATE D3 VIN}
+    {XMP1_2 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}
+    {XMTH pfet_01v8_lvt 7 1 1 Y VBP VIN}
+    {XSG pfet_01v8 2 0.15 1 GATE EN VIN}
+    {XSD pfet_01v8 1 0.15 1 D3 EN VIN}
+}]
+
+# CONTROL TRANSISTOR
+# M1 and the release boost share a well on VOUT. This row is the top edge of the block, so
+# M1 lies closest to the amplifier and its replica, with the same orientation.
+set y [row fvf_m1 p VOUT $x0 [expr {$y + 1.2}] [concat \
+    {{XM1 pfet_01v8_lvt 6 0.5 2 D1 VC_M1 VOUT}} \
+    [units XM1B 16 pfet_01v8 5 0.2 D2 VC_M1 VOUT]]]
+
+# MILLER CAPACITOR
+# As many units as the schematic holds, in five columns filled from the left.
+set file [open [file join $root cells flareg_fvf.spice]]
+set units [regexp -all -line {^XCM\d+ VOUT GATE } [read $file]]
+close $file
+set rows [expr {($units + 4) / 5}]
+set miller {}
+while {$units > 0} {
+    lappend miller [list GATE [expr {min($rows, $units)}]]
+    set units [expr {$units - $rows}]
+}
+set mim [mim_columns fvf_c $mim_x0 [expr {6.0 + $rows * $mim_pitch_y / 2.0}] VOUT $miller]
+
+block_end {VIN VSS VOUT GATE VBN VBP EN ENB VC_M1} 0 [expr {max($y, [lindex $mim 1] + 2.5)}]
