@@ -15,12 +15,12 @@ XM1B D2 VC_M1 VOUT VOUT sky130_fd_pr__pfet_01v8 W=80 L=0.2 nf=16 ad=23.2 as=23.2
 
 * NMOS MIRROR 2:1
 * The whole K = 0.5 is taken here, so the PMOS diode carries I1/2 instead of I1.
-XMN1 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ lvt and wide, D2 stays near 1 V at the boost current
-XMN2 D3 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   $ half of XMN1
+XMN1 D2 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.35 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ lvt, wide and short, D2 stays near 1 V at the boost current and its pole high
+XMN2 D3 D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   $ half of XMN1
 
 * PMOS MIRROR 1:1
-XMP1 D3 D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   $ short lvt, keeps the mirror pole high
-XMP2 GATE D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=10 L=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16   $ same as XMP1
+XMP1 D3 D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ wide, so the release current up to 1 mA still fits in VIN at 1.62 V
+XMP2 GATE D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ same as XMP1
 
 * IB SINK
 * About 16 uA at tt. With the slew block's 10 uA standing sink K I1 = 26 uA.
@@ -37,7 +37,7 @@ XMB GATE VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1.75 nf=1 ad=2.32 as=2.32 pd=
 * small-signal loop is unchanged. The threshold also stands in for the slew block's standing
 * sink while its source node recovers after a rising step, which at 17 uA left VOUT 15 mV low
 * for 600 ns at fs, 1.62 V, 125 C. A bang-bang comparator here set up a limit cycle with no load.
-XMN3 Y D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 0.3 of XMN1
+XMN3 Y D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 0.3 of XMN1
 XMTH Y VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 0.9 of a bias unit
 XMYD Y Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB GATE Y VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ fifteen times XMYD

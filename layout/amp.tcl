@@ -148,10 +148,12 @@ set damping_x [snapped [expr {$block_right + 9.0}]]
 set lower [lmap key [array names tracks amp_r_s,*] {set tracks($key)}]
 set upper [lmap key [array names tracks amp_r_n,*] {set tracks($key)}]
 set damping_y [snapped [expr {([tcl::mathfunc::max {*}$lower] + [tcl::mathfunc::min {*}$upper]) / 2.0}]]
-place sky130_fd_pr__cap_mim_m3_1 XCV $damping_x $damping_y w 11 l 11
+set damping_side 14
+place sky130_fd_pr__cap_mim_m3_1 XCV $damping_x $damping_y w $damping_side l $damping_side
+set bar_x [expr {$damping_x + $damping_side / 2.0 + 0.67}]
 lappend links(RV3) [expr {$damping_x - 1.0}]
 set riser_ends(RV3,[expr {$damping_x - 1.0}]) $damping_y
-lappend links(VSS) [expr {$damping_x + 6.17}]
-set riser_ends(VSS,[expr {$damping_x + 6.17}]) $damping_y
+lappend links(VSS) $bar_x
+set riser_ends(VSS,$bar_x) $damping_y
 
 block_end {VIN VSS VOUT VBN VBP EN ENB VREF VFB VC_AMP} 0 [expr {$y + 0.6}]

@@ -17,10 +17,10 @@ proc units {name count model w l d g s} {
 set mirror {}
 foreach {name index} {XMN1 1 XMN2 1 XMN1 2 XMN1 3 XMN2 2 XMN1 4} {
     set drain [expr {$name eq "XMN1" ? "D2" : "D3"}]
-    lappend mirror [list ${name}_$index nfet_01v8_lvt 5 0.5 1 $drain D2 VSS]
+    lappend mirror [list ${name}_$index nfet_01v8_lvt 5 0.35 1 $drain D2 VSS]
 }
 set y [row fvf_n n VSS $x0 $y [concat $mirror {
-    {XMN3 nfet_01v8_lvt 6 0.5 1 Y D2 VSS}
+    {XMN3 nfet_01v8_lvt 6 0.35 1 Y D2 VSS}
     {XMYD nfet_01v8 1 0.5 1 Y Y VSS}
 } [units XMSB 3 nfet_01v8 5 0.5 GATE Y VSS] {
     {XMB nfet_01v8 8 1.75 1 GATE VBN VSS}
@@ -32,8 +32,12 @@ set y [row fvf_p p VIN $x0 [expr {$y + 0.6}] {
     {XMC pfet_01v8_lvt 10 0.5 4 D2 VSS D1}
     {XMP1_1 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}
     {XMP2_1 pfet_01v8_lvt 5 0.5 1 GATE D3 VIN}
-    {XMP2_2 pfet_01v8_lvt 5 0.5 1 GATE D3 VIN}
     {XMP1_2 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}
+    {XMP2_2 pfet_01v8_lvt 5 0.5 1 GATE D3 VIN}
+    {XMP2_3 pfet_01v8_lvt 5 0.5 1 GATE D3 VIN}
+    {XMP1_3 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}
+    {XMP2_4 pfet_01v8_lvt 5 0.5 1 GATE D3 VIN}
+    {XMP1_4 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}
     {XMTH pfet_01v8_lvt 7 1 1 Y VBP VIN}
     {XSG pfet_01v8 2 0.15 1 GATE EN VIN}
     {XSD pfet_01v8 1 0.15 1 D3 EN VIN}
