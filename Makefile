@@ -1,10 +1,10 @@
 CONFIG  := signoff/flareg.toml
-BENCHES := $(sort $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name = /{gsub(/"/,"",$$3); print $$3}' signoff/benches.toml))
+BENCHES := $(sort $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name = /{gsub(/"/,"",$$3); print $$3}' signoff/flareg.benches.toml))
 LIMITS  := signoff/flareg.limits.toml
 CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' $(LIMITS))
 CORNER_LIST := $(shell echo $(CORNERS) | tr ' ' ,)
-CROSSINGS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' signoff/crossings.toml | paste -sd,)
-CROSSINGS_1V62 := $(shell awk '/^name = /{n=$$3} /^vdd = 1.62/{gsub(/"/,"",n); print n}' signoff/crossings.toml | paste -sd,)
+CROSSINGS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' review/crossings.toml | paste -sd,)
+CROSSINGS_1V62 := $(shell awk '/^name = /{n=$$3} /^vdd = 1.62/{gsub(/"/,"",n); print n}' review/crossings.toml | paste -sd,)
 BENCH   ?= loadstep
 CORNER  ?= tt
 
@@ -16,11 +16,11 @@ all: CORNER = tt
 all: sim
 
 # TOOLS
-# tclsh comes from Debian and is installed here when missing; ngspice, signoff and the
-# sky130A models come with the machine and cannot be installed by the project.
+# tclsh comes from Debian and is installed here when missing; ngspice, signoff, Magic and the
+# sky130A kit come with the machine and cannot be installed by the project.
 tools:
 	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y -qq tcl8.6 >/dev/null; }
-	@for tool in ngspice signoff tclsh; do command -v $$tool >/dev/null || \
+	@for tool in ngspice signoff tclsh magic; do command -v $$tool >/dev/null || \
 	  { echo "make: $$tool is not installed" >&2; exit 2; }; done
 	@test -f "$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" || \
 	  { echo "make: the sky130A models are not under $${PDK_ROOT:-/opt/pdk}" >&2; exit 2; }
@@ -37,7 +37,8 @@ sim: check-names
 # WHAT CI RUNS
 test: signoff unit
 
-signoff: tools
+signoff: tools layout
+	signoff run signoff/flareg_core.toml
 	signoff run $(CONFIG)
 
 unit: tools
@@ -52,7 +53,7 @@ blocks: tools
 REVIEW := doc/review
 RECORD  = > $(REVIEW)/$(1).txt 2>&1; echo "exit status $$?" >> $(REVIEW)/$(1).txt
 
-review: tools
+review: tools layout
 	mkdir -p $(REVIEW)
 	signoff sim $(CONFIG) loop --corner tt,ff_hot --out build/review/loop $(call RECORD,loop)
 	signoff sim $(CONFIG) loop auxloop --corner tt --at vref=0.3,0.4,0.45,0.5,0.55 --at iload=1e-3 \
@@ -65,12 +66,12 @@ review: tools
 	signoff sim $(CONFIG) divider_ac --corner ss_cold --out build/review/divider $(call RECORD,divider_ac)
 	signoff sim $(CONFIG) auxloop --corner ff_hot --out build/review/auxloop $(call RECORD,auxloop_ff_hot)
 	signoff sim $(CONFIG) release --corner $(CORNER_LIST) --schematic --out build/review/release $(call RECORD,release_corners)
-	signoff sim signoff/crossings.toml release --corner $(CROSSINGS) --schematic \
+	signoff sim review/crossings.toml release --corner $(CROSSINGS) --schematic \
 	  --out build/review/release_crossings $(call RECORD,release_crossings)
 
 # MISMATCH
 # 30 fixed-seed samples at tt of the main transient, loop and supply figures.
-mismatch: tools
+mismatch: tools layout
 	mkdir -p $(REVIEW)
 	signoff sim $(CONFIG) loadstep iq psr --corner tt --samples 30 --out build/review/mismatch $(call RECORD,mismatch)
 	signoff sim $(CONFIG) loop --corner tt --at iload=1e-3 --samples 30 --out build/review/mismatch_loop \
@@ -78,28 +79,29 @@ mismatch: tools
 
 # CROSSINGS
 # Each block's short bench and the short regulator benches, once at the crossings beyond the
-# five sign-off corners (signoff/crossings.toml, which CI does not run), on the schematic. The
+# five sign-off corners (review/crossings.toml, which CI does not run), on the schematic. The
 # divider has no supply, so it runs only at the crossings of one supply, which cover every
 # passive corner and both temperatures.
 crossings: tools
 	mkdir -p $(REVIEW)
-	signoff sim signoff/crossings.toml pass amp fvf slew bias vout loadstep psr startup \
+	signoff sim review/crossings.toml pass amp fvf slew bias vout loadstep psr startup \
 	  --corner $(CROSSINGS) --samples 0 --schematic --out build/crossings/main $(call RECORD,crossings)
-	signoff sim signoff/crossings.toml loop --corner $(CROSSINGS) --at iload=1e-3 --samples 0 --schematic \
+	signoff sim review/crossings.toml loop --corner $(CROSSINGS) --at iload=1e-3 --samples 0 --schematic \
 	  --out build/crossings/loop $(call RECORD,crossings_loop)
-	signoff sim signoff/crossings.toml divider --corner $(CROSSINGS_1V62) --schematic \
+	signoff sim review/crossings.toml divider --corner $(CROSSINGS_1V62) --schematic \
 	  --out build/crossings/divider $(call RECORD,crossings_divider)
 
 # PLOTS
 # doc/plots/*.png are made from the review runs by gnuplot (Debian package gnuplot-nox).
-plots:
+plots: layout
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
 	gnuplot -e "trace='build/review/trace/spec/loadstep_trace/tt/loadstep_trace.dat'; \
 	  startup='build/review/restart/spec/startup/tt/startup.dat'" doc/plots/plots.gp
+	$${PYTHON_EXE:-python3} doc/plots/layout.py build/layout/flareg_core.gds doc/plots/layout.png
 
 # DRAWN CORE
 # Magic draws the core with the kit's device generators into build/layout/flareg_core.gds.
-layout:
+layout: tools
 	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/magic/sky130A.magicrc layout/flareg_core.tcl </dev/null
 
 clean:

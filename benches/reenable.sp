@@ -15,12 +15,19 @@ CLOAD VOUT 0 200p
 BLOAD VOUT 0 I = {iload} * min(1, max(v(vout), 0) / 0.3)
 
 .control
-save v(vout)
+save v(vout) i(vrefs) i(vsup)
 tran 2n 20u
 meas tran vout_release_v find v(vout) at=11u
 meas tran vout_min_v min v(vout) from=11u to=20u
 meas tran vout_end_v avg v(vout) from=19u to=20u
 let drop_mv = max(vout_release_v - vout_min_v, 0) * 1000
 print drop_mv
+
+* Pin currents in the last half of the disabled time
+meas tran iref_off avg i(vrefs) from=10.5u to=11u
+meas tran isup_off avg i(vsup) from=10.5u to=11u
+let vref_off_ua = -iref_off * 1e6
+let vin_off_ua = -isup_off * 1e6
+print vref_off_ua vin_off_ua
 .endc
 .end

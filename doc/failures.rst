@@ -122,3 +122,93 @@ Slew boost strength
 - The replica subtraction followed node P during a dip and removed two thirds of the dip
   current (1070 down to 510 uA). A 100 kohm filter on the replica sink gates holds it for about
   100 ns.
+
+Boost amplifier out of headroom at the skew corners
+---------------------------------------------------
+At fs, 1.62 V, 125 C the amplifier's tail sat at VREF + Vsg of the lvt pair, 0.97 V, and its
+output at VOUT - Vsg1, 0.80 V, so the output-side pair device had 0.17 V across it. The boost
+gain fell to 6.7 dB, and overshoot (209 mV), both recoveries and psr_10k (26.7 dB) failed. The
+pair's drains now run into NMOS diodes, and the output is folded back by an NMOS copy and a
+PMOS mirror (a current-mirror amplifier with the M1 replica as its load). On the way:
+
+- With regular-Vt diodes of W/L = 2 the drains sat at 0.75 V at fs_hot and the pair had only
+  85 mV. lvt diodes of W/L = 8 sit near 0.52 V at every corner.
+- With the pair's wells on VIN the tail device had 0.23 V at sf, -40 C; with the wells on the
+  tail both the pair and the tail device keep 0.28 V at their worst corners.
+- A PMOS mirror on VIN turned the supply into output current through its drain-source change
+  and cost 13 to 17 dB of psr_10k. It now runs from VOUT, and psr_10k is 44 dB or more.
+- At W/L = 2 the lvt PMOS mirror needed 0.9 V of Vsg, which left its diode's NMOS copy in the
+  triode region, and VOUT settled 33 to 41 mV low at fs_hot. At W/L = 32 it runs in weak
+  inversion and VOUT is within 5 mV.
+- Halving the replica current doubled the boost gain but took the main-loop margin at ss_hot,
+  1 mA from 44 to 38 degrees. It was put back.
+
+Recovery creep after a rising step
+----------------------------------
+After the 1 to 20 mA edge the slew block's source node stays lifted for about 600 ns while its
+10 uA sink recharges Ct1, so K I1 loses the slew block's standing share. With the folded
+amplifier's lower gain VOUT sat 15 mV low at fs_hot and recovery_up took 711 ns. A diode to
+discharge the source node helped little (555 ns). The low-I1 pull-down's threshold was raised
+from 17 to 29 uA of I1, two thirds of its standing value, so that it stands in for the cut
+sink. recovery_up is now under 200 ns at every corner.
+
+Release slower with the folded amplifier
+----------------------------------------
+The folded amplifier can sink at most 20 uA from VC, against 30 uA before, and overshoot rose
+to 190 mV at tt and 240 mV at fs_hot. A 1.8 pF capacitor from VOUT to DL (the release kick)
+lifts the diode node when VOUT rises, so the NMOS copy pulls VC down within a few ns. Two units
+(3.6 pF) are used.
+
+Main-loop margin at ss, 1.62 V, 125 C
+-------------------------------------
+The margin at 1 mA was 40.4 degrees in the first circuit and 42 to 44 degrees after the amplifier
+was folded. More Miller capacitance raised it (22 units gave 49 degrees) but slowed the release
+past the overshoot limit at fs_hot (201 mV). 50 kohm and 0.25 pF in series from VC to VSS raised
+it by 9 degrees at the same Miller capacitance, and let the Miller capacitor come back to 18 and
+then 16 units.
+
+Boost loop ringing during the soft start
+----------------------------------------
+Between 2.8 and 4 us of the enable start-up at tt, VC rang at about 12 MHz with 126 mV peak to
+peak and VOUT rose in steps. The loops' margins at fixed points along the ramp were 58 degrees
+or more for the main loop and 103 degrees or more for the boost loop (doc/review/ramp_margins.txt),
+so the ringing is a large-signal effect of the ramp. A copy of the start-up deck with 2 pF on VC
+did not ring, which placed it in the boost loop. Removing the low-I1 pull-down, the slew sink,
+the release boost or the release kick in turn did not stop it. 0.25 pF behind 50 kohm on VC
+does, and VC now rises without a reversal.
+
+No-load enable overshoot at ff, 125 C
+-------------------------------------
+While disabled, the pass array's leakage charges an unloaded output to 1.31 V at ff_hot, and VC
+sat at VOUT through the replica. At the enable M1 was off, so Ib and the low-I1 pull-down drove
+GATE down and VOUT rose 257 mV above its final value. VC is now held at VFB while disabled, near
+its regulated value whenever the output is charged.
+
+Re-enable with a charged output
+-------------------------------
+The first circuit reset the soft start to VSS while disabled, so on a re-enable after 1 us the
+amplifier drove VC to ground, and M1 and the release boost pulled VOUT from 1.22 to 0.81 V. The
+ramp now follows VFB while disabled. The fall is still 89 to 104 mV at tt with no load and
+over 200 mV at ss_cold with 0.1 mA, which misses the project's 20 mV row. When GATE returns from
+VIN to its operating level (0.45 to 0.85 V below VIN), the Miller capacitor couples about 0.14
+of that swing onto VOUT before the pass array conducts, and with 0.1 mA the load discharges the
+output while Ib and the pull-down slew GATE. A 14.6 pF capacitor from an enable-driven inverter
+to VOUT cancelled the kick at no load but left 128 mV at ss_cold with 0.1 mA, and was not kept.
+
+Extracted core slower on the release
+------------------------------------
+The first extraction put overshoot at fs_hot at 217 mV against 190 mV on the schematic. Removing
+the parasitic capacitors of one net at a time from the extracted netlist showed VC to be the
+most sensitive (12 mV for its 97 fF), because the VFB and VC_AMP port columns ran side by side
+for 350 um and VC sees VFB's coupling multiplied by the amplifier's gain. VFB now stands at the
+other end of the columns and the VC columns stop where their blocks end, which leaves 60 fF on
+VC_AMP and 29 fF on VC_M1. A release boost of 80 um, a PMOS mirror of 20 um in the FVF stage,
+an NMOS mirror of L = 0.35 um and 0.4 pF of damping then brought the extracted overshoot at
+fs_hot to 192 mV, with 48 degrees at ss_hot, 1 mA.
+
+Layout
+------
+- A 15 um finger of the low-I1 pull-down left its far end more than 15 um from the row's taps
+  (LU.2). It is drawn as three 5 um units.
+- A damping capacitor drawn larger than the script's fixed plate offsets left its top plate
+  open. The offsets now follow the capacitor's size.
