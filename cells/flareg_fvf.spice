@@ -4,8 +4,10 @@
 * M1 at about 45 uA, lvt so that VC clears the amplifier's NMOS load at ss, -40 C, and narrow so that
 * its Vsg keeps the amplifier's output device saturated at ff, 125 C
 XM1 D1 VC_M1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=7.16 ps=14.32
-* cascode gate at VSS, so D1 sits one Vsg above ground and M1 keeps 0.5 V of Vsd
-XMC D2 VSS D1 VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=24.3 ps=36.4
+* Cascode gate at ENB, which is VSS while enabled, so D1 sits one Vsg above ground and M1
+* keeps 0.5 V of Vsd. While disabled it cuts M1, which VC held at VFB would otherwise turn on
+* from a charged output, drawing 19 uA from VOUT and 14 uA from VIN through XSD.
+XMC D2 ENB D1 VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=24.3 ps=36.4
 
 * RELEASE BOOST
 * Regular-Vt device on M1's gate. At the operating point its Vsg is 0.45 to 0.8 V, below threshold,

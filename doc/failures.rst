@@ -175,14 +175,17 @@ or more for the main loop and 103 degrees or more for the boost loop (doc/review
 so the ringing is a large-signal effect of the ramp. A copy of the start-up deck with 2 pF on VC
 did not ring, which placed it in the boost loop. Removing the low-I1 pull-down, the slew sink,
 the release boost or the release kick in turn did not stop it. 0.25 pF behind 50 kohm on VC
-does, and VC now rises without a reversal.
+does (0.4 pF in the present circuit), and VC now rises without a reversal.
 
 No-load enable overshoot at ff, 125 C
 -------------------------------------
 While disabled, the pass array's leakage charges an unloaded output to 1.31 V at ff_hot, and VC
 sat at VOUT through the replica. At the enable M1 was off, so Ib and the low-I1 pull-down drove
 GATE down and VOUT rose 257 mV above its final value. VC is now held at VFB while disabled, near
-its regulated value whenever the output is charged.
+its regulated value whenever the output is charged. That turned M1 on while disabled, and a
+charged output then drew 19 uA through M1 and the NMOS mirror pulled 14 uA from VIN through
+the disable switch on D3. M1's cascode now takes its gate from ENB, which is VSS while enabled
+and cuts M1 while disabled (0.7 uA from VIN at tt with the output held at 1.2 V).
 
 Re-enable with a charged output
 -------------------------------

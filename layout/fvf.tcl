@@ -29,7 +29,7 @@ set y [row fvf_n n VSS $x0 $y [concat $mirror {
 
 # PMOS ON VIN
 set y [row fvf_p p VIN $x0 [expr {$y + 0.6}] {
-    {XMC pfet_01v8_lvt 10 0.5 4 D2 VSS D1}
+    {XMC pfet_01v8_lvt 10 0.5 4 D2 ENB D1}
     {XMP1_1 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}
     {XMP2_1 pfet_01v8_lvt 5 0.5 1 GATE D3 VIN}
     {XMP1_2 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}
