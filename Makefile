@@ -79,16 +79,16 @@ mismatch: tools layout
 
 # CROSSINGS
 # Each block's short bench and the short regulator benches, once at the crossings beyond the
-# five sign-off corners (review/crossings.toml, which CI does not run), on the schematic. The
-# divider has no supply, so it runs only at the crossings of one supply, which cover every
-# passive corner and both temperatures.
-crossings: tools
+# five sign-off corners (review/crossings.toml, which CI does not run). The blocks run on their
+# schematics and the regulator on the extracted core. The divider has no supply, so it runs
+# only at the crossings of one supply, which cover every passive corner and both temperatures.
+crossings: tools layout
 	mkdir -p $(REVIEW)
 	signoff sim review/crossings.toml pass amp fvf slew bias vout loadstep psr startup \
-	  --corner $(CROSSINGS) --samples 0 --schematic --out build/crossings/main $(call RECORD,crossings)
-	signoff sim review/crossings.toml loop --corner $(CROSSINGS) --at iload=1e-3 --samples 0 --schematic \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings/main $(call RECORD,crossings)
+	signoff sim review/crossings.toml loop --corner $(CROSSINGS) --at iload=1e-3 --samples 0 \
 	  --out build/crossings/loop $(call RECORD,crossings_loop)
-	signoff sim review/crossings.toml divider --corner $(CROSSINGS_1V62) --schematic \
+	signoff sim review/crossings.toml divider --corner $(CROSSINGS_1V62) \
 	  --out build/crossings/divider $(call RECORD,crossings_divider)
 
 # PLOTS

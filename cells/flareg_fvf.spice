@@ -4,10 +4,8 @@
 * M1 at about 45 uA, lvt so that VC clears the amplifier's NMOS load at ss, -40 C, and narrow so that
 * its Vsg keeps the amplifier's output device saturated at ff, 125 C
 XM1 D1 VC_M1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=7.16 ps=14.32
-* Cascode gate at ENB, which is VSS while enabled, so D1 sits one Vsg above ground and M1
-* keeps 0.5 V of Vsd. While disabled it cuts M1, which VC held at VFB would otherwise turn on
-* from a charged output, drawing 19 uA from VOUT and 14 uA from VIN through XSD.
-XMC D2 ENB D1 VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=24.3 ps=36.4
+* cascode gate at VSS, so D1 sits one Vsg above ground and M1 keeps 0.5 V of Vsd
+XMC D2 VSS D1 VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=24.3 ps=36.4
 
 * RELEASE BOOST
 * Regular-Vt device on M1's gate. At the operating point its Vsg is 0.45 to 0.8 V, below threshold,
@@ -71,4 +69,7 @@ XCM16 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 XSG GATE EN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSD D3 EN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSY Y ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* While disabled, VC is held at VFB and M1 still conducts from a charged output. Holding D2 at
+* VSS stops the NMOS mirror, which would otherwise draw M1's current from VIN through XSD.
+XSN D2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends flareg_fvf

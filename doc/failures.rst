@@ -182,10 +182,12 @@ No-load enable overshoot at ff, 125 C
 While disabled, the pass array's leakage charges an unloaded output to 1.31 V at ff_hot, and VC
 sat at VOUT through the replica. At the enable M1 was off, so Ib and the low-I1 pull-down drove
 GATE down and VOUT rose 257 mV above its final value. VC is now held at VFB while disabled, near
-its regulated value whenever the output is charged. That turned M1 on while disabled, and a
-charged output then drew 19 uA through M1 and the NMOS mirror pulled 14 uA from VIN through
-the disable switch on D3. M1's cascode now takes its gate from ENB, which is VSS while enabled
-and cuts M1 while disabled (0.7 uA from VIN at tt with the output held at 1.2 V).
+its regulated value whenever the output is charged. That turns M1 on while disabled, and a
+charged output then drew 19 uA through M1 while the NMOS mirror pulled 14 uA from VIN through
+the disable switch on D3. Cutting M1 with its cascode gate on ENB stopped both, but VC then rose
+to 1.09 V at the enable at ff_hot and the no-load overshoot came back (138 mV). D2 is now held at
+VSS while disabled instead, which stops the mirror and leaves M1 to discharge the output: 4 nA
+from VIN at tt with the output held at 1.2 V, and no enable overshoot at ff_hot.
 
 Re-enable with a charged output
 -------------------------------

@@ -25,11 +25,12 @@ set y [row fvf_n n VSS $x0 $y [concat $mirror {
 } [units XMSB 3 nfet_01v8 5 0.5 GATE Y VSS] {
     {XMB nfet_01v8 8 1.75 1 GATE VBN VSS}
     {XSY nfet_01v8 1 0.15 1 Y ENB VSS}
+    {XSN nfet_01v8 2 0.15 1 D2 ENB VSS}
 }]]
 
 # PMOS ON VIN
 set y [row fvf_p p VIN $x0 [expr {$y + 0.6}] {
-    {XMC pfet_01v8_lvt 10 0.5 4 D2 ENB D1}
+    {XMC pfet_01v8_lvt 10 0.5 4 D2 VSS D1}
     {XMP1_1 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}
     {XMP2_1 pfet_01v8_lvt 5 0.5 1 GATE D3 VIN}
     {XMP1_2 pfet_01v8_lvt 5 0.5 1 D3 D3 VIN}

@@ -1,0 +1,253 @@
+Crossings
+=========
+
+The sign-off runs five corners. The specification's ranges allow more combinations, so we run
+each block's short bench and the short regulator benches once more at the crossings below. The
+regulator benches (vout without mismatch, the load step, supply rejection, start-up and the
+main loop at 1 mA) run on the extracted core with the pass array and divider as schematics, as
+in the sign-off. The block benches run on the block schematics. ``make crossings`` makes the
+runs, and doc/review/crossings.txt, crossings_loop.txt and crossings_divider.txt keep their
+output. The corners are in review/crossings.toml, which CI does not run. Every figure below is
+from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VIN (V)
+     - Temperature (C)
+     - res and cap
+   * - sf_cold
+     - sf
+     - 1.62
+     - -40
+     - nominal
+   * - fs_cold
+     - fs
+     - 1.62
+     - -40
+     - nominal
+   * - tt_cold
+     - tt
+     - 1.62
+     - -40
+     - nominal
+   * - sf_hot
+     - sf
+     - 1.62
+     - 125
+     - low
+   * - fs_hot_nominal
+     - fs
+     - 1.62
+     - 125
+     - nominal
+   * - ff_hot_1v62_passives_high
+     - ff
+     - 1.62
+     - 125
+     - high
+   * - ff_hot_1v98_passives_high
+     - ff
+     - 1.98
+     - 125
+     - high
+   * - ss_cold_1v98_passives_low
+     - ss
+     - 1.98
+     - -40
+     - low
+
+fs, 1.62 V, 125 C with high passives and ss, 1.62 V, 125 C with low passives were the worst
+crossings of the first circuit and are now sign-off corners (fs_hot and ss_hot).
+
+Regulator
+---------
+Every binding row holds at every crossing. The tightest are the margin at 1 mA at sf_hot
+(49.2 degrees, against 45), the supply rejection at sf_cold (42.8 dB, against 40) and the
+overshoot with fast transistors, hot, at the low supply (183.5 mV, against 200).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Undershoot (mV)
+     - Overshoot (mV)
+     - Recovery up (ns)
+     - Recovery down (ns)
+     - Margin at 1 mA (deg)
+     - PSR at 10 kHz (dB)
+     - VOUT at 1 mA (V)
+     - Start-up (us)
+   * - sf_cold
+     - 99.7
+     - 142.6
+     - 103
+     - 132
+     - 64.3
+     - 42.8
+     - 1.1990
+     - 5.07
+   * - fs_cold
+     - 96.0
+     - 152.2
+     - 92
+     - 111
+     - 61.8
+     - 48.4
+     - 1.1944
+     - 4.88
+   * - tt_cold
+     - 97.6
+     - 144.8
+     - 98
+     - 114
+     - 62.6
+     - 45.9
+     - 1.1963
+     - 4.91
+   * - sf_hot
+     - 114.7
+     - 148.1
+     - 71
+     - 44
+     - 49.2
+     - 53.1
+     - 1.1940
+     - 3.94
+   * - fs_hot_nominal
+     - 121.1
+     - 182.0
+     - 128
+     - 106
+     - 54.9
+     - 48.8
+     - 1.1996
+     - 5.23
+   * - ff_hot_1v62_passives_high
+     - 121.8
+     - 183.5
+     - 144
+     - 129
+     - 58.3
+     - 47.9
+     - 1.1963
+     - 6.67
+   * - ff_hot_1v98_passives_high
+     - 115.4
+     - 176.4
+     - 132
+     - 121
+     - 55.5
+     - 50.1
+     - 1.1974
+     - 6.59
+   * - ss_cold_1v98_passives_low
+     - 85.1
+     - 123.8
+     - 70
+     - 82
+     - 54.0
+     - 49.0
+     - 1.2009
+     - 3.52
+
+Blocks
+------
+Every block works at every crossing. The amplifier's balanced output moves from 0.33 to 0.81 V
+and its gain stays between 9.9 and 14. The slew boost's peak sink is lowest hot (621 uA at
+sf_hot), and the pass array's leakage with its gate at VIN is largest at ff, 1.98 V, 125 C
+(16.3 uA). The FVF block bench holds VC at its value at tt, so its VOUT shows the spread of Vsg1
+and is not a regulation error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Amplifier A0
+     - Amplifier VC (V)
+     - Slew peak (uA)
+     - Slew standing (uA)
+     - Bias unit (uA)
+     - Bias start-up (ns)
+     - Pass Vsg at 20 mA (V)
+     - Pass leakage (uA)
+   * - sf_cold
+     - 9.9
+     - 0.326
+     - 1388
+     - 9.3
+     - 7.54
+     - 77
+     - 1.247
+     - 0.000
+   * - fs_cold
+     - 12.5
+     - 0.582
+     - 1360
+     - 9.3
+     - 8.14
+     - 72
+     - 1.101
+     - 0.000
+   * - tt_cold
+     - 11.3
+     - 0.454
+     - 1374
+     - 9.3
+     - 7.85
+     - 74
+     - 1.173
+     - 0.000
+   * - sf_hot
+     - 14.0
+     - 0.513
+     - 621
+     - 10.3
+     - 13.71
+     - 114
+     - 0.956
+     - 0.493
+   * - fs_hot_nominal
+     - 13.7
+     - 0.805
+     - 729
+     - 10.5
+     - 12.14
+     - 100
+     - 0.824
+     - 5.144
+   * - ff_hot_1v62_passives_high
+     - 13.3
+     - 0.770
+     - 855
+     - 10.7
+     - 10.04
+     - 85
+     - 0.810
+     - 7.673
+   * - ff_hot_1v98_passives_high
+     - 13.6
+     - 0.760
+     - 924
+     - 11.4
+     - 10.93
+     - 58
+     - 0.742
+     - 16.301
+   * - ss_cold_1v98_passives_low
+     - 12.2
+     - 0.344
+     - 1142
+     - 9.9
+     - 10.67
+     - 55
+     - 1.189
+     - 0.000
+
+The divider's ratio is 0.5 to four places at every passive corner and both temperatures, and
+its current runs from 8.7 uA (high passives, 125 C) to 11.7 uA (low passives, 125 C).
+
+No crossing missed a row or stopped a block, so none is kept as a project row. The release
+boost's leakage at these crossings is in the design review.
