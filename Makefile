@@ -56,9 +56,13 @@ RECORD  = > $(REVIEW)/$(1).txt 2>&1; echo "exit status $$?" >> $(REVIEW)/$(1).tx
 review: tools layout
 	mkdir -p $(REVIEW)
 	signoff sim $(CONFIG) loop --corner tt,ff_hot --out build/review/loop $(call RECORD,loop)
+	signoff sim $(CONFIG) loop --corner $(CORNER_LIST) --schematic --out build/review/loop_schematic \
+	  $(call RECORD,loop_schematic)
 	signoff sim $(CONFIG) loop auxloop --corner tt --at vref=0.3,0.4,0.45,0.5,0.55 --at iload=1e-3 \
 	  --out build/review/ramp $(call RECORD,ramp_margins)
 	signoff sim $(CONFIG) vout --corner tt --samples 0 --at temp=-40,27,125 --out build/review/dc $(call RECORD,dc_temperature)
+	signoff sim $(CONFIG) vout --corner $(CORNER_LIST) --samples 0 --at vdd=1.62,1.98 --out build/review/dc_corners \
+	  $(call RECORD,dc_corners)
 	signoff sim $(CONFIG) slew --corner tt,ff_hot --out build/review/slew $(call RECORD,slew_block)
 	signoff sim $(CONFIG) loadstep_trace --corner $(CORNER_LIST) --schematic --out build/review/trace $(call RECORD,loadstep_trace)
 	signoff sim $(CONFIG) startup --corner tt --at iload=0,1e-3 --out build/review/startup $(call RECORD,startup_loads)

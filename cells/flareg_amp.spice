@@ -53,12 +53,12 @@ XCK1 VOUT DL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCK2 VOUT DL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * OUTPUT DAMPING
-* 50 kohm and 0.4 pF on VC. Without them the boost loop rang at 12 MHz while the soft start
+* 50 kohm and 1 pF on VC. Without them the boost loop rang at 12 MHz while the soft start
 * ramped VOUT, and the main loop's margin at 1 mA was 9 degrees lower at ss, 1.62 V, 125 C.
 XRV1 VC_AMP RV1 VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRV2 RV1 RV2 VSS sky130_fd_pr__res_high_po W=0.35 L=16
 XRV3 RV2 RV3 VSS sky130_fd_pr__res_high_po W=0.35 L=16
-XCV RV3 VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14
+XCV RV3 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
 * M1 REPLICA
 * near M1's current density on about 1/30 of its current, so the balanced output is VOUT - Vsg1

@@ -33,14 +33,15 @@ XMB GATE VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1.75 nf=1 ad=2.32 as=2.32 pd=
 * After a rising load step M1 is cut off, and Ib alone would have to move the Miller capacitor's
 * charge. A copy of I1 (0.3 of it) is taken from 9 uA at node Y, and what is left over, once I1
 * falls below about 29 uA (two thirds of its standing value), flows into the diode XMYD and is
-* mirrored 15 times onto GATE. At the operating point Y sits at VSS and XMSB is off, so the
+* mirrored 5 times onto GATE. At the operating point Y sits at VSS and XMSB is off, so the
 * small-signal loop is unchanged. The threshold also stands in for the slew block's standing
 * sink while its source node recovers after a rising step, which at 17 uA left VOUT 15 mV low
-* for 600 ns at fs, 1.62 V, 125 C. A bang-bang comparator here set up a limit cycle with no load.
+* for 600 ns at fs, 1.62 V, 125 C. A bang-bang comparator here set up a limit cycle with no load,
+* and a multiple of 10 or 15 rang with the boost loop during the soft start at ss, 1.62 V, 125 C.
 XMN3 Y D2 VSS VSS sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58   $ 0.3 of XMN1
 XMTH Y VBP VIN VIN sky130_fd_pr__pfet_01v8_lvt W=7 L=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58   $ 0.9 of a bias unit
 XMYD Y Y VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSB GATE Y VSS VSS sky130_fd_pr__nfet_01v8 W=15 L=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ fifteen times XMYD
+XMSB GATE Y VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ five times XMYD
 
 * MILLER COMPENSATION
 * 29 pF from VOUT to GATE, with the damping on VC in the amplifier, holds the margin at 1 mA,

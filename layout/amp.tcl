@@ -148,7 +148,7 @@ set damping_x [snapped [expr {$block_right + 9.0}]]
 set lower [lmap key [array names tracks amp_r_s,*] {set tracks($key)}]
 set upper [lmap key [array names tracks amp_r_n,*] {set tracks($key)}]
 set damping_y [snapped [expr {([tcl::mathfunc::max {*}$lower] + [tcl::mathfunc::min {*}$upper]) / 2.0}]]
-set damping_side 14
+set damping_side 22
 place sky130_fd_pr__cap_mim_m3_1 XCV $damping_x $damping_y w $damping_side l $damping_side
 set bar_x [expr {$damping_x + $damping_side / 2.0 + 0.67}]
 lappend links(RV3) [expr {$damping_x - 1.0}]

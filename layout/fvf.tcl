@@ -12,8 +12,6 @@ proc units {name count model w l d g s} {
 
 # NMOS
 # The 2:1 mirror in 5 um units, XMN2 between pairs of XMN1, then its 0.3 copy and the sinks.
-# XMSB is split into 5 um units too, because a 15 um finger puts its far end out of reach
-# of the row's taps (LU.2).
 set mirror {}
 foreach {name index} {XMN1 1 XMN2 1 XMN1 2 XMN1 3 XMN2 2 XMN1 4} {
     set drain [expr {$name eq "XMN1" ? "D2" : "D3"}]
@@ -22,7 +20,7 @@ foreach {name index} {XMN1 1 XMN2 1 XMN1 2 XMN1 3 XMN2 2 XMN1 4} {
 set y [row fvf_n n VSS $x0 $y [concat $mirror {
     {XMN3 nfet_01v8_lvt 6 0.35 1 Y D2 VSS}
     {XMYD nfet_01v8 1 0.5 1 Y Y VSS}
-} [units XMSB 3 nfet_01v8 5 0.5 GATE Y VSS] {
+    {XMSB nfet_01v8 5 0.5 1 GATE Y VSS}
     {XMB nfet_01v8 8 1.75 1 GATE VBN VSS}
     {XSY nfet_01v8 1 0.15 1 Y ENB VSS}
     {XSN nfet_01v8 2 0.15 1 D2 ENB VSS}

@@ -23,7 +23,7 @@ unset multiplot
 
 # START-UP
 set output "doc/plots/startup_tt.png"
-set multiplot layout 2,1 title "Enable start-up at 1 mA, tt (schematic, make review)"
+set multiplot layout 2,1 title "Enable start-up at 1 mA, tt (extracted core, make review)"
 set xrange [0.5:14]
 unset xlabel
 set ylabel "VOUT (V)"
