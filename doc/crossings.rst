@@ -65,8 +65,8 @@ crossings of the first circuit and are now sign-off corners (fs_hot and ss_hot).
 Regulator
 ---------
 Every binding row holds at every crossing. The tightest are the margin at 1 mA at sf_hot
-(49.2 degrees, against 45), the supply rejection at sf_cold (42.8 dB, against 40) and the
-overshoot with fast transistors, hot, at the low supply (183.5 mV, against 200).
+(49.7 degrees, against 45), the supply rejection at sf_cold (42.8 dB, against 40) and the
+overshoot with fast transistors, hot, at the low supply (184.3 mV, against 200).
 
 .. list-table::
    :header-rows: 1
@@ -81,77 +81,77 @@ overshoot with fast transistors, hot, at the low supply (183.5 mV, against 200).
      - VOUT at 1 mA (V)
      - Start-up (us)
    * - sf_cold
-     - 99.7
-     - 142.6
-     - 103
-     - 132
-     - 64.3
+     - 103.0
+     - 143.5
+     - 83
+     - 135
+     - 63.9
      - 42.8
      - 1.1990
-     - 5.07
+     - 5.09
    * - fs_cold
-     - 96.0
-     - 152.2
-     - 92
-     - 111
-     - 61.8
-     - 48.4
+     - 102.1
+     - 153.8
+     - 69
+     - 122
+     - 61.2
+     - 48.1
      - 1.1944
-     - 4.88
+     - 4.85
    * - tt_cold
-     - 97.6
-     - 144.8
-     - 98
-     - 114
-     - 62.6
-     - 45.9
+     - 102.3
+     - 146.2
+     - 75
+     - 122
+     - 62.2
+     - 45.8
      - 1.1963
-     - 4.91
+     - 4.90
    * - sf_hot
-     - 114.7
-     - 148.1
-     - 71
-     - 44
-     - 49.2
-     - 53.1
+     - 130.8
+     - 149.7
+     - 85
+     - 170
+     - 49.7
+     - 53.0
      - 1.1940
      - 3.94
    * - fs_hot_nominal
-     - 121.1
-     - 182.0
-     - 128
-     - 106
+     - 130.1
+     - 183.2
+     - 139
+     - 120
      - 54.9
-     - 48.8
+     - 48.7
      - 1.1996
-     - 5.23
+     - 5.24
    * - ff_hot_1v62_passives_high
-     - 121.8
-     - 183.5
-     - 144
-     - 129
-     - 58.3
-     - 47.9
+     - 127.1
+     - 184.3
+     - 159
+     - 145
+     - 58.2
+     - 47.7
      - 1.1963
-     - 6.67
+     - 6.68
    * - ff_hot_1v98_passives_high
-     - 115.4
-     - 176.4
-     - 132
-     - 121
-     - 55.5
-     - 50.1
+     - 122.1
+     - 177.2
+     - 145
+     - 138
+     - 55.4
+     - 50.0
      - 1.1974
-     - 6.59
+     - 6.60
    * - ss_cold_1v98_passives_low
-     - 85.1
-     - 123.8
-     - 70
-     - 82
-     - 54.0
+     - 96.2
+     - 125.6
+     - 51
+     - 90
+     - 53.8
      - 49.0
      - 1.2009
-     - 3.52
+     - 3.51
 
 Blocks
 ------

@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it, and a second
-reading of the plan and the specification followed. The table keeps each fault they could show,
-in our words, with what the circuit does about it and the run that covers it. Every run named
-here is on the schematic (no layout exists yet). Runs marked "make review" keep their output in
-doc/review. The others are rows of ``signoff run signoff/flareg.toml``.
+reading of the plan and the specification followed. After the first whole circuit, its netlists
+were run at the crossings and under mismatch, and a further reading covered the parts not built
+yet. The table keeps each fault that could be shown, in our words, with what the circuit does
+about it and the run that covers it. Rows of ``signoff run signoff/flareg.toml`` run on the
+extracted core with the pass array and divider as schematics. Runs marked "make review",
+"make mismatch" or "make crossings" keep their output in doc/review, and say when they ran on
+the schematic.
 
 Findings
 --------
@@ -23,8 +26,9 @@ Findings
      - Main-loop margin at 0.1 and 1 mA. The divider halves the boost, so Gm is
        gm1 (1 + A0/2), and a GATE-only crossover follows gmP from 3 mS to 0.2 S.
      - serious
-     - A 30 pF Miller capacitor from VOUT to GATE with a mirror gain K = 0.5. An Ahuja
-       capacitor into a common-gate node was tried and gave less margin (doc/failures.rst).
+     - A 29 pF Miller capacitor from VOUT to GATE with a mirror gain K = 0.5, and 50 kohm
+       with 1 pF damping VC (case 13). An Ahuja capacitor into a common-gate node was tried
+       and gave less margin (doc/failures.rst).
      - Row phase_margin at every corner. make review: loop at tt and ff_hot (loop.txt),
        hand table below.
    * - 2
@@ -34,8 +38,9 @@ Findings
      - The amplifier's load is a diode replica of M1 sourced from VOUT, so its balanced output
        is VOUT - Vsg1 at every corner. M1 and the pair were sized to keep the output device
        saturated at ff_hot.
-     - Row vout_dc (30 samples, both supplies, three corners). make review: vout at -40, 27
-       and 125 C without mismatch (dc_temperature.txt).
+     - Row vout_dc (30 samples at tt, both supplies). make review: vout at -40, 27 and 125 C
+       (dc_temperature.txt) and at the five corners and both supplies (dc_corners.txt), without
+       mismatch.
    * - 3
      - Load-step budget used a droop formula that lets the pass current catch up at once.
      - serious
@@ -54,16 +59,18 @@ Findings
    * - 5
      - Enable start-up runs VOUT through 1.2 V with the loop open, 0.4 to 0.8 V over.
      - serious
-     - A soft start on the amplifier's copy of VREF (1 us), reset while EN is low, keeps the
-       loop closed. We did not use a replica hold on VC (see case 10).
+     - A soft start on the amplifier's copy of VREF (1 us) keeps the loop closed. While EN is
+       low the ramp follows VFB, so it starts from zero on a cold start (case 17). We did not
+       use a replica hold on VC (see case 10).
      - Rows startup_time and startup_peak, and the project rows startup_noload_*,
        startup_60ohm_* and restart_* at every corner. make review: startup_loads.txt,
        startup_corners.txt.
    * - 6
      - CI time underestimated; vout at 30 s a run would take 11 minutes alone.
      - moderate
-     - DC benches start from the operating point and settle for 4 us.
-     - CPU table in the README; the whole sign-off run took 46 s on 8 cores.
+     - DC benches start from the operating point and settle for 4 us. With the extracted core
+       a load step takes 25 s of CPU and a vout run 7 s.
+     - CPU table in the README, with the wall time of the whole CI run.
    * - 7
      - The divider's 30 kohm and the amplifier input (0.35 pF) form a 15 MHz pole.
      - moderate
@@ -74,8 +81,8 @@ Findings
      - The boost loop cannot be cut once the core is extracted.
      - moderate
      - flareg_core brings out VC_AMP and VC_M1, joined in flareg.spice.
-     - Row aux_phase_margin, whose bench cuts between the two pins. make review: auxloop at
-       ff_hot (auxloop_ff_hot.txt). The extracted core does not exist yet.
+     - Row aux_phase_margin, whose bench cuts between the two pins of the extracted core, at
+       every corner. make review: auxloop at ff_hot (auxloop_ff_hot.txt).
    * - 9
      - The deviation rows ignored the rebound: after an edge, a swing to the other side of
        the final value was not counted.
@@ -98,11 +105,103 @@ Findings
        enable follows EN and PD, READY and its counter clear asynchronously while the enable
        is low or reset is asserted, and count only from the release of both.
      - None yet; the three cases are to be tested with the controller.
+   * - 12
+     - Amplifier out of headroom at fs, 1.62 V, 125 C, high passives: tail at 0.97 V, VC at
+       0.80 V, 0.17 V on the output-side pair device. Boost gain 6.7 dB; overshoot 209 mV,
+       recovery_up 986 ns, recovery_down 385 ns, psr_10k 26.7 dB, function 23.7 mV.
+     - serious
+     - The pair runs into lvt NMOS diodes near 0.52 V, folded onto VC by an NMOS copy and a
+       PMOS mirror from VOUT, with the pair's wells on the tail. The pair and the tail device
+       keep 0.28 V at their worst corners (fs_hot and sf, -40 C).
+     - Every row at fs_hot: overshoot 192.5 mV, recovery_up 168.2 ns, recovery_down 146.4 ns,
+       psr_10k 47.3 dB, function 6.0 mV. make crossings: fs_hot_nominal.
+   * - 13
+     - Main-loop margin at 1 mA at ss, 1.62 V, 125 C, low passives (40.4 degrees) and at sf,
+       1.62 V, 125 C (41.9 and 44.1 degrees).
+     - serious
+     - 50 kohm and 1 pF from VC to VSS (9 degrees at the same Miller capacitor), a PMOS
+       mirror of 20 um and an NMOS mirror of L = 0.35 um in the FVF stage, 16 Miller units.
+     - Rows phase_margin and core_phase_margin at ss_hot: 48.7 degrees extracted, 47.7 on the
+       schematic (loop_schematic.txt). make crossings: 49.7 degrees at sf_hot.
+   * - 14
+     - recovery_up at ff, 1.62 V, 125 C with high and nominal passives (787 and 349 ns).
+     - serious
+     - The slew block's standing sink is cut for about 600 ns after a rising step. The low-I1
+       pull-down's threshold is two thirds of the standing I1 (29 uA), so it stands in for the
+       cut sink, at 5 times the shortfall.
+     - Row recovery_up (103.5 ns at ff_hot). make crossings: 158.8 ns at
+       ff_hot_1v62_passives_high.
+   * - 15
+     - psr_10k at sf, 1.62 V, -40 C (39.9 dB), with the tail device at 0.20 V.
+     - moderate
+     - The tail device keeps 0.28 V (case 12), and the folding mirror runs from VOUT: from
+       VIN its drain-source change cost 13 to 17 dB.
+     - Row psr_10k (44.4 dB worst, ss_cold). make crossings: 42.8 dB at sf_cold.
+   * - 16
+     - Mismatch at tt: iq 177 to 263 uA, margin at 1 mA 47.4 to 52.0 degrees, overshoot 149
+       to 172 mV over 30 samples.
+     - moderate
+     - iq is a datasheet maximum, so the project row iq_mismatch holds all 30 samples. No
+       other figure's spread comes within three sigma of its limit, so none has a short
+       mismatch row.
+     - Row iq_mismatch (201.0 to 256.6 uA). make mismatch: spreads below.
+   * - 17
+     - Re-enable after 1 us with a charged output drags VOUT from 1.22 to 0.81 V, because the
+       soft start restarts from 0 V.
+     - serious
+     - While EN is low the ramp and VC follow VFB, and D2 is held at VSS so that M1 draws
+       nothing from VIN. The Miller capacitor still couples GATE's return from VIN onto VOUT
+       before the pass array conducts (doc/failures.rst, re-enable with a charged output).
+     - Project row reenable_drop, missed: 17 to 288 mV against 20 mV, worst at ss_cold with
+       0.1 mA. Out of reach after three recorded attempts, in signoff/pending.
+   * - 18
+     - With EN low the soft-start switch shorted the amplifier's copy of VREF to VSS, so the
+       VREF pin sank 3.4 uA.
+     - moderate
+     - A switch opens the string while EN is low, and the ramp follows VFB instead.
+     - Project row vref_disabled: at most 3.4 nA at every corner.
+   * - 19
+     - MIM capacitors larger than the kit's generator draws (30 um a side), and netgen merges
+       parallel MIMs only with equal sizes.
+     - serious
+     - Every core MIM is repeated units of 30 um (the damping capacitor is one 14 um unit).
+       The layout script stops on any generator message.
+     - lvs on signoff/flareg_core.toml, a match.
+   * - 20
+     - VC rang at about 10 MHz for about 1 us during the soft start at tt.
+     - moderate
+     - The boost loop rings: 2 pF on VC stopped it, and removing the pull-down, the slew sink,
+       the release boost or the kick did not. The margins at fixed points along the ramp stay
+       above 45 degrees (table below), so the ringing is a large-signal effect. The damping on
+       VC (case 13) and a pull-down of 5 times the shortfall stop it on the extracted core.
+     - make review: ramp_margins.txt. Rows startup_time and startup_peak.
+   * - 21
+     - The release boost is held off only by Vsg below a regular PMOS threshold.
+     - moderate
+     - Its current at the operating point is 0.07 to 24 uA over the corners and crossings
+       (table below). VOUT falls by about 0.55 mV for each uA added, so vout_dc loses 5 mV
+       at about 10 uA above the present figure. The loop gain does not suffer: load regulation
+       improves as the device conducts more.
+     - make review: release_corners.txt and release_crossings.txt, on the schematic.
+   * - 22
+     - Extracted overshoot at fs_hot 217 mV against 190 mV on the schematic.
+     - serious
+     - VC is the most sensitive net (12 mV for its 97 fF), because the VFB and VC_AMP port
+       columns ran side by side. They are now apart and the VC columns stop with their blocks.
+     - Row overshoot on the extracted core (192.5 mV at fs_hot).
+   * - 23
+     - A free-running clock in power-down, and a model slew sink that depends on the dip
+       alone.
+     - serious
+     - Not built yet: both belong to the controller and the model, which stand in
+       signoff/pending.
+     - None yet.
 
 Main loop, hand against simulated
 ---------------------------------
-The hand model has two nodes, GATE (1.4 pF) and VOUT (200 pF), joined by the 30 pF Miller
-capacitor, with a transconductance K Gm from VOUT into GATE and gmP from GATE into VOUT:
+This table belongs to the first circuit (a 30 pF Miller capacitor and the unfolded amplifier
+with A0/2 = 7.6), and we have not redone the hand model for the present one. The hand model has
+two nodes, GATE (1.4 pF) and VOUT (200 pF), joined by the Miller capacitor, with a transconductance K Gm from VOUT into GATE and gmP from GATE into VOUT:
 
     T(s) = gmP (K Gm + s Cm) / [(Gout + s (CL + Cm)) (gG + s (CG + Cm)) - s Cm (K Gm + s Cm)]
 
@@ -143,13 +242,13 @@ optimistic at 1 mA. Simulated figures are from make review (doc/review/loop.txt)
      - 95
      - 91
 
-At ff_hot the simulated margins are 97, 51 and 84 degrees. 1 mA is the worst load, as the plan
-expected.
+For the present circuit on the extracted core, make review gives 65.2, 56.1 and 93.1 degrees
+at tt and 83.7, 53.4 and 88.5 degrees at ff_hot (loop.txt), and the sign-off run gives 48.7
+degrees at ss_hot, 1 mA, the worst case. 1 mA is still the worst load, as the plan expected.
 
 DC output over temperature
 --------------------------
-make review, vout at tt without mismatch (doc/review/dc_temperature.txt). VC_AMP is also the
-replica's node, since the replica diode drains into the amplifier output.
+make review, vout at tt without mismatch on the extracted core (doc/review/dc_temperature.txt).
 
 .. list-table::
    :header-rows: 1
@@ -157,42 +256,194 @@ replica's node, since the replica diode drains into the amplifier output.
    * - Temperature
      - VOUT (V)
      - VFB (V)
-     - VC_AMP (V)
+     - VC (V)
    * - -40 C
-     - 1.2057
-     - 0.6028
-     - 0.461
+     - 1.1968
+     - 0.5984
+     - 0.464
    * - 27 C
-     - 1.2030
-     - 0.6015
-     - 0.532
+     - 1.1976
+     - 0.5988
+     - 0.546
    * - 125 C
-     - 1.1982
-     - 0.5991
-     - 0.646
+     - 1.1966
+     - 0.5983
+     - 0.679
 
-VC_AMP moves by 185 mV over the range, following Vsg1, while VOUT moves by 7.5 mV. The row vout_dc
-holds 1.190 to 1.220 V over both supplies, three corners and 30 mismatch samples each.
+VC moves by 215 mV over the range, following Vsg1, while VOUT moves by 1 mV. Over the five
+corners and both supplies VOUT lies between 1.1952 and 1.1993 V (dc_corners.txt). The row
+vout_dc holds 1.176 to 1.207 V over 30 mismatch samples at tt and both supplies (mean
+1.1949 V, sigma 8.1 mV, so the lower limit lies 3.1 sigma away). That spread is wider than the plan's offset budget (5 mV at VFB, three
+sigma), because the folded amplifier adds two NMOS copies and a PMOS mirror to the pair and its
+diodes. The trim will take it out.
 
 Slew boost and load step
 ------------------------
-- The slew block alone, with VOUT falling 59 mV in 5 ns and GATE held at 0.5 V, sinks 1018 uA at
-  tt and 635 uA at ff_hot, reaching 500 uA 4.1 and 4.8 ns after the ramp starts (slew_block.txt).
-- In the regulator's load step the common-gate sink peaks at 1.33 mA at tt, 1.37 mA at ss_cold
-  and 1.32 mA at ff_hot, and the low-I1 pull-down at 75, 56 and 97 uA. GATE falls from 1.066 to
-  0.738 V at tt and settles at 0.746 V (loadstep_trace.txt).
+- The slew block alone, with VOUT falling 59 mV in 5 ns and GATE held at 0.5 V, sinks 1045 uA at
+  tt and 651 uA at ff_hot, reaching 500 uA 4.0 and 4.8 ns after the ramp starts
+  (slew_block.txt, schematic).
+- In the regulator's load step the common-gate sink peaks at 1.35 mA at tt, 1.40 mA at
+  ss_cold, 1.33 mA at ff_hot, 1.88 mA at fs_hot and 1.31 mA at ss_hot, and the low-I1 pull-down
+  at 53, 37, 74, 54 and 76 uA. GATE falls from 1.065 to 0.744 V at tt and settles at 0.746 V
+  (loadstep_trace.txt, schematic, since it reads device currents by name).
 - On the release the common-gate sink turns off while VOUT rises, so it does not work against
-  the pull-up, and conducts again (about 0.5 mA for a few ns at tt) as VOUT falls back from its
-  peak (doc/plots/loadstep_tt.png).
+  the pull-up.
 
 Start-up
 --------
-With the soft start no enable start-up rises more than 1 mV above its final value, at 1 mA, with
-no load, into 60 ohm, or after EN is held low for 200 ns (VOUT falls to about 0.5 V in that
-time). The settling takes 3.5 to 5.6 us, the longest at ss_cold (startup_corners.txt). VC peaks
-at 1.08 V at ss_cold. GATE peaks at VIN, where the disable switch holds it before the edge.
+No enable start-up at 1 mA, with no load, into 60 ohm or after EN is held low for 200 ns rises
+more than 0.005 mV above its final value. The settling takes 2.6 to 6.6 us, the longest at
+fs_hot and ss_cold (startup_corners.txt). VC departs from its own 200 ns average by less than
+8 mV through the soft start at every corner.
+GATE peaks at VIN, where the disable switch holds it before the edge.
+
+Along the soft start the loops keep their margin at fixed points (make review, ramp_margins.txt,
+VREF stepped from 0.3 to 0.55 V at tt and 1 mA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - VREF (V)
+     - Main loop (deg)
+     - Boost loop (deg)
+   * - 0.30
+     - 64.4
+     - loop gain below one
+   * - 0.40
+     - 62.0
+     - loop gain below one
+   * - 0.45
+     - 59.1
+     - 98.9
+   * - 0.50
+     - 57.4
+     - 87.0
+   * - 0.55
+     - 56.5
+     - 84.6
+
+At 0.3 and 0.4 V the boost loop's gain stays below one at every frequency, so its measure
+reports no crossover and the run's exit status is 1.
 
 Divider
 -------
-At ss_cold, V(VFB)/V(VOUT) is -5.92 dB at 1 MHz and -2.75 dB at 40 MHz, with 10 degrees of lead at
-10 MHz (divider_ac.txt). No pole is left in the loop's band.
+At ss_cold, V(VFB)/V(VOUT) is -5.96 dB at 1 MHz and -3.20 dB at 40 MHz, with 8.8 degrees of lead
+at 10 MHz (divider_ac.txt). No pole is left in the loop's band.
+
+Mismatch
+--------
+make mismatch, 30 fixed-seed samples at tt on the extracted core (doc/review/mismatch.txt and
+mismatch_loop.txt). Every figure's spread stays more than three sigma from its limit, apart from
+iq, which has its own row over 30 samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Nominal
+     - Samples
+     - Sigma
+     - Limit
+   * - undershoot (mV)
+     - 110.8
+     - 108.1 to 113.6
+     - 1.5
+     - 200
+   * - overshoot (mV)
+     - 148.7
+     - 141.6 to 158.2
+     - 4.2
+     - 200
+   * - recovery_up (ns)
+     - 67.6
+     - 59.8 to 75.9
+     - 3.8
+     - 300
+   * - recovery_down (ns)
+     - 105.5
+     - 96.4 to 113.5
+     - 3.9
+     - 300
+   * - phase margin at 1 mA (deg)
+     - 56.1
+     - 53.3 to 58.4
+     - 1.5
+     - 45
+   * - psr_10k (dB)
+     - 49.2
+     - 47.5 to 54.4
+     - 1.4
+     - 40
+   * - iq (uA)
+     - 228.9
+     - 201.0 to 256.6
+     - 15.3
+     - 300
+
+The spread of iq is set by the beta multiplier. Over 30 samples of the schematic, its unit
+current varies by 7.6 % (sigma) and correlates with iq at 0.96, and every branch that mirrors it
+follows: the FVF stage's PMOS mirror (0.98), the slew block's PMOS mirror (0.97), Ib (0.96), the
+amplifier tail (0.95). The beta multiplier's NMOS pair (XMN1 against XMN2A to XMN2D) and its PMOS
+pair (XMP1, XMP2) set that unit current, so larger devices there would narrow iq.
+
+Release boost leakage
+---------------------
+make review, the release bench on the schematic at the five corners (release_corners.txt) and
+the crossings (release_crossings.txt). It reads the release boost's current at 1 mA, then raises
+the device's multiplier to 3 and 10 to see what more leakage would do.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Leakage (uA)
+     - M1 (uA)
+     - VOUT change, x3 (mV)
+     - VOUT change, x10 (mV)
+     - Load regulation, x1 and x10 (mV/mA)
+   * - tt
+     - 2.5
+     - 38.2
+     - -1.9
+     - -5.8
+     - 0.154, 0.101
+   * - ss_cold
+     - 0.7
+     - 25.8
+     - -0.9
+     - -3.1
+     - 0.155, 0.123
+   * - ff_hot
+     - 12.1
+     - 55.0
+     - -4.9
+     - -12.0
+     - 0.214, 0.130
+   * - fs_hot
+     - 3.7
+     - 37.5
+     - -3.2
+     - -9.2
+     - 0.236, 0.170
+   * - ss_hot
+     - 22.7
+     - 42.0
+     - -6.2
+     - -13.2
+     - 0.120, 0.064
+   * - sf_hot
+     - 23.8
+     - 37.9
+     - -6.4
+     - -13.5
+     - 0.122, 0.063
+   * - fs_cold
+     - 0.07
+     - 30.0
+     - -0.1
+     - -0.3
+     - 0.130, 0.125
+
+The other crossings lie between these. The loop takes the leakage out of M1's share of I1, so
+VOUT falls by about 0.55 mV for each microampere added while the boost holds it. vout_dc would
+lose 5 mV at about 10 uA above the present leakage, and the loop gain rises rather than falls.

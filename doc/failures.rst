@@ -175,7 +175,11 @@ or more for the main loop and 103 degrees or more for the boost loop (doc/review
 so the ringing is a large-signal effect of the ramp. A copy of the start-up deck with 2 pF on VC
 did not ring, which placed it in the boost loop. Removing the low-I1 pull-down, the slew sink,
 the release boost or the release kick in turn did not stop it. 0.25 pF behind 50 kohm on VC
-does (0.4 pF in the present circuit), and VC now rises without a reversal.
+does. Later changes for the extracted core (a wider release boost, faster FVF mirrors and a
+pull-down of 15 times the shortfall) brought the ringing back at 10 MHz with 100 mV on VC at
+ss_hot. The pull-down's multiple was its trigger: at 5 times, with the damping capacitor raised
+to 1 pF, VC departs from its own 200 ns average by less than 8 mV at every corner on the
+extracted core.
 
 No-load enable overshoot at ff, 125 C
 -------------------------------------
@@ -207,9 +211,9 @@ the parasitic capacitors of one net at a time from the extracted netlist showed 
 most sensitive (12 mV for its 97 fF), because the VFB and VC_AMP port columns ran side by side
 for 350 um and VC sees VFB's coupling multiplied by the amplifier's gain. VFB now stands at the
 other end of the columns and the VC columns stop where their blocks end, which leaves 60 fF on
-VC_AMP and 29 fF on VC_M1. A release boost of 80 um, a PMOS mirror of 20 um in the FVF stage,
-an NMOS mirror of L = 0.35 um and 0.4 pF of damping then brought the extracted overshoot at
-fs_hot to 192 mV, with 48 degrees at ss_hot, 1 mA.
+VC_AMP and 29 fF on VC_M1. A release boost of 80 um, a PMOS mirror of 20 um in the FVF stage
+and an NMOS mirror of L = 0.35 um then brought the extracted overshoot at fs_hot to 192 mV,
+with 48 degrees at ss_hot, 1 mA.
 
 Layout
 ------

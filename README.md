@@ -9,108 +9,151 @@ with only 200 pF on chip, from a 1.62 to 1.98 V input over -40 to 125 C.
  VIN ──┬──────────────────────────────┬──────────────┬──────────────────┐
        │   PMOS mirror 1:1 ──► GATE ◄─┤ Ib sink      │            flareg_pass
        │                       ▲ ▲ ▲  │              │      12 x 100 um pfet_01v8
-       │     low-I1 pull-down ─┘ │ └── 30 pF Miller from VOUT           │
+       │     low-I1 pull-down ─┘ │ └── 29 pF Miller from VOUT           │
        │     common-gate sink ───┘ ◄── Ct1 ◄── VOUT ◄───────────────────┘──► load, 200 pF
        │   flareg_slew:  Ct2 ─► PMOS mirror ─► 15 kohm ─► common-gate sink's gate
        │   flareg_fvf:   M1 (source VOUT, gate VC_M1) ─ cascode ─ NMOS mirror 2:1 ─► PMOS mirror
        │                 release boost beside M1, on the NMOS mirror diode
-       │   flareg_amp:   VREF (soft start) +, VFB - ─► VC_AMP, with an M1 replica as load
+       │   flareg_amp:   VREF (soft start) +, VFB - into NMOS diodes, folded onto VC_AMP,
+       │                 M1 replica as load, release kick from VOUT, RC damping on VC
        │   flareg_bias:  beta multiplier on res_high_po, start-up, EN inverter ─► VBN, VBP, ENB
        └── flareg_divider: VOUT ─ 6 x 10 kohm (0.4 pF across) ─ VFB ─ 6 x 10 kohm ─ VSS
 ```
 
 In steady state the mirrored M1 current K·I1 equals the GATE sink, so M1 runs at a fixed current
 and VOUT = VC + Vsg1. The boost amplifier compares VFB = VOUT/2 with VREF and moves VC, so the
-conductance that holds VOUT is gm1 (1 + A0/2). Its load is a diode replica of M1 sourced from
-VOUT, which puts its balanced output at VOUT - Vsg1 at every corner. A 30 pF Miller capacitor
-from VOUT to GATE compensates the main loop. On a rising load the slew boost sinks about 1 mA
-from GATE within 4 ns, and a pull-down that acts while I1 is low moves the rest of the gate
-charge. On a falling load a regular-threshold device beside M1, off at the operating point, adds
-up to 1 mA to the mirror so that GATE rises fast. A soft start on the amplifier's copy of VREF
-keeps the loop closed through start-up.
+conductance that holds VOUT is gm1 (1 + A0/2). Its input pair runs into NMOS diodes, and the two
+halves are brought to VC by an NMOS copy and by a PMOS mirror that runs from VOUT, so the pair
+keeps its headroom at the skew corners and the supply stays out of the output. Its load is a
+diode replica of M1 sourced from VOUT, which puts the balanced output at VOUT - Vsg1 at every
+corner. A 29 pF Miller capacitor from VOUT to GATE compensates the main loop, with 50 kohm and
+1 pF from VC to VSS damping the boost loop. On a rising load the slew boost sinks about 1 mA
+from GATE within 4 ns, and a pull-down that acts while I1 is below two thirds of its standing
+value moves the rest of the gate charge. On a falling load VOUT kicks the amplifier through
+3.6 pF so that VC falls within a few ns, and a regular-threshold device beside M1, off at the
+operating point, adds up to 2 mA to the mirror so that GATE rises fast. A soft start on the
+amplifier's copy of VREF keeps the loop closed through start-up, and while EN is low the ramp
+and VC follow VFB, so a re-enable starts from the present output.
 
 ## Results
 
-Figures from `signoff run signoff/flareg.toml` (the run named "signoff run" below, 2026-12-24),
-all on the schematic (there is no layout yet), at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, high R and C) and ff_hot
-(1.98 V, 125 C, low R and C). The worst figure names its corner.
+Figures from `signoff run signoff/flareg.toml` (the run named "signoff run" below), with the
+drawn core extracted (capacitance only) in every bench and the pass array and divider as
+schematics with estimated wire loads. signoff's own table calls these figures "on the schematic"
+because two of the three blocks are schematics. Rows marked "schematic" in the From column are
+from the make review runs on the block schematics. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V,
+-40 C, high R and C), ff_hot (1.98 V, 125 C, low R and C), fs_hot (1.62 V, 125 C, high R and C)
+and ss_hot (1.62 V, 125 C, low R and C).
 
-| Row | Limit | tt | Worst | From | Run |
-|---|---|---|---|---|---|
-| undershoot, 1 to 20 mA in 20 ns | at most 200 mV | 104.4 mV | 117.7 mV, ff_hot | schematic | signoff run |
-| overshoot, 20 to 1 mA in 20 ns | at most 200 mV | 158.6 mV | 172.7 mV, ss_cold | schematic | signoff run |
-| recovery_up, within 12 mV | at most 300 ns | 76.5 ns | 123.9 ns, ff_hot | schematic | signoff run |
-| recovery_down, within 12 mV | at most 300 ns | 87.1 ns | 114.4 ns, ss_cold | schematic | signoff run |
-| vout_dc, 1 mA, both supplies, 30 mismatch samples | 1.17 to 1.23 V | 1.203 to 1.205 V nominal | 1.190 V, ff_hot 1.62 V; 1.220 V, ss_cold 1.98 V | schematic | signoff run |
-| load_regulation, 1 to 20 mA | at most 1 mV/mA | 0.108 mV/mA | 0.197 mV/mA, ff_hot | schematic | signoff run |
-| iq, no load | at most 300 uA | 220.4 uA | (tt only) | schematic | signoff run |
-| phase_margin at 0.1, 1, 20 mA | at least 45 deg | 60.0, 49.7, 91.3 deg | 49.7 deg, tt 1 mA | schematic | signoff run |
-| aux_phase_margin at 0.1, 1, 20 mA | at least 45 deg | 68.5, 85.7, 89.7 deg | 68.5 deg, tt 0.1 mA | schematic | signoff run |
-| psr_10k, 20 mA | at least 40 dB | 44.8 dB | 41.9 dB, ss_cold | schematic | signoff run |
-| function_tt, plateaus 1, 20, 1, 0.1 mA | at most 30 mV | 3.9 mV | (tt only) | schematic | signoff run |
-| function | at most 30 mV | 3.9 mV | 9.7 mV, ss_cold | schematic | signoff run |
-| startup_time, 1 mA | at most 10 us | 4.21 us | 5.60 us, ss_cold | schematic | signoff run |
-| startup_peak, 1 mA | at most 200 mV | 0.0 mV | 0.0 mV | schematic | signoff run |
-| bias_startup | at most 5 us | 0.069 us | 0.090 us, ss_cold | schematic | signoff run |
-| stretch: undershoot_120 | at most 120 mV | 104.4 mV | 117.7 mV, ff_hot | schematic | signoff run |
-| stretch: overshoot_120 | at most 120 mV | 158.6 mV | 172.7 mV, ss_cold (missed) | schematic | signoff run |
-| stretch: psr_1m | at least 20 dB | 17.5 dB | 14.0 dB, ss_cold (missed) | schematic | signoff run |
-| stretch: noise, 10 Hz to 10 MHz, estimate from .noise | none | 152 uV rms | 183 uV rms, ff_hot | schematic | signoff run |
-| model_undershoot, trim_residual, powerdown_current, wakeup_*, logic_*, flow_* | | | | not built | pending |
+| Row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | From |
+|---|---|---|---|---|---|---|---|
+| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 110.8 | 103.7 | 125.1 | 127.5 | 131.4 | extracted |
+| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 148.7 | 152.0 | 154.7 | 192.5 | 155.4 | extracted |
+| recovery_up, within 12 mV (ns) | at most 300 | 67.6 | 83.9 | 103.5 | 168.2 | 77.3 | extracted |
+| recovery_down, within 12 mV (ns) | at most 300 | 105.5 | 154.0 | 225.4 | 146.4 | 176.7 | extracted |
+| vout_dc at 1 mA, 1.62 and 1.98 V, no mismatch (V) | 1.17 to 1.23 | 1.1972, 1.1980 | 1.1982, 1.1991 | 1.1983, 1.1993 | 1.1985, 1.1993 | 1.1952, 1.1953 | extracted (make review) |
+| vout_dc, 30 mismatch samples at both supplies (V) | 1.17 to 1.23 | 1.176 to 1.207 | | | | | extracted |
+| load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.154 | 0.155 | 0.214 | 0.235 | 0.121 | extracted |
+| iq, no load (uA) | at most 300 | 228.9 | | | | | extracted |
+| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 65.2, 56.1, 93.1 | 61.2, 65.0, 93.7 | 83.7, 53.4, 88.5 | 70.6, 56.7, 97.5 | 60.8, 48.7, 92.1 | extracted |
+| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 66.3, 54.8, 91.3 | 62.5, 62.9, 93.3 | 84.7, 52.4, 82.6 | 71.8, 55.8, 95.9 | 62.2, 47.7, 87.1 | schematic (make review) |
+| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 65.2, 56.1, 93.1 | 61.2, 65.0, 93.7 | 83.7, 53.4, 88.5 | 70.6, 56.7, 97.5 | 60.8, 48.7, 92.1 | extracted |
+| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 71.0, 83.7, 85.7 | 86.7, 96.3, 96.6 | 69.5, 74.5, 77.7 | 76.1, 85.5, 88.7 | 60.3, 77.7, 81.2 | extracted |
+| psr_10k at 20 mA (dB) | at least 40 | 49.2 | 44.4 | 53.5 | 47.3 | 54.5 | extracted |
+| function_tt and function (mV) | at most 30 | 5.3 | 4.8 | 4.7 | 6.0 | 7.1 | extracted |
+| startup_time at 1 mA (us) | at most 10 | 4.87 | 6.36 | 4.01 | 6.58 | 3.87 | extracted |
+| startup_peak at 1 mA (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
+| bias_startup (us) | at most 5 | 0.069 | 0.090 | 0.062 | 0.097 | 0.133 | schematic |
+| stretch: undershoot_120 (mV) | at most 120 | 110.8 | 103.7 | 125.1, missed | 127.5, missed | 131.4, missed | extracted |
+| stretch: overshoot_120 (mV) | at most 120 | missed at every corner | | | | | extracted |
+| stretch: psr_1m (dB) | at least 20 | 10.1, missed | 7.1, missed | 14.0, missed | 6.5, missed | 15.7, missed | extracted |
+| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 161 | 126 | 206 | 177 | 198 | extracted |
+| stretch: core_area (um2) | none | 95,859 | | | | | layout |
+| model_undershoot, trim_residual, powerdown_current, wakeup_*, logic_*, flow_* | | | | | | | not built, pending |
 
-The core holds about 55 pF of MIM (the 30 pF Miller capacitor, 25 pF in the slew boost, 5 pF of
-soft start), over the 40 pF that the plan budgeted. No row bounds it yet; the drawn core's area
-will show what it costs.
+The project adds rows of its own, all in the same run. Start-up with no load, into 60 ohm, and
+after EN is held low for 200 ns settles within 6.6 us at every corner and rises no more than
+0.005 mV above its final value. While EN is low the VREF pin draws at most 3.4 nA. The 30
+mismatch samples of iq at tt run from 201.0 to 256.6 uA. One project row is missed: after EN is
+held low for 1 us with the output charged, VOUT falls 17 to 288 mV below its value at the
+release (worst at ss_cold with 0.1 mA) against 20 mV. The Miller capacitor couples GATE's
+return from VIN onto the output before the pass array conducts, and three recorded attempts
+did not meet the row, so it stands in signoff/pending with its figure.
 
-The project adds rows of its own for start-up with no load, into 60 ohm, and after EN is held low
-for 200 ns. All are met in the same run: the worst settling is 5.6 us (ss_cold) and no case
-rises more than 1 mV above its final value. The design review and its runs are in doc/design_review.rst, and the
-design failures met so far in doc/failures.rst.
+The crossings beyond the five corners are in doc/crossings.rst (every binding row holds there),
+the mismatch spreads and the design review with its runs in doc/design_review.rst, and the
+design failures met on the way in doc/failures.rst.
+
+## Drawn core
+
+layout/flareg_core.tcl draws the control stage, boost amplifier, slew boost and bias as one cell
+with the kit's device generators in Magic, one file a block, and `make layout` writes
+build/layout/flareg_core.gds (never committed). `signoff run signoff/flareg_core.toml` checks it:
+zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match with netgen,
+5.10 pF of extracted wiring capacitance, and the main-loop margin above on the extracted core.
+The planted layout fault (one unit of the input pair with its drain on the wrong side) fails LVS.
+
+The core is 272 by 352 um (95,859 um2). Its 35 MIM units of 30 um (16 Miller, 11 Ct1, 3 Ct2,
+3 soft start and 2 release kick, about 65 pF with the damping capacitor) form the right-hand
+side and take about 40,000 um2, which sets the area. The plan budgeted 40 pF. The devices stand
+in a band on the left, with the port columns on metal 4 at the left edge.
+
+![Drawn core](doc/plots/layout.png)
 
 ## Use
 
 Two commands do all the set-up and the work on a fresh machine of this kind, which comes with
-ngspice 45, the sign-off command and the sky130A PDK under $PDK_ROOT (/opt/pdk). Both install
-tclsh from Debian when it is missing and stop with a clear message when anything else is.
+ngspice 45, Magic, netgen, KLayout, the sign-off command and the sky130A PDK under $PDK_ROOT
+(/opt/pdk). Both install tclsh from Debian when it is missing and stop with a clear message when
+anything else is.
 
     make         # the headline load step at tt, with its figures
-    make test    # what CI runs: the whole sign-off, then the project's own tests
+    make test    # what CI runs: the drawn core, both sign-off runs, then the project's own tests
 
 `make sim BENCH=loop CORNER=ff_hot` runs one bench at one corner, and stops with a clear error
 for a bench or corner that does not exist. `make blocks` runs each block's own short bench,
-`make review` runs the design-review cases and keeps their output in doc/review, and
-`make plots` draws doc/plots/*.png from those runs with gnuplot (Debian's gnuplot-nox; the
-script is doc/plots/plots.gp). `.ci/run` installs the Debian packages it uses and calls
-`make test`.
+`make review` runs the design-review cases, `make mismatch` the 30-sample spreads and
+`make crossings` the crossings, and each keeps its output in doc/review. `make plots` draws
+doc/plots/*.png from those runs with gnuplot (Debian's gnuplot-nox, installed when missing; the
+script is doc/plots/plots.gp) and the layout picture with KLayout's Python module
+(doc/plots/layout.py, run with $PYTHON_EXE). `.ci/run` installs the Debian packages it uses and
+calls `make test`.
 
 ![Load step at tt](doc/plots/loadstep_tt.png)
 
 The project needs the sign-off command `signoff`, installed on the machine. It judges every row
-at every corner. Only a last line of SIGNOFF PASS is signed off. The present verdict is SIGNOFF
-OPEN: everything that fails is on signoff/pending, which holds only the parts not built yet
-(the real-number model, the trim, power-down and its controller, the drawn core, the plain-FVF
-baseline, and the planted faults that wait for those parts).
+at every corner. Only a last line of SIGNOFF PASS is signed off. signoff/flareg_core.toml ends
+with SIGNOFF PASS. signoff/flareg.toml ends with SIGNOFF OPEN: everything that fails is on
+signoff/pending, which holds the re-enable row and the parts not built yet (the real-number
+model, the trim, power-down and its controller, the plain-FVF baseline, and the planted faults
+that wait for those parts).
 
 ## Benches
 
-Each bench is a plain ngspice deck in benches/. The supply comes from {vdd} through 1 ohm and
-1 nH, VREF through 10 kohm, EN with a 1 ns edge through 1 kohm, and the load is a current source
-with 20 ns edges beside 200 pF. The transient measures are computed by benches/measure.tcl,
-whose tests are in tests/. CPU time of one run at tt, from `signoff sim` on this machine (one
-ngspice thread, including about 0.5 s of signoff's own start-up):
+Each bench is a plain ngspice deck in benches/, listed in signoff/flareg.benches.toml. The supply
+comes from {vdd} through 1 ohm and 1 nH, VREF through 10 kohm, EN with a 1 ns edge through
+1 kohm, and the load is a current source with 20 ns edges beside 200 pF. The transient measures
+are computed by benches/measure.tcl, whose tests are in tests/. CPU time at tt with the
+extracted core, from `signoff sim` on this machine (one ngspice thread a run, including about
+0.5 s of signoff's own start-up), for all the runs a bench makes at tt:
 
-| Bench | What it prints | CPU at tt |
-|---|---|---|
-| startup | t_start_us peak_mv vc_peak_v gate_peak_v | 8.6 s |
-| loadstep | undershoot_mv overshoot_mv recovery_up_ns recovery_down_ns | 7.9 s |
-| function | error_mv | 6.8 s |
-| loop | pm_deg fc_hz gm_db t0_db, three loads | 3.1 s |
-| auxloop | pm_deg fc_hz gm_db t0_db, three loads | 3.1 s |
-| loadreg | mv_per_ma | 2.4 s |
-| iq | iq_ua | 2.2 s |
-| bias | t_start_us ibias_ua iq_bias_ua | 2.1 s |
-| noise | vn_uvrms | 2.1 s |
-| vout | vout vc_v gate_v vfb_v | 2.1 s |
-| psr | psr_10k_db psr_1m_db | 2.0 s |
+| Bench | What it prints | Runs at tt | CPU at tt |
+|---|---|---|---|
+| startup | t_start_us peak_mv vc_peak_v gate_peak_v | 3 | 34.3 s |
+| reenable | drop_mv vref_off_ua vin_off_ua | 2 | 32.3 s |
+| function | error_mv | 1 | 25.9 s |
+| loadstep | undershoot_mv overshoot_mv recovery_up_ns recovery_down_ns | 1 | 25.3 s |
+| restart | t_start_us peak_mv | 1 | 18.8 s |
+| loop | pm_deg fc_hz gm_db t0_db | 3 | 9.4 s |
+| loadreg | mv_per_ma | 1 | 8.8 s |
+| auxloop | pm_deg fc_hz gm_db t0_db | 3 | 8.8 s |
+| iq | iq_ua | 1 | 8.1 s |
+| vout | vout vc_v gate_v vfb_v | 1 | 7.2 s |
+| noise | vn_uvrms | 1 | 6.6 s |
+| psr | psr_10k_db psr_1m_db | 1 | 5.8 s |
+| bias | t_start_us ibias_ua iq_bias_ua | 1 | 3.0 s |
 
-The whole sign-off, with 180 vout runs, took 46 s on 8 cores (4 min 27 s of CPU).
+`make layout` takes 5.8 s. The whole of `signoff run signoff/flareg_core.toml` (DRC, LVS,
+extraction, the loop at five corners and three loads, and its fault) took 37 s on 8 cores, and
+`signoff run signoff/flareg.toml` (with 60 vout and 30 iq mismatch runs and two faults) took
+2 min 28 s on 8 cores, 15 min of CPU.
