@@ -197,12 +197,15 @@ Re-enable with a charged output
 -------------------------------
 The first circuit reset the soft start to VSS while disabled, so on a re-enable after 1 us the
 amplifier drove VC to ground, and M1 and the release boost pulled VOUT from 1.22 to 0.81 V. The
-ramp now follows VFB while disabled. The fall is still 89 to 104 mV at tt with no load and
-over 200 mV at ss_cold with 0.1 mA, which misses the project's 20 mV row. When GATE returns from
-VIN to its operating level (0.45 to 0.85 V below VIN), the Miller capacitor couples about 0.14
-of that swing onto VOUT before the pass array conducts, and with 0.1 mA the load discharges the
-output while Ib and the pull-down slew GATE. A 14.6 pF capacitor from an enable-driven inverter
-to VOUT cancelled the kick at no load but left 128 mV at ss_cold with 0.1 mA, and was not kept.
+ramp now follows VFB while disabled, and VC and D2 are held as above. The fall is still 87 mV at
+tt with no load and 269 mV at ss_cold with 0.1 mA on the schematic (288 mV on the extracted
+core), which misses the project's 20 mV row. When GATE returns from VIN to its operating level
+(0.45 to 0.85 V below VIN), the Miller capacitor couples about 0.14 of that swing onto VOUT
+before the pass array conducts, and with 0.1 mA the load discharges the output while Ib and the
+pull-down slew GATE. Three attempts are recorded in doc/review/reenable_attempt_1.txt to _3.txt:
+the ramp alone (269 mV worst), the present circuit (269 mV), and a 14.6 pF capacitor from an
+enable-driven inverter to VOUT, which cancelled the kick with no load but left 179 mV at ss_cold
+with 0.1 mA and was not kept.
 
 Extracted core slower on the release
 ------------------------------------

@@ -285,6 +285,15 @@ proc mos {name model w l nf x y d g s} {
     }
 }
 
+# Single-finger units of one device, named NAME_1 to NAME_count, as row entries.
+proc units {name count model w l d g s} {
+    set entries {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend entries [list ${name}_$index $model $w $l 1 $d $g $s]
+    }
+    return $entries
+}
+
 # ROWS
 # A row is a list of {name model w l nf d g s} entries placed left to right from x0, above
 # the cursor y0, with its drain and source channel below and its gate channel above.

@@ -2,14 +2,6 @@ block_begin flareg_fvf
 set x0 $devices_x0
 set y $fvf_rows_y0
 
-proc units {name count model w l d g s} {
-    set entries {}
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend entries [list ${name}_$index $model $w $l 1 $d $g $s]
-    }
-    return $entries
-}
-
 # NMOS
 # The 2:1 mirror in 5 um units, XMN2 between pairs of XMN1, then its 0.3 copy and the sinks.
 set mirror {}

@@ -2,14 +2,6 @@ block_begin flareg_slew
 set x0 $devices_x0
 set y 1.0
 
-proc units {name count model w l d g s} {
-    set entries {}
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend entries [list ${name}_$index $model $w $l 1 $d $g $s]
-    }
-    return $entries
-}
-
 # FILTER AND GATE LIFT RESISTORS
 # XRF is drawn as five 20 um segments in series.
 set y [resistor_row slew_r [expr {$x0 + 1.0}] $y {
