@@ -153,7 +153,8 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | psr | psr_10k_db psr_1m_db | 1 | 5.8 s |
 | bias | t_start_us ibias_ua iq_bias_ua | 1 | 3.0 s |
 
-`make layout` takes 5.8 s. The whole of `signoff run signoff/flareg_core.toml` (DRC, LVS,
-extraction, the loop at five corners and three loads, and its fault) took 37 s on 8 cores, and
-`signoff run signoff/flareg.toml` (with 60 vout and 30 iq mismatch runs and two faults) took
-2 min 28 s on 8 cores, 15 min of CPU.
+`make layout` takes 5.8 s. The whole CI run (.ci/run in a fresh clone with an empty HOME: the
+Debian packages, the layout, `signoff run` on signoff/flareg_core.toml with DRC, LVS, extraction,
+the loop at five corners and three loads and its fault, `signoff run` on signoff/flareg.toml with
+60 vout and 30 iq mismatch runs and two faults, and the unit tests) took 2 min 15 s on 8 cores
+and 10.6 min of CPU.
