@@ -10,7 +10,7 @@ LSUP SUPL VIN 1n
 VENS ENS 0 {vdd}
 REN ENS EN 1k
 * VC at the regulator's own value at tt, so VOUT settles near 1.2 V
-VVC VC 0 0.53
+VVC VC 0 0.546
 
 XBIAS VIN 0 EN ENB VBN VBP flareg_bias
 XFVF VIN 0 VOUT VC GATE VBN VBP EN ENB flareg_fvf
@@ -26,7 +26,7 @@ meas tran vout_v avg v(vout) from=3u to=4u
 meas tran gate_v avg v(gate) from=3u to=4u
 meas tran i1 avg @m.xfvf.xm1.msky130_fd_pr__pfet_01v8_lvt[id] from=3u to=4u
 let i1_ua = abs(i1) * 1e6
-let vsg1_v = vout_v - 0.53
+let vsg1_v = vout_v - 0.546
 print i1_ua vsg1_v
 .endc
 .end
