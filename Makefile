@@ -1,9 +1,13 @@
 CONFIG  := signoff/flareg.toml
 BENCHES := $(sort $(shell awk '/^\[\[/{b=($$0=="[[bench]]")} b && /^name = /{gsub(/"/,"",$$3); print $$3}' signoff/flareg.benches.toml))
 LIMITS  := signoff/flareg.limits.toml
-CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' $(LIMITS))
-CORNER_LIST := $(shell echo $(CORNERS) | tr ' ' ,)
-CROSSINGS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' review/crossings.toml | paste -sd,)
+corner_names = $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name = "\(.*\)"$$/\1/p' $(1))
+empty :=
+space := $(empty) $(empty)
+comma := ,
+CORNERS := $(call corner_names,$(LIMITS))
+CORNER_LIST := $(subst $(space),$(comma),$(CORNERS))
+CROSSINGS := $(subst $(space),$(comma),$(call corner_names,review/crossings.toml))
 CROSSINGS_1V62 := $(shell awk '/^name = /{n=$$3} /^vdd = 1.62/{gsub(/"/,"",n); print n}' review/crossings.toml | paste -sd,)
 BENCH   ?= loadstep
 CORNER  ?= tt
