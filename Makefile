@@ -12,7 +12,7 @@ CROSSINGS_1V62 := $(shell awk '/^name = /{n=$$3} /^vdd = 1.62/{gsub(/"/,"",n); p
 BENCH   ?= loadstep
 CORNER  ?= tt
 
-.PHONY: all sim test unit signoff blocks review mismatch crossings plots layout tools clean check-names
+.PHONY: all sim test unit signoff blocks review mismatch crossings plots layout cosim model baseline tools clean check-names
 
 # HEADLINE LOAD STEP
 all: BENCH = loadstep
@@ -20,12 +20,15 @@ all: CORNER = tt
 all: sim
 
 # TOOLS
-# tclsh comes from Debian and is installed here when missing; ngspice, signoff, Magic and the
-# sky130A kit come with the machine and cannot be installed by the project.
+# tclsh comes from Debian and is installed here when missing; ngspice, signoff, Magic, Icarus,
+# Yosys, OpenSTA, OpenROAD with its flow and the sky130A kit come with the machine and cannot be
+# installed by the project.
 tools:
 	@command -v tclsh >/dev/null || { apt-get update -qq && apt-get install -y -qq tcl8.6 >/dev/null; }
-	@for tool in ngspice signoff tclsh magic; do command -v $$tool >/dev/null || \
+	@for tool in ngspice signoff tclsh magic iverilog vvp yosys sta openroad; do command -v $$tool >/dev/null || \
 	  { echo "make: $$tool is not installed" >&2; exit 2; }; done
+	@test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" || \
+	  { echo "make: the OpenROAD flow is not under $${FLOW_HOME:-/opt/orfs/flow}" >&2; exit 2; }
 	@test -f "$${PDK_ROOT:-/opt/pdk}/sky130A/libs.tech/combined/sky130.lib.spice" || \
 	  { echo "make: the sky130A models are not under $${PDK_ROOT:-/opt/pdk}" >&2; exit 2; }
 
@@ -35,13 +38,13 @@ check-names: tools
 	@echo "$(CORNERS)" | tr ' ' '\n' | grep -qx '$(CORNER)' || \
 	  { echo "make: unknown corner '$(CORNER)'; corners are: $(CORNERS)" >&2; exit 2; }
 
-sim: check-names
+sim: check-names layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # WHAT CI RUNS
 test: signoff unit
 
-signoff: tools layout
+signoff: tools layout cosim
 	signoff run signoff/flareg_core.toml
 	signoff run $(CONFIG)
 
@@ -72,6 +75,7 @@ review: tools layout
 	signoff sim $(CONFIG) startup --corner tt --at iload=0,1e-3 --out build/review/startup $(call RECORD,startup_loads)
 	signoff sim $(CONFIG) startup restart reenable --corner $(CORNER_LIST) --out build/review/restart $(call RECORD,startup_corners)
 	signoff sim $(CONFIG) divider_ac --corner ss_cold --out build/review/divider $(call RECORD,divider_ac)
+	signoff sim $(CONFIG) divider pass_leak --corner $(CORNER_LIST) --out build/review/pass_leak $(call RECORD,pass_leak)
 	signoff sim $(CONFIG) auxloop --corner ff_hot --out build/review/auxloop $(call RECORD,auxloop_ff_hot)
 	signoff sim $(CONFIG) release --corner $(CORNER_LIST) --schematic --out build/review/release $(call RECORD,release_corners)
 	signoff sim review/crossings.toml release --corner $(CROSSINGS) --schematic \
@@ -88,8 +92,9 @@ mismatch: tools layout
 # CROSSINGS
 # Each block's short bench and the short regulator benches, once at the crossings beyond the
 # five sign-off corners (review/crossings.toml, which CI does not run). The blocks run on their
-# schematics and the regulator on the extracted core. The divider has no supply, so it runs
-# only at the crossings of one supply, which cover every passive corner and both temperatures.
+# schematics and the regulator on the extracted core. The divider's supply only feeds its switch
+# inverters, so it runs at the crossings of one supply, which cover every passive corner and both
+# temperatures.
 crossings: tools layout
 	mkdir -p $(REVIEW)
 	signoff sim review/crossings.toml pass amp fvf slew bias vout loadstep psr startup \
@@ -101,11 +106,41 @@ crossings: tools layout
 
 # PLOTS
 # doc/plots/*.png are made from the review runs by gnuplot (Debian package gnuplot-nox).
-plots: layout
+plots: layout cosim
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
 	gnuplot -e "trace='build/review/trace/spec/loadstep_trace/tt/loadstep_trace.dat'; \
 	  startup='build/review/restart/spec/startup/tt/startup.dat'" doc/plots/plots.gp
 	$${PYTHON_EXE:-python3} doc/plots/layout.py build/layout/flareg_core.gds doc/plots/layout.png
+	signoff sim $(CONFIG) wakeup --corner tt --out build/review/wakeup
+	gnuplot -e "wakeup='build/review/wakeup/spec/wakeup/tt/wakeup.dat'" doc/plots/wakeup.gp
+
+# CONTROLLER CO-SIMULATION
+# The wake-up bench runs the controller in ngspice through d_cosim and Icarus.
+COSIM := build/ctrl/flareg_ctrl_cosim.vvp
+
+cosim: $(COSIM)
+
+$(COSIM): benches/ctrl_cosim_top.sv rtl/flareg_ctrl.sv
+	mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# REAL-NUMBER MODEL
+# The model bench at tt: block simulations on the extracted core, the fit, and both load steps.
+model: tools layout
+	signoff sim $(CONFIG) model --corner tt
+
+# PLAIN FVF BASELINE
+# flareg's pass array, FVF stage and bias with M1's gate as the reference pin, and no boost
+# amplifier, slew block or divider (review/baseline.toml). Its benches run once at tt, and its DC
+# output at every corner of that file with the same fixed reference.
+BASELINE := review/baseline.toml
+
+baseline: tools
+	mkdir -p $(REVIEW)
+	signoff sim $(BASELINE) baseline_vout baseline_loadreg baseline_loadstep baseline_loop baseline_psr \
+	  --corner tt --out build/baseline/main $(call RECORD,baseline)
+	signoff sim $(BASELINE) baseline_vout --corner $(subst $(space),$(comma),$(call corner_names,$(BASELINE))) \
+	  --out build/baseline/dc_corners $(call RECORD,baseline_dc_corners)
 
 # DRAWN CORE
 # Magic draws the core with the kit's device generators into build/layout/flareg_core.gds.

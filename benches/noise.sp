@@ -2,15 +2,11 @@
 .include ../cells/flareg.spice
 
 * SUPPLY, REFERENCE AND ENABLE
-VSUP SUP 0 {vdd}
-RSUP SUP SUPL 1
-LSUP SUPL VIN 1n
-VREFS REFS 0 0.6 ac 1
-RREF REFS VREF 10k
+.include supply.inc
 VENS ENS 0 {vdd}
 REN ENS EN 1k
 
-XDUT VIN 0 VOUT VREF EN flareg
+XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
 
 * LOAD
 CLOAD VOUT 0 200p
@@ -20,6 +16,7 @@ ILOAD VOUT 0 20m
 .options sparse
 
 .control
+alter vrefs acmag=1
 noise v(vout) vrefs dec 20 10 10meg
 setplot noise2
 let vn_uvrms = onoise_total * 1e6

@@ -2,21 +2,18 @@
 .include ../cells/flareg.spice
 
 * SUPPLY, REFERENCE AND ENABLE
-VSUP SUP 0 {vdd} ac 1
-RSUP SUP SUPL 1
-LSUP SUPL VIN 1n
-VREFS REFS 0 0.6
-RREF REFS VREF 10k
+.include supply.inc
 VENS ENS 0 {vdd}
 REN ENS EN 1k
 
-XDUT VIN 0 VOUT VREF EN flareg
+XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
 
 * LOAD
 CLOAD VOUT 0 200p
 ILOAD VOUT 0 20m
 
 .control
+alter vsup acmag=1
 save v(vout) v(vin)
 ac dec 20 100 100meg
 let rejection = -db(v(vout) / v(vin))

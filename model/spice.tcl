@@ -1,0 +1,147 @@
+# Block simulations for the model fit: netlists, decks and ngspice runs.
+
+namespace eval spice {
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+    variable probe_nets {xslew_s xslew_p xslew_g1}
+}
+
+proc spice::fail {message} {
+    return -code error -errorcode MODEL $message
+}
+
+proc spice::read_file {path} {
+    if {![file isfile $path]} {
+        fail "$path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc spice::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# The lines of one subcircuit, from its .subckt line to its .ends, with
+# continuation lines joined.
+proc spice::subckt {text name} {
+    set lines {}
+    foreach line [split [string map {"\n+" " "} $text] \n] {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            set lines [list $line]
+            continue
+        }
+        if {[llength $lines]} {
+            lappend lines $line
+            if {[regexp -nocase {^\.ends} $line]} {
+                return $lines
+            }
+        }
+    }
+    fail "subcircuit $name not found"
+}
+
+# The extracted core again under another name, with the slew block's inner
+# nets brought out as ports so that a bench can hold or watch them. The
+# schematic keeps them inside its own instances, so it cannot be probed.
+proc spice::probe_core {cells} {
+    variable probe_nets
+    set lines [subckt $cells flareg_core]
+    set body [join [lrange $lines 1 end] \n]
+    foreach net $probe_nets {
+        if {![regexp "\\s$net\\s" $body]} {
+            fail "net $net is not in flareg_core; the model is fitted on the extracted core, not the schematic"
+        }
+    }
+    set header [lindex $lines 0]
+    regsub -nocase {flareg_core} $header flareg_core_probe header
+    return [join [concat [list "$header $probe_nets"] [lrange $lines 1 end]] \n]\n
+}
+
+# The analog top from its own file, without the .include lines of its
+# blocks, which come from the configured netlist.
+proc spice::top {} {
+    variable root
+    set lines [subckt [read_file [file join $root cells flareg.spice]] flareg]
+    return [join $lines \n]\n
+}
+
+# The top's estimated wire loads, with its ground as node 0.
+proc spice::wire_loads {top} {
+    set loads {}
+    foreach line [split $top \n] {
+        if {[regexp -nocase {^c\S*\s} $line]} {
+            lappend loads [regsub -all {\mVSS\M} $line 0]
+        }
+    }
+    if {![llength $loads]} {
+        fail "the analog top has no wire loads"
+    }
+    return [join $loads \n]
+}
+
+# Set up the run folder: header, the configured netlist, the probe core and
+# the top.
+proc spice::prepare {dir header netlist} {
+    set cells [read_file $netlist]
+    read_file $header
+    set top [top]
+    write_file [file join $dir probe.spice] [probe_core $cells]
+    write_file [file join $dir top.spice] $top
+    return [dict create dir $dir header $header netlist $netlist wires [wire_loads $top]]
+}
+
+# Write one block deck from its template and run it. Parameters go in as
+# .param lines; the printed "name = number" lines come back as a dict.
+proc spice::run {setup template name params} {
+    variable here
+    variable root
+    set dir [dict get $setup dir]
+    set text [read_file [file join $here blocks $template.sp]]
+    set lines [split $text \n]
+    set body [join [lrange $lines 1 end] \n]
+    set body [string map [list @ROOT@ $root @WIRES@ [dict get $setup wires]] $body]
+
+    set deck [lindex $lines 0]\n
+    append deck ".include [dict get $setup header]\n"
+    append deck ".include [dict get $setup netlist]\n"
+    append deck ".include [file join $dir probe.spice]\n"
+    append deck ".include [file join $dir top.spice]\n"
+    # parameters after the body's own includes, so that they override a default there
+    set settings ""
+    dict for {key value} $params {
+        append settings ".param $key=$value\n"
+    }
+    set at [string first "\n.control" $body]
+    if {$at < 0} {
+        fail "$template: no .control section"
+    }
+    append deck [string range $body 0 $at] $settings [string range $body $at+1 end]
+
+    set run_dir [file join $dir $name]
+    file mkdir $run_dir
+    write_file [file join $run_dir $name.sp] $deck
+    set log [file join $run_dir $name.log]
+    set cwd [pwd]
+    cd $run_dir
+    set status [catch {exec ngspice -b $name.sp -o $log} output]
+    cd $cwd
+    set text [read_file $log]
+    if {$status || [regexp -nocase -line {^.*(error|failed|singular|timestep too small|aborted).*$} $text found]} {
+        if {![info exists found]} {
+            set found $output
+        }
+        fail "$name: ngspice failed ($found); see $log"
+    }
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)} $line -> key value]} {
+            dict set values [string tolower $key] $value
+        }
+    }
+    return $values
+}
