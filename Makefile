@@ -12,7 +12,7 @@ CROSSINGS_1V62 := $(shell awk '/^name = /{n=$$3} /^vdd = 1.62/{gsub(/"/,"",n); p
 BENCH   ?= loadstep
 CORNER  ?= tt
 
-.PHONY: all sim test unit signoff blocks review mismatch crossings plots layout cosim model baseline tools clean check-names
+.PHONY: all sim test unit signoff blocks review mismatch crossings plots datasheet layout cosim model baseline tools clean check-names
 
 # HEADLINE LOAD STEP
 all: BENCH = loadstep
@@ -76,6 +76,7 @@ review: tools layout
 	signoff sim $(CONFIG) startup restart reenable --corner $(CORNER_LIST) --out build/review/restart $(call RECORD,startup_corners)
 	signoff sim $(CONFIG) divider_ac --corner ss_cold --out build/review/divider $(call RECORD,divider_ac)
 	signoff sim $(CONFIG) divider pass_leak --corner $(CORNER_LIST) --out build/review/pass_leak $(call RECORD,pass_leak)
+	signoff sim $(CONFIG) iq --corner $(CORNER_LIST) --samples 0 --out build/review/iq $(call RECORD,iq_corners)
 	signoff sim $(CONFIG) auxloop --corner ff_hot --out build/review/auxloop $(call RECORD,auxloop_ff_hot)
 	signoff sim $(CONFIG) release --corner $(CORNER_LIST) --schematic --out build/review/release $(call RECORD,release_corners)
 	signoff sim review/crossings.toml release --corner $(CROSSINGS) --schematic \
@@ -113,6 +114,14 @@ plots: layout cosim
 	$${PYTHON_EXE:-python3} doc/plots/layout.py build/layout/flareg_core.gds doc/plots/layout.png
 	signoff sim $(CONFIG) wakeup --corner tt --out build/review/wakeup
 	gnuplot -e "wakeup='build/review/wakeup/spec/wakeup/tt/wakeup.dat'" doc/plots/wakeup.gp
+	signoff sim $(CONFIG) loop psr --corner tt --out build/review/plots
+	for load in 0.0001 0.001 0.02; do \
+	  tclsh doc/plots/loop_table.tcl build/review/plots/spec/loop/tt_iload_$$load/tian_v.dat \
+	    build/review/plots/spec/loop/tt_iload_$$load/tian_i.dat build/review/plots/loop_$$load.table || exit 1; \
+	done
+	gnuplot -e "light='build/review/plots/loop_0.0001.table'; medium='build/review/plots/loop_0.001.table'; \
+	  heavy='build/review/plots/loop_0.02.table'" doc/plots/loop.gp
+	gnuplot -e "psr='build/review/plots/spec/psr/tt/psr.dat'" doc/plots/psr.gp
 
 # CONTROLLER CO-SIMULATION
 # The wake-up bench runs the controller in ngspice through d_cosim and Icarus.
@@ -141,6 +150,11 @@ baseline: tools
 	  --corner tt --out build/baseline/main $(call RECORD,baseline)
 	signoff sim $(BASELINE) baseline_vout --corner $(subst $(space),$(comma),$(call corner_names,$(BASELINE))) \
 	  --out build/baseline/dc_corners $(call RECORD,baseline_dc_corners)
+
+# DATASHEET TABLE
+# doc/datasheet_table.rst from the values of the last signoff run on both configurations.
+datasheet: tools
+	tclsh doc/datasheet_table.tcl doc/datasheet_table.rst
 
 # DRAWN CORE
 # Magic draws the core with the kit's device generators into build/layout/flareg_core.gds.

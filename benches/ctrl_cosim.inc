@@ -3,7 +3,9 @@
 * The RTL must be compiled first, to build/ctrl/flareg_ctrl_cosim.vvp. The default 1 ns delays of
 * d_cosim and the bridges, and the bridges' 1 ns edges, are cut to a few ps, so that the kit
 * buffers alone set the output timing. The routed logic's own delay (under 2 ns from PD to
-* core_en at the slow corner) is left out.
+* core_en at the slow corner) is left out. Each run logs one "output scheduled with impossible
+* delay" at 20 ps, when Icarus's first outputs arrive at the start; CORE_EN and READY keep their
+* timing.
 .subckt flareg_ctrl_cosim VIN VSS CLK RST_N EN PD TRIM_DATA0 TRIM_DATA1 TRIM_DATA2 TRIM_DATA3 TRIM_WE
 + CORE_EN TRIM0 TRIM1 TRIM2 TRIM3 READY
 .model ctrl_rtl d_cosim simulation="ivlng" delay=1e-12 sim_args=["$ROOT/build/ctrl/flareg_ctrl_cosim.vvp"]

@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval ctrl_power {
     variable supply 1.8
     variable period_ns 20.0
@@ -15,19 +17,6 @@ namespace eval ctrl_power {
 
 proc ctrl_power::fail {message} {
     return -code error -errorcode CTRL_POWER $message
-}
-
-proc ctrl_power::read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc ctrl_power::write_text {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # REPORT READER
@@ -106,7 +95,7 @@ proc ctrl_power::main {root} {
 
     # The lpflow cells are for other power domains, as in the flow's own list.
     set netlist [file join $work flareg_ctrl.v]
-    write_text [file join $work synth.ys] "read_liberty -lib $liberty
+    files::write [file join $work synth.ys] "read_liberty -lib $liberty
 read_verilog -sv $rtl
 synth -top flareg_ctrl -flatten
 dfflibmap -liberty $liberty -dont_use *lpflow*
@@ -125,7 +114,7 @@ write_verilog -noattr $netlist
     if {![file exists $netlist]} {
         fail "Yosys wrote no netlist"
     }
-    if {[regexp {\$_|\$lut|\$dff|\$dlatch} [read_text $netlist]]} {
+    if {[regexp {\$_|\$lut|\$dff|\$dlatch} [files::read $netlist]]} {
         fail "the netlist holds cells that were not mapped to the library"
     }
 
@@ -158,13 +147,13 @@ report_power -digits 6
 report_power -instances \[get_cells *\] -digits 6
 "
     }
-    write_text [file join $work power.tcl] $script
+    files::write [file join $work power.tcl] $script
 
     set log [file join $work power.log]
     if {[catch {exec sta -no_init -exit [file join $work power.tcl] >& $log}]} {
         fail "sta failed (log in $log)"
     }
-    set text [read_text $log]
+    set text [files::read $log]
     if {[regexp -line {^(Error|ERROR)} $text]} {
         fail "sta reported an error (log in $log)"
     }

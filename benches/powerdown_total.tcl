@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Power-down current of the whole IP: the analog pins from the deck's run.log, and the
-# controller's share from its tt Liberty with the clock running at its input.
+
+source [file join [file dirname [file normalize [info script]]] files.tcl]
 
 namespace eval powerdown {
     variable number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
@@ -30,21 +30,11 @@ proc powerdown::total {analog controller} {
     return [expr {$analog + $controller}]
 }
 
-proc powerdown::read_text {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc powerdown::main {root} {
     if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
         fail "SIGNOFF_DIR is not set; this runs after the powerdown deck under signoff"
     }
-    set analog [figure [read_text [file join $::env(SIGNOFF_DIR) run.log]] analog_ua]
+    set analog [figure [files::read [file join $::env(SIGNOFF_DIR) run.log]] analog_ua]
     if {[catch {exec [info nameofexecutable] [file join $root benches ctrl_power.tcl] 2>@1} output]} {
         fail "the controller's power run failed: $output"
     }

@@ -19,5 +19,8 @@ ac dec 20 100 100meg
 let rejection = -db(v(vout) / v(vin))
 meas ac psr_10k_db find rejection at=10k
 meas ac psr_1m_db find rejection at=1meg
+set wr_singlescale
+set wr_vecnames
+wrdata psr.dat rejection
 .endc
 .end

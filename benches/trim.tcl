@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [file normalize [info script]]] files.tcl]
+
 namespace eval trim {
     variable target 1.2        ;# V at 1 mA
     variable reset_code 8
@@ -152,27 +154,11 @@ proc trim::errors {text} {
 
 # DECKS AND RUNS
 
-proc trim::read_file {path} {
-    if {![file readable $path]} {
-        fail "cannot read $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc trim::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
-
 # The analog top as in cells/flareg.spice, without its includes: the blocks come from the
 # sign-off netlist.
 proc trim::top_cell {root} {
     set lines {}
-    foreach line [split [read_file [file join $root cells flareg.spice]] \n] {
+    foreach line [split [files::read [file join $root cells flareg.spice]] \n] {
         if {![string match -nocase .include* [string trim $line]]} {
             lappend lines $line
         }
@@ -226,9 +212,9 @@ print vout_v fingerprint
 proc trim::simulate {root folder header netlist code name} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
-    write_file $deck [deck $root $header $netlist $code]
+    files::write $deck [deck $root $header $netlist $code]
     set status [catch {exec stdbuf -oL ngspice -b $deck > $log 2>@1} message]
-    set text [read_file $log]
+    set text [files::read $log]
     if {$status} {
         fail "ngspice failed at code $code ($message); see $log"
     }
@@ -260,7 +246,7 @@ proc trim::main {arguments} {
     set folder [environment SIGNOFF_DIR]
     set root [pwd]
     foreach path [list $header $netlist] {
-        read_file $path
+        files::read $path
     }
 
     # Untrimmed output and one end of the range

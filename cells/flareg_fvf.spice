@@ -1,7 +1,7 @@
 .subckt flareg_fvf VIN VSS VOUT VC_M1 GATE VBN VBP EN ENB
 
 * CONTROL TRANSISTOR AND CASCODE
-* M1 at about 45 uA, lvt so that VC clears the amplifier's NMOS load at ss, -40 C, and narrow so that
+* M1 at about 38 uA, lvt so that VC clears the amplifier's NMOS load at ss, -40 C, and narrow so that
 * its Vsg keeps the amplifier's output device saturated at ff, 125 C
 XM1 D1 VC_M1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=7.16 ps=14.32
 * cascode gate at VSS, so D1 sits one Vsg above ground and M1 keeps 0.5 V of Vsd
@@ -23,7 +23,7 @@ XMP1 D3 D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=
 XMP2 GATE D3 VIN VIN sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32   $ same as XMP1
 
 * IB SINK
-* About 16 uA at tt. With the slew block's 10 uA standing sink K I1 = 26 uA.
+* About 9 uA at tt. With the slew block's 10 uA standing sink K I1 = 19 uA.
 * After a rising load step the slew block's sink is cut for a few hundred ns. Because Ib carries
 * most of the GATE sink, I1 and Vsg1 fall less in that time and VOUT stays nearer its final value.
 * Long, so that GATE follows VIN through the PMOS mirror rather than VSS, for supply rejection.
@@ -32,7 +32,7 @@ XMB GATE VBN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=1.75 nf=1 ad=2.32 as=2.32 pd=
 * LOW-I1 PULL-DOWN
 * After a rising load step M1 is cut off, and Ib alone would have to move the Miller capacitor's
 * charge. A copy of I1 (0.3 of it) is taken from 9 uA at node Y, and what is left over, once I1
-* falls below about 29 uA (two thirds of its standing value), flows into the diode XMYD and is
+* falls below about 29 uA (three quarters of its standing value), flows into the diode XMYD and is
 * mirrored 5 times onto GATE. At the operating point Y sits at VSS and XMSB is off, so the
 * small-signal loop is unchanged. The threshold also stands in for the slew block's standing
 * sink while its source node recovers after a rising step, which at 17 uA left VOUT 15 mV low

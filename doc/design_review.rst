@@ -121,7 +121,7 @@ Findings
      - serious
      - 50 kohm and 1 pF from VC to VSS (9 degrees at the same Miller capacitor), a PMOS
        mirror of 20 um and an NMOS mirror of L = 0.35 um in the FVF stage, 16 Miller units.
-     - Rows phase_margin and core_phase_margin at ss_hot: 48.7 degrees extracted, 47.7 on the
+     - Rows phase_margin and core_phase_margin at ss_hot: 49.2 degrees extracted, 48.1 on the
        schematic (loop_schematic.txt). make crossings: 49.7 degrees at sf_hot.
    * - 14
      - recovery_up at ff, 1.62 V, 125 C with high and nominal passives (787 and 349 ns).
@@ -136,15 +136,16 @@ Findings
      - moderate
      - The tail device keeps 0.28 V (case 12), and the folding mirror runs from VOUT: from
        VIN its drain-source change cost 13 to 17 dB.
-     - Row psr_10k (44.4 dB worst, ss_cold). make crossings: 42.8 dB at sf_cold.
+     - Row psr_10k (44.6 dB worst, ss_cold). make crossings: 42.8 dB at sf_cold.
    * - 16
      - Mismatch at tt: iq 177 to 263 uA, margin at 1 mA 47.4 to 52.0 degrees, overshoot 149
        to 172 mV over 30 samples.
      - moderate
-     - iq is a datasheet maximum, so the project row iq_mismatch holds all 30 samples. No
-       other figure's spread comes within three sigma of its limit, so none has a short
-       mismatch row.
-     - Row iq_mismatch (201.0 to 256.6 uA). make mismatch: spreads below.
+     - iq is a datasheet maximum, so the project row iq_mismatch holds all 30 samples.
+       vout_dc has its 30 samples in the specification's own row (its lower limit is 3.0
+       sigma from the mean since the trim's switch tree was added). No other figure's spread
+       comes within three sigma of its limit, so none has a short mismatch row.
+     - Row iq_mismatch (200.7 to 256.3 uA). make mismatch: spreads below.
    * - 17
      - Re-enable after 1 us with a charged output drags VOUT from 1.22 to 0.81 V, because the
        soft start restarts from 0 V.
@@ -152,7 +153,7 @@ Findings
      - While EN is low the ramp and VC follow VFB, and D2 is held at VSS so that M1 draws
        nothing from VIN. The Miller capacitor still couples GATE's return from VIN onto VOUT
        before the pass array conducts (doc/failures.rst, re-enable with a charged output).
-     - Project row reenable_drop, missed: 17 to 288 mV against 20 mV, worst at ss_cold with
+     - Project row reenable_drop, missed: 18 to 291.5 mV against 20 mV, worst at ss_cold with
        0.1 mA. Out of reach after three recorded attempts, in signoff/pending.
    * - 18
      - With EN low the soft-start switch shorted the amplifier's copy of VREF to VSS, so the
@@ -190,12 +191,40 @@ Findings
        columns ran side by side. They are now apart and the VC columns stop with their blocks.
      - Row overshoot on the extracted core (192.5 mV at fs_hot).
    * - 23
-     - A free-running clock in power-down, and a model slew sink that depends on the dip
-       alone.
+     - A free-running 50 MHz clock in power-down draws about 1 uA a flip-flop at 1.8 V by the
+       kit's tt Liberty, about 17 uA for the controller, and a d_cosim model draws no supply
+       current, so the power-down figure would not see it.
      - serious
-     - Not built yet: both belong to the controller and the model, which stand in
-       signoff/pending.
-     - None yet.
+     - The controller's clock passes the kit's integrated clock gate, enabled by the core
+       enable (or a trim write), so its 16 flip-flops see no clock in power-down. The
+       power-down figure adds the controller's power from the tt Liberty (OpenSTA on the
+       Yosys netlist, clock running at its input): 0.737 uA, nearly all of it the gate's own
+       clock pin. The clock pin's input capacitance is charged by whatever drives the clock,
+       outside the IP, and is not counted.
+     - Row powerdown_current: 0.773 uA at tt (0.036 uA analog pins, 0.737 uA controller).
+       Bench ctrl_power prints both modes.
+   * - 24
+     - A model slew sink written as a function of the dip alone still gives about 1 mA at
+       the bottom of the dip, where the circuit sinks almost nothing because Ct1's charge
+       has lifted the sink's source by about 0.3 V. That moves the undershoot by about
+       20 mV, the whole model_undershoot budget.
+     - serious
+     - The model's sink has three states of its own: the source node S on Ct1, the Ct2
+       mirror's diode P, and the sink's gate G1 with its lag. Their devices come from DC
+       sweeps with the nodes held, their capacitances from an .ac run, and G1's lag is fitted
+       at 4 and 16 mV/ns and checked at 8 mV/ns (error 9.6 % of the peak at the fitting
+       ramps, 7.6 % at the check). The low-I1 pull-down and the 1 ohm supply feed are in the
+       model too.
+     - Row model_undershoot: 9.5 mV at tt on the extracted core (model bench).
+   * - 25
+     - Power-down current measured at the VIN pin alone misses the reference, the enable,
+       the trim pins and the output.
+     - moderate
+     - The powerdown bench sums the magnitude of every analog pin's current (VIN, VREF, EN,
+       TRIM0 to TRIM3, VOUT) in a settled transient, 1 ms after EN falls, and adds the
+       controller's share.
+     - Row powerdown_current. Pass-array leakage at every corner: make review
+       (pass_leak.txt).
 
 Main loop, hand against simulated
 ---------------------------------
@@ -242,8 +271,8 @@ optimistic at 1 mA. Simulated figures are from make review (doc/review/loop.txt)
      - 95
      - 91
 
-For the present circuit on the extracted core, make review gives 65.2, 56.1 and 93.1 degrees
-at tt and 83.7, 53.4 and 88.5 degrees at ff_hot (loop.txt), and the sign-off run gives 48.7
+For the present circuit on the extracted core, make review gives 65.6, 56.6 and 93.1 degrees
+at tt and 84.2, 53.9 and 88.4 degrees at ff_hot (loop.txt), and the sign-off run gives 49.2
 degrees at ss_hot, 1 mA, the worst case. 1 mA is still the worst load, as the plan expected.
 
 DC output over temperature
@@ -258,24 +287,25 @@ make review, vout at tt without mismatch on the extracted core (doc/review/dc_te
      - VFB (V)
      - VC (V)
    * - -40 C
-     - 1.1968
+     - 1.1971
      - 0.5984
      - 0.464
    * - 27 C
-     - 1.1976
+     - 1.1979
      - 0.5988
      - 0.546
    * - 125 C
-     - 1.1966
+     - 1.1969
      - 0.5983
      - 0.679
 
 VC moves by 215 mV over the range, following Vsg1, while VOUT moves by 1 mV. Over the five
-corners and both supplies VOUT lies between 1.1952 and 1.1993 V (dc_corners.txt). The row
-vout_dc holds 1.176 to 1.207 V over 30 mismatch samples at tt and both supplies (mean
-1.1949 V, sigma 8.1 mV, so the lower limit lies 3.1 sigma away). That spread is wider than the plan's offset budget (5 mV at VFB, three
-sigma), because the folded amplifier adds two NMOS copies and a PMOS mirror to the pair and its
-diodes. The trim will take it out.
+corners and both supplies VOUT lies between 1.1955 and 1.1995 V (dc_corners.txt). The row
+vout_dc holds 1.177 to 1.210 V over 30 mismatch samples at tt and both supplies (signoff run).
+That spread (sigma about 9 mV) is wider than the plan's offset budget (5 mV at VFB, three sigma),
+because the folded amplifier adds two NMOS copies and a PMOS mirror to the pair and its diodes.
+The trim takes it out: after the trim search the 30 samples lie within 2.1 mV of 1.2 V (row
+trim_residual).
 
 Slew boost and load step
 ------------------------
@@ -292,7 +322,7 @@ Slew boost and load step
 Start-up
 --------
 No enable start-up at 1 mA, with no load, into 60 ohm or after EN is held low for 200 ns rises
-more than 0.005 mV above its final value. The settling takes 2.6 to 6.6 us, the longest at
+more than 0.005 mV above its final value. The settling takes 1.9 to 6.6 us, the longest at
 fs_hot and ss_cold (startup_corners.txt). VC departs from its own 200 ns average by less than
 8 mV through the soft start at every corner.
 GATE peaks at VIN, where the disable switch holds it before the edge.
@@ -310,31 +340,31 @@ VREF stepped from 0.3 to 0.55 V at tt and 1 mA):
      - 64.4
      - loop gain below one
    * - 0.40
-     - 62.0
+     - 62.1
      - loop gain below one
    * - 0.45
-     - 59.1
-     - 98.9
+     - 59.4
+     - 97.8
    * - 0.50
-     - 57.4
-     - 87.0
+     - 57.8
+     - 85.9
    * - 0.55
-     - 56.5
-     - 84.6
+     - 56.9
+     - 83.5
 
 At 0.3 and 0.4 V the boost loop's gain stays below one at every frequency, so its measure
 reports no crossover and the run's exit status is 1.
 
 Divider
 -------
-At ss_cold, V(VFB)/V(VOUT) is -5.96 dB at 1 MHz and -3.20 dB at 40 MHz, with 8.8 degrees of lead
-at 10 MHz (divider_ac.txt). No pole is left in the loop's band.
+At ss_cold, V(VFB)/V(VOUT) is -5.89 dB at 1 MHz and -3.91 dB at 40 MHz, with 5.2 degrees of lead
+at 10 MHz (divider_ac.txt), through the trim's switch tree. No pole is left in the loop's band.
 
 Mismatch
 --------
 make mismatch, 30 fixed-seed samples at tt on the extracted core (doc/review/mismatch.txt and
 mismatch_loop.txt). Every figure's spread stays more than three sigma from its limit, apart from
-iq, which has its own row over 30 samples.
+iq, which has its own row over 30 samples, and vout_dc, whose row holds 30 samples itself.
 
 .. list-table::
    :header-rows: 1
@@ -345,38 +375,38 @@ iq, which has its own row over 30 samples.
      - Sigma
      - Limit
    * - undershoot (mV)
-     - 110.8
-     - 108.1 to 113.6
+     - 110.9
+     - 108.2 to 113.6
      - 1.5
      - 200
    * - overshoot (mV)
-     - 148.7
-     - 141.6 to 158.2
-     - 4.2
+     - 150.1
+     - 142.9 to 159.2
+     - 4.1
      - 200
    * - recovery_up (ns)
      - 67.6
-     - 59.8 to 75.9
+     - 59.9 to 75.9
      - 3.8
      - 300
    * - recovery_down (ns)
-     - 105.5
-     - 96.4 to 113.5
-     - 3.9
+     - 103.8
+     - 94.6 to 111.6
+     - 3.8
      - 300
    * - phase margin at 1 mA (deg)
-     - 56.1
-     - 53.3 to 58.4
-     - 1.5
+     - 56.6
+     - 53.8 to 58.8
+     - 1.4
      - 45
    * - psr_10k (dB)
-     - 49.2
-     - 47.5 to 54.4
-     - 1.4
+     - 49.5
+     - 47.7 to 54.8
+     - 1.5
      - 40
    * - iq (uA)
-     - 228.9
-     - 201.0 to 256.6
+     - 228.6
+     - 200.7 to 256.3
      - 15.3
      - 300
 

@@ -224,3 +224,41 @@ Layout
   (LU.2). It is drawn as three 5 um units.
 - A damping capacitor drawn larger than the script's fixed plate offsets left its top plate
   open. The offsets now follow the capacitor's size.
+
+VFB climbing while the divider is cut
+-------------------------------------
+In power-down both ends of the divider open, so that neither VIN nor the output feeds it. The
+core still ties VC_AMP and the soft-start ramp to VFB while disabled, and its M1 replica feeds
+VC_AMP from VOUT, so with the string open VFB climbed towards VOUT: 0.77 V at tt and 1.87 V at
+ff_hot after 40 us. An enable then restarted the ramp above VREF and VOUT rose to 1.51 V at tt
+and 1.98 V at ff_hot. A switch and an NMOS diode of the replica's size now hold VFB at VSS plus
+one Vgs while disabled, which keeps it below VREF (0.36 to 0.51 V after 40 us over the five
+corners), and the re-enable peaks at 1.197 to 1.207 V. Cutting the top alone was worse: the
+replica discharged VOUT by about 270 mV in 1 us. Cutting the replica's source in the core while
+disabled would let the string float on its MIM alone, but needs the drawn core changed, and was
+not done.
+
+Model gate lift fitted on the static mirror
+-------------------------------------------
+The slew block's gate lift was first fitted from a slow sweep of the Ct2 mirror's diode node
+with the mirror ratio of 3, and the model's sink peaked at 0.5 mA where the transistors gave
+0.96 mA under an 8 mV/ns ramp. In the slow sweep the replica sink XMB4 follows the diode through
+its 100 ns gate filter, so G1 sees one unit of the diode's change, not three. G1's load is now
+fitted against I0 plus one unit, and the model applies three units in a dip. The sink's error
+fell from 24 to 10 % of its peak at the fitting ramps, and from 23 to 8 % at the check ramp.
+
+Model release too slow
+----------------------
+The first model overshot by 217 mV where the transistors gave 150 mV, and recovered in 362 ns
+instead of 68 ns after the rising step. It took the kick from VOUT into the amplifier as one
+coefficient, measured with VOUT falling, and a fixed 5 ns mirror delay. The kick is one-sided:
+a falling VOUT can only cut XMNO off, while a rising one turns it hard on, so VC falls within a
+few ns. Each sense is now measured on its own, and the mirror delay comes from a step of M1's
+Vsg. The model's overshoot is now 174 mV and its recovery 139 ns (model bench at tt).
+
+Model pass array with a linear output conductance
+-------------------------------------------------
+At 20 mA the pass array is near the linear region with 0.6 V across it, and a factor of
+(1 + lambda Vsd) fitted over 1 to 30 mA came out at 1.0 per volt, which let the model's pass
+current grow too fast as VOUT fell. The model now uses the EKV forward current less the reverse
+current, fitted on sweeps at two output voltages.

@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Model bench: block simulations at one corner, the fit, the model's load step in Icarus and
-# the transistors' own load step. Run by signoff as a command bench.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here spice.tcl]
@@ -317,7 +315,7 @@ dict set params BIAS_TAU [expr {[fit::crossing_time [times $start] [column $star
 
 proc icarus {dir name text} {
     set source [file join $dir $name.sv]
-    spice::write_file $source $text
+    files::write $source $text
     set model [file join $::here flareg_model.sv]
     if {[catch {exec iverilog -g2012 -o [file join $dir $name.vvp] $model $source 2>@1} message]} {
         fit::fail "iverilog on $name: $message"
@@ -437,14 +435,12 @@ foreach {role rate} {fit 4e6 check 8e6 fit 16e6} {
         dict set ramp_peaks $name $peak
     }
 }
-set best {}
+set fit_errors {}
 for {set j 0} {$j < [llength $lift_taus]} {incr j} {
-    set error [fit::mean [dict get $ramp_errors fit$j]]
-    if {![llength $best] || $error < [lindex $best 0]} {
-        set best [list $error $j]
-    }
+    lappend fit_errors [fit::mean [dict get $ramp_errors fit$j]]
 }
-lassign $best fit_error choice
+set choice [fit::lowest $fit_errors]
+set fit_error [lindex $fit_errors $choice]
 dict set params LIFT_TAU [lindex $lift_taus $choice]
 puts "sink_fit_error_pct = [expr {100 * $fit_error}]"
 puts "sink_check_error_pct = [expr {100 * [lindex [dict get $ramp_errors check$choice] 0]}]"

@@ -1,5 +1,3 @@
-# Fitting arithmetic for the model bench.
-
 namespace eval fit {
     variable thermal 0.02585 ;# kT/q at 27 C, as the model takes it
 }
@@ -283,7 +281,16 @@ proc fit::steepest {times values low high sign span} {
     return $best
 }
 
-# The worse of two figures by magnitude, whichever order they come in.
-proc fit::worst {first second} {
-    return [expr {abs($first) >= abs($second) ? abs($first) : abs($second)}]
+# Index of the least of a list, the first of equals.
+proc fit::lowest {values} {
+    if {![llength $values]} {
+        fail "lowest of nothing"
+    }
+    set best 0
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] < [lindex $values $best]} {
+            set best $i
+        }
+    }
+    return $best
 }

@@ -82,44 +82,46 @@ endmodule
 // REGULATOR
 // States: VOUT, GATE, VC, the mirrored M1 current, the bias and the soft start, and the slew
 // sink's own three. GATE and VOUT share the Miller capacitor, so they are solved together.
+// The defaults are the model bench's fit at tt on the extracted core (its params.txt); the
+// bench passes its own fit at each corner.
 module flareg_model #(
     parameter real STEP = 10e-12,       // integration step, s
     parameter real R_SUPPLY = 1.0,      // VIN feed
     parameter real C_LOAD = 200e-12,    // on-chip decoupling at VOUT
     // pass array
-    parameter real PASS_IS = 0.002331,
-    parameter real PASS_VT = 0.7519,
-    parameter real PASS_N = 2.139,
+    parameter real PASS_IS = 0.003128,
+    parameter real PASS_VT = 0.7481,
+    parameter real PASS_N = 2.167,
     // node capacitances
     parameter real C_GATE = 1.955e-12,    // GATE to VIN and ground
     parameter real C_MILLER = 3.027e-11, // GATE to VOUT
     parameter real C_OUT = 5.199e-12,     // VOUT to ground, less the coupling capacitors
     // control stage
-    parameter real M1_IS = 1.141e-06,        // M1, against VOUT - VC
-    parameter real M1_VT = 0.3924,
+    parameter real M1_IS = 1.127e-06,        // M1, against VOUT - VC
+    parameter real M1_VT = 0.3912,
     parameter real M1_N = 0.8333,
-    parameter real BOOST_IS = 2.452e-05,     // release boost beside M1
-    parameter real BOOST_VT = 0.8044,
+    parameter real BOOST_IS = 2.442e-05,     // release boost beside M1
+    parameter real BOOST_VT = 0.8032,
     parameter real BOOST_N = 1.156,
     parameter real MIRROR_K = 0.4918,      // GATE pull-up over M1's current
-    parameter real MIRROR_TAU = 5e-9,   // mirror delay
-    parameter real SINK_BIAS = 1.664e-05,   // Ib and the standing sinks on GATE
-    parameter real PULLDOWN_GAIN = 2.062, // low-I1 pull-down per ampere of shortfall
-    parameter real PULLDOWN_KNEE = 2.887e-05,
-    parameter real VOUT_DRAW = 2.314e-05,   // drawn from VOUT by the amplifier and the replica
+    parameter real MIRROR_TAU = 1.003e-09,   // mirror delay
+    parameter real SINK_BIAS = 1.665e-05,   // Ib and the standing sinks on GATE
+    parameter real PULLDOWN_GAIN = 2.061, // low-I1 pull-down per ampere of shortfall
+    parameter real PULLDOWN_KNEE = 2.889e-05,
+    parameter real VOUT_DRAW = 2.315e-05,   // drawn from VOUT by the amplifier and the replica
     // boost amplifier
-    parameter real AMP_GAIN = 12.44,     // VC over VREF - VFB
-    parameter real AMP_OFFSET = 0.6667,   // VOUT - VC at balance
-    parameter real AMP_TAU = 1.255e-07,
-    parameter real AMP_SLEW_UP = 7.942e+06,  // V/s
-    parameter real AMP_SLEW_DOWN = 3.397e+06,
-    parameter real AMP_KICK_UP = -0.68,   // share of a rising VOUT step felt at VC
-    parameter real AMP_KICK_DOWN = -0.68, // share of a falling one
+    parameter real AMP_GAIN = 12.54,     // VC over VREF - VFB
+    parameter real AMP_OFFSET = 0.6669,   // VOUT - VC at balance
+    parameter real AMP_TAU = 1.267e-07,
+    parameter real AMP_SLEW_UP = 7.951e+06,  // V/s
+    parameter real AMP_SLEW_DOWN = 3.38e+06,
+    parameter real AMP_KICK_UP = -1.432,   // share of a rising VOUT step felt at VC
+    parameter real AMP_KICK_DOWN = -0.6821, // share of a falling one
     // slew sink
     parameter real CT1 = 2.089e-11,
     parameter real CS = 1.047e-12,
     parameter real CT2 = 5.697e-12,
-    parameter real CP = 4.665e-13,
+    parameter real CP = 4.664e-13,
     parameter real SINK_IS = 0.0001419,
     parameter real SINK_VT = 0.581,
     parameter real SINK_N = 1.211,
@@ -132,7 +134,7 @@ module flareg_model #(
     parameter real LIFT_RATIO = 3,
     parameter real LIFT_B0 = -1.687,
     parameter real LIFT_B1 = 0.6188,
-    parameter real LIFT_R = 1948,
+    parameter real LIFT_R = 1949,
     parameter real LIFT_MAX = 1.598,
     parameter real LIFT_TAU = 3e-09,
     // divider and trim
@@ -140,7 +142,7 @@ module flareg_model #(
     parameter real TRIM_STEP = 0.003934,  // relative VOUT step a code
     parameter real DIV_R = 1.175e+05,
     // start-up and enable
-    parameter real SOFT_START_TAU = 1.069e-06,
+    parameter real SOFT_START_TAU = 1.068e-06,
     parameter real BIAS_TAU = 9.128e-08,
     parameter real DISABLE_TAU = 20e-9, // GATE and VC while disabled
     parameter real IQ = 0.0002286      // from VIN, no load, enabled

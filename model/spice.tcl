@@ -1,4 +1,4 @@
-# Block simulations for the model fit: netlists, decks and ngspice runs.
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches files.tcl]
 
 namespace eval spice {
     variable here [file dirname [file normalize [info script]]]
@@ -8,22 +8,6 @@ namespace eval spice {
 
 proc spice::fail {message} {
     return -code error -errorcode MODEL $message
-}
-
-proc spice::read_file {path} {
-    if {![file isfile $path]} {
-        fail "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc spice::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # The lines of one subcircuit, from its .subckt line to its .ends, with
@@ -66,7 +50,7 @@ proc spice::probe_core {cells} {
 # blocks, which come from the configured netlist.
 proc spice::top {} {
     variable root
-    set lines [subckt [read_file [file join $root cells flareg.spice]] flareg]
+    set lines [subckt [files::read [file join $root cells flareg.spice]] flareg]
     return [join $lines \n]\n
 }
 
@@ -87,11 +71,11 @@ proc spice::wire_loads {top} {
 # Set up the run folder: header, the configured netlist, the probe core and
 # the top.
 proc spice::prepare {dir header netlist} {
-    set cells [read_file $netlist]
-    read_file $header
+    set cells [files::read $netlist]
+    files::read $header
     set top [top]
-    write_file [file join $dir probe.spice] [probe_core $cells]
-    write_file [file join $dir top.spice] $top
+    files::write [file join $dir probe.spice] [probe_core $cells]
+    files::write [file join $dir top.spice] $top
     return [dict create dir $dir header $header netlist $netlist wires [wire_loads $top]]
 }
 
@@ -101,7 +85,7 @@ proc spice::run {setup template name params} {
     variable here
     variable root
     set dir [dict get $setup dir]
-    set text [read_file [file join $here blocks $template.sp]]
+    set text [files::read [file join $here blocks $template.sp]]
     set lines [split $text \n]
     set body [join [lrange $lines 1 end] \n]
     set body [string map [list @ROOT@ $root @WIRES@ [dict get $setup wires]] $body]
@@ -124,13 +108,13 @@ proc spice::run {setup template name params} {
 
     set run_dir [file join $dir $name]
     file mkdir $run_dir
-    write_file [file join $run_dir $name.sp] $deck
+    files::write [file join $run_dir $name.sp] $deck
     set log [file join $run_dir $name.log]
     set cwd [pwd]
     cd $run_dir
     set status [catch {exec ngspice -b $name.sp -o $log} output]
     cd $cwd
-    set text [read_file $log]
+    set text [files::read $log]
     if {$status || [regexp -nocase -line {^.*(error|failed|singular|timestep too small|aborted).*$} $text found]} {
         if {![info exists found]} {
             set found $output

@@ -127,9 +127,30 @@ test steepest-rise {the steepest rise of a ramp is its slope} -body {
         [expr {[fit::steepest $times $values 0 100e-9 -1 5e-9] <= 0}]
 } -result {1 1}
 
-test worst-order {the worse of two comes out in both orders} -body {
-    list [fit::worst 3.0 -7.5] [fit::worst -7.5 3.0]
-} -result {7.5 7.5}
+test lowest-order {the least of unequal values is found in both orders} -body {
+    list [fit::lowest {0.30 0.12 0.25}] [fit::lowest {0.25 0.12 0.30}] [fit::lowest {0.12 0.30}] [fit::lowest {0.30 0.12}]
+} -result {1 1 0 1}
+
+test lowest-empty {an empty list fails} -body {
+    fit::lowest {}
+} -returnCodes error -result {lowest of nothing}
+
+test ekv-drain {the reverse term carries a device into the linear region} -body {
+    set vs {}
+    set ds {}
+    set is {}
+    foreach d {0.6 0.8} {
+        for {set k 0} {$k <= 40} {incr k} {
+            set v [expr {0.5 + 0.7 * $k / 40.0}]
+            lappend vs $v
+            lappend ds $d
+            lappend is [expr {[fit::ekv [expr {$v - 0.75}] 3e-3 2.1] - [fit::ekv [expr {$v - 0.75 - 2.1 * $d}] 3e-3 2.1]}]
+        }
+    }
+    set result [fit::ekv_fit $vs $is -drain $ds -floor 1e-5 -vt {0.2 1.0} -n {1.0 2.5}]
+    list [near [dict get $result scale] 3e-3 0.05] [near [dict get $result vt] 0.75 0.02] \
+        [near [dict get $result n] 2.1 0.03]
+} -result {1 1 1}
 
 test window-empty {a window with no points fails} -body {
     fit::window [dict create time {0 1 2} v(x) {1 2 3}] v(x) 5 6

@@ -1,0 +1,333 @@
+flareg: 1.2 V, 20 mA capacitor-less LDO regulator on SKY130
+=============================================================
+
+flareg regulates a local 1.2 V rail of up to 20 mA from a 1.62 to 1.98 V input, with only
+200 pF of decoupling on chip, from -40 to 125 C. It is a Gm-boosted flipped voltage follower:
+a boost amplifier inside the FVF loop compares half the output with a 0.6 V reference and
+drives the control transistor's gate, and a capacitively coupled slew boost pulls the pass gate
+down within a few nanoseconds of a rising load. A 29 pF Miller capacitor compensates the main
+loop at 0.1, 1 and 20 mA. A small controller holds a 4-bit output trim, powers the core down on
+request and raises READY once the output has settled after a release. The analog core is drawn
+(95,859 um2); the pass array and divider are schematics with estimated wire loads, and the
+controller is placed and routed with the kit's OpenROAD flow on sky130hd.
+
+Figures in this sheet come from ``signoff run signoff/flareg.toml`` and ``signoff run
+signoff/flareg_core.toml`` (the runs CI makes) unless another run is named. "Extracted core"
+means the drawn core's extraction (capacitance only) with the pass array and divider as
+schematics; signoff's own tables call these figures "on the schematic" for that reason.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Range
+     - Notes
+   * - VIN
+     - supply
+     - 1.62 to 1.98 V
+     - Regulator and controller supply.
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - VOUT
+     - output
+     - 1.2 V, 0 to 20 mA
+     - 200 pF on chip; the divider senses it at the pin.
+   * - VREF
+     - input
+     - 0.6 V
+     - Into gates only, also while disabled (at most 1.7 nA).
+   * - EN
+     - input
+     - VSS or VIN
+     - Clockless. The core runs while EN is high and PD is low.
+   * - PD
+     - input
+     - VSS or VIN
+     - Power-down request, asynchronous; the core is off at once.
+   * - CLK
+     - input
+     - 50 MHz
+     - Gated inside while the core is off.
+   * - RST_N
+     - input
+     - VSS or VIN
+     - Asynchronous, active low. Trim returns to code 8, READY clears.
+   * - TRIM_DATA[3:0], TRIM_WE
+     - input
+     - VSS or VIN
+     - Trim write, sampled on a rising CLK edge; taken in power-down too.
+   * - READY
+     - output
+     - VSS or VIN
+     - Rises on the 400th CLK edge after the release of EN, PD and RST_N (8.0 us).
+
+The analog macro (cells/flareg.spice) has the pins VIN, VSS, VOUT, VREF, EN (the core enable)
+and TRIM0 to TRIM3. The controller (rtl/flareg_ctrl.sv) drives its EN and TRIM pins through kit
+standard cells.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - Input VIN
+     - 1.62 to 1.98 V, fed through 1 ohm and 1 nH with no other decoupling
+   * - Temperature
+     - -40 to 125 C
+   * - Load
+     - 0 to 20 mA, edges of 20 ns
+   * - Output capacitance
+     - 200 pF on chip
+   * - Reference
+     - 0.6 V through up to 10 kohm
+   * - Clock
+     - 50 MHz
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification and of the project at the five corners: tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, high R and C), ff_hot (1.98 V, 125 C, low R and C), fs_hot (1.62 V,
+125 C, high R and C) and ss_hot (1.62 V, 125 C, low R and C). A cell with several figures gives
+them at each load of the row (0.1, 1 and 20 mA for the loop, 0 and 0.1 mA for the re-enable),
+and samples give their range.
+
+.. include:: datasheet_table.rst
+
+Every binding row is met at every corner. One project row is not: after EN is held low for
+1 us with the output charged, VOUT falls up to 291.5 mV (ss_cold, 0.1 mA) against 20 mV, because
+the Miller capacitor couples GATE's return from VIN onto VOUT before the pass array conducts.
+Three recorded attempts (doc/review/reenable_attempt_1..3.txt) did not meet it, and it stands
+in signoff/pending with that figure. The stretch rows for 120 mV of deviation and for 20 dB of
+supply rejection at 1 MHz are missed.
+
+Quiescent current
+-----------------
+
+The specification gives quiescent current at tt, 1.8 V, 27 C with no load: 228.6 uA against
+300 uA. Over 30 mismatch samples at tt it runs from 200.7 to 256.3 uA (row iq_mismatch). At the
+other corners (make review, iq_corners.txt, extracted core) it is 147.7 uA at ss_cold,
+395.5 uA at ff_hot, 247.2 uA at fs_hot and 328.9 uA at ss_hot. The bias is a beta multiplier on
+res_high_po, so its current follows the resistor and the temperature.
+
+Output noise
+------------
+
+Output noise from 10 Hz to 10 MHz at 20 mA is an estimate from ngspice's .noise: 164.6 uV rms
+at tt, and 129.8 to 210.8 uV rms over the five corners (noise row, extracted core). The
+controller is not in the .noise run, and ngspice's devices make no noise in a transient, so
+noise coupled from the clock is not included.
+
+Trim
+----
+
+The controller's 4-bit code selects one of 16 divider taps through transmission gates into VFB.
+Code 8 (the reset value) is the untrimmed ratio, and a higher code gives a higher output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - Step at VOUT
+     - 4.64 to 4.77 mV over the five corners
+     - make review, pass_leak.txt (divider bench)
+   * - Range from code 8
+     - -36.1 to -37.1 mV at code 0, +33.5 to +34.5 mV at code 15
+     - make review, pass_leak.txt (divider bench)
+   * - Untrimmed error at 1 mA, 30 samples at tt
+     - -22.9 to +9.7 mV
+     - signoff run, trim bench
+   * - Residual after the search, 30 samples at tt
+     - 0.15 to 2.08 mV (limit 5 mV), codes 6 to 13
+     - signoff run, trim_residual
+
+Without mismatch the untrimmed output at 1 mA is 1.1955 to 1.1995 V over the five corners and
+both supplies (make review, dc_corners.txt), and mismatch spreads it with a sigma of about 9 mV
+at tt, so the trim range covers the systematic error and three sigma at every corner.
+
+Power-down and wake-up
+----------------------
+
+In power-down the pass gate goes to VIN, the bias, amplifier, slew boost and soft-start string
+are off, and the divider is cut at both ends. The current into every pin of the IP at tt with no
+load is 0.773 uA against 1 uA: 0.036 uA into the analog pins, settled 1 ms after the enable
+falls, and 0.737 uA for the controller from the kit's tt Liberty with the 50 MHz clock running
+at its input (OpenSTA on the synthesised netlist). Nearly all of the controller's share is its
+clock gate's own clock pin. The clock input's capacitance is charged by the clock's driver and is
+not counted.
+
+The pass array still leaks in power-down, into whatever the load allows:
+
+.. list-table:: Pass-array leakage with GATE at VIN (make review, pass_leak.txt)
+   :header-rows: 1
+
+   * - VOUT
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - ss_hot
+   * - 0 V
+     - 0.10 uA
+     - 0.06 nA
+     - 160 uA
+     - 29 uA
+     - 1.8 uA
+   * - 1.2 V
+     - 3.8 nA
+     - below 0.01 nA
+     - 16.3 uA
+     - 5.1 uA
+     - 0.33 uA
+
+After a power-down release with 1 mA (1.2 kohm) and 200 pF, VOUT comes within 30 mV of 1.2 V
+3.0 to 5.3 us after the release, and READY rises 7.995 us after it at every corner, with VOUT
+0.6 to 5.6 mV from 1.2 V (rows wakeup_time and wakeup_error; the controller runs in Icarus
+through d_cosim and drives the core through kit buffers).
+
+Controller
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Reset
+     - Notes
+   * - trim
+     - 4
+     - 8
+     - Written from TRIM_DATA when TRIM_WE is high at a CLK edge.
+   * - release synchroniser
+     - 2
+     - 0
+     - Clears asynchronously while EN is low, PD is high or RST_N is low.
+   * - ready count and READY
+     - 10
+     - 0
+     - Counts from the synchronised release; clears with the synchroniser.
+
+The core enable is EN and not PD, with no clock on the path. The clock passes the kit's
+integrated clock gate, enabled by the core enable or a trim write. The routed controller meets
+timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate:
+worst setup slack 3.14 ns and hold slack 0.16 ns, with no routing violation (963 um2 of cells
+in a 50 by 50 um block). Its testbench around the regulator model runs 73 checks, including
+trim writes while regulating, PD entry and exit, EN low while READY is high, a 10 ns PD pulse
+between two clock edges and a reset with PD low, and none fails.
+
+Real-number model
+-----------------
+
+model/flareg_model.sv is a SystemVerilog real-number model for chip simulation. Its states are
+VOUT, GATE, VC, the mirrored M1 current with the mirrors' delay, the bias and soft start, and the
+slew sink's own three: the sink's source node on Ct1, the Ct2 mirror's diode and the sink's gate
+with its lag. It has the 1 ohm supply feed, the low-I1 pull-down, Ib, the kick from VOUT into
+the amplifier with its own share for each sense, the trim and the enable. Its parameters come from block simulations that the model bench
+runs on the extracted core at the same corner, and its default values are the fit at tt.
+
+.. list-table:: Load step at tt, model against the extracted core (signoff run, model bench)
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+   * - Undershoot (mV)
+     - 101.4
+     - 110.9
+   * - Overshoot (mV)
+     - 174.1
+     - 150.1
+   * - Recovery after the rising step (ns)
+     - 138.6
+     - 67.6
+   * - Recovery after the falling step (ns)
+     - 258.1
+     - 103.8
+
+The undershoot agrees within 9.5 mV (row model_undershoot, 20 mV). The model's sink matches the
+transistors' within 9.6 % of its peak at the fitting ramps of 4 and 16 mV/ns and 7.6 % at the
+8 mV/ns check. Recovery in the model is about twice as slow, because its amplifier is first
+order; use it for deviation and timing of the order of 100 ns, not for settling within 12 mV.
+
+Plain FVF baseline
+------------------
+
+A plain FVF with the same pass array, control stage and bias, M1's gate held at a fixed
+0.595 V, and no boost amplifier or slew boost (make baseline, doc/review/baseline.txt, schematic
+at tt; flareg's side also schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - flareg
+     - Plain FVF
+   * - DC error at 1 mA, tt / ss_cold / ff_hot / fs_hot / ss_hot (mV)
+     - -2.4 / -1.9 / -0.7 / -1.1 / -4.8
+     - -1.8 / +159.0 / -182.1 / -274.6 / -48.9
+   * - Load regulation, 1 to 20 mA (mV/mA)
+     - 0.153
+     - 0.329
+   * - Undershoot (mV)
+     - 103.0
+     - 263.7
+   * - Overshoot (mV)
+     - 123.4
+     - 245.4
+   * - Recovery after the rising / falling step (ns)
+     - 60.3 / 100.9
+     - 241.8 / 406.1
+   * - Phase margin at 0.1 / 1 / 20 mA (deg)
+     - 66.3 / 54.8 / 91.3
+     - 41.6 / 81.6 / 94.4
+
+The baseline's reference is set at tt, so its error there is small by construction; nothing
+corrects M1's Vsg at the other corners.
+
+Area
+----
+
+The drawn core is 272 by 352 um (95,859 um2, layout), of which the MIM capacitors take about
+40,000 um2. The rest of the IP is estimated: the pass array about 2,500 um2 (240 fingers of
+5 um), the divider with its trim taps and switches about 2,400 um2, and the controller block
+2,500 um2 (routed). The whole IP is about 103,000 um2, before the wiring between the blocks.
+
+Curves
+------
+
+.. figure:: plots/loadstep_tt.png
+
+   Load step 1 to 20 to 1 mA in 20 ns at tt (make plots).
+
+.. figure:: plots/startup_tt.png
+
+   Enable start-up at tt (make plots).
+
+.. figure:: plots/loop_tt.png
+
+   Main-loop gain and phase at 0.1, 1 and 20 mA at tt, extracted core (make plots).
+
+.. figure:: plots/psr_tt.png
+
+   Supply rejection at 20 mA at tt, extracted core (make plots). It falls below 0 dB near
+   20 MHz, where ripple on VIN reaches VOUT slightly amplified.
+
+.. figure:: plots/wakeup_tt.png
+
+   Wake-up from power-down with READY at tt (make plots).
+
+.. figure:: plots/layout.png
+
+   The drawn core.

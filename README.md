@@ -47,35 +47,45 @@ and ss_hot (1.62 V, 125 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | From |
 |---|---|---|---|---|---|---|---|
-| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 110.8 | 103.7 | 125.1 | 127.5 | 131.4 | extracted |
-| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 148.7 | 152.0 | 154.7 | 192.5 | 155.4 | extracted |
-| recovery_up, within 12 mV (ns) | at most 300 | 67.6 | 83.9 | 103.5 | 168.2 | 77.3 | extracted |
-| recovery_down, within 12 mV (ns) | at most 300 | 105.5 | 154.0 | 225.4 | 146.4 | 176.7 | extracted |
-| vout_dc at 1 mA, 1.62 and 1.98 V, no mismatch (V) | 1.17 to 1.23 | 1.1972, 1.1980 | 1.1982, 1.1991 | 1.1983, 1.1993 | 1.1985, 1.1993 | 1.1952, 1.1953 | extracted (make review) |
-| vout_dc, 30 mismatch samples at both supplies (V) | 1.17 to 1.23 | 1.176 to 1.207 | | | | | extracted |
-| load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.154 | 0.155 | 0.214 | 0.235 | 0.121 | extracted |
-| iq, no load (uA) | at most 300 | 228.9 | | | | | extracted |
-| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 65.2, 56.1, 93.1 | 61.2, 65.0, 93.7 | 83.7, 53.4, 88.5 | 70.6, 56.7, 97.5 | 60.8, 48.7, 92.1 | extracted |
-| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 66.3, 54.8, 91.3 | 62.5, 62.9, 93.3 | 84.7, 52.4, 82.6 | 71.8, 55.8, 95.9 | 62.2, 47.7, 87.1 | schematic (make review) |
-| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 65.2, 56.1, 93.1 | 61.2, 65.0, 93.7 | 83.7, 53.4, 88.5 | 70.6, 56.7, 97.5 | 60.8, 48.7, 92.1 | extracted |
-| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 71.0, 83.7, 85.7 | 86.7, 96.3, 96.6 | 69.5, 74.5, 77.7 | 76.1, 85.5, 88.7 | 60.3, 77.7, 81.2 | extracted |
-| psr_10k at 20 mA (dB) | at least 40 | 49.2 | 44.4 | 53.5 | 47.3 | 54.5 | extracted |
-| function_tt and function (mV) | at most 30 | 5.3 | 4.8 | 4.7 | 6.0 | 7.1 | extracted |
-| startup_time at 1 mA (us) | at most 10 | 4.87 | 6.36 | 4.01 | 6.58 | 3.87 | extracted |
+| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 110.9 | 103.8 | 125.3 | 127.6 | 131.5 | extracted |
+| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 150.1 | 152.1 | 156.8 | 193.1 | 156.1 | extracted |
+| recovery_up, within 12 mV (ns) | at most 300 | 67.6 | 83.9 | 63.7 | 165.6 | 81.4 | extracted |
+| recovery_down, within 12 mV (ns) | at most 300 | 103.8 | 146.0 | 233.0 | 143.0 | 177.3 | extracted |
+| vout_dc at 1 mA, 1.62 and 1.98 V, no mismatch (V) | 1.17 to 1.23 | 1.1975, 1.1983 | 1.1985, 1.1995 | 1.1984, 1.1995 | 1.1986, 1.1995 | 1.1955, 1.1957 | extracted (make review) |
+| vout_dc, 30 mismatch samples at both supplies (V) | 1.17 to 1.23 | 1.177 to 1.210 | | | | | extracted |
+| load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.153 | 0.155 | 0.213 | 0.235 | 0.121 | extracted |
+| iq, no load (uA) | at most 300 | 228.6 | | | | | extracted |
+| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 65.6, 56.6, 93.1 | 61.1, 65.3, 93.7 | 84.2, 53.9, 88.4 | 70.7, 57.1, 97.5 | 60.9, 49.2, 92.0 | extracted |
+| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 66.5, 55.3, 91.2 | 62.2, 63.2, 93.3 | 85.2, 53.1, 82.5 | 71.8, 56.1, 95.9 | 61.8, 48.1, 87.0 | schematic (make review) |
+| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 65.6, 56.6, 93.1 | 61.1, 65.3, 93.7 | 84.2, 53.9, 88.4 | 70.7, 57.1, 97.5 | 60.9, 49.2, 92.0 | extracted |
+| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 70.0, 82.6, 84.7 | 86.4, 96.0, 96.6 | 68.1, 73.1, 76.3 | 75.5, 84.9, 88.2 | 59.5, 76.8, 80.4 | extracted |
+| psr_10k at 20 mA (dB) | at least 40 | 49.5 | 44.6 | 54.0 | 47.7 | 55.2 | extracted |
+| function_tt and function (mV) | at most 30 | 5.0 | 4.5 | 4.5 | 5.9 | 6.8 | extracted |
+| startup_time at 1 mA (us) | at most 10 | 4.80 | 6.08 | 3.98 | 6.57 | 3.86 | extracted |
 | startup_peak at 1 mA (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
 | bias_startup (us) | at most 5 | 0.069 | 0.090 | 0.062 | 0.097 | 0.133 | schematic |
-| stretch: undershoot_120 (mV) | at most 120 | 110.8 | 103.7 | 125.1, missed | 127.5, missed | 131.4, missed | extracted |
+| stretch: undershoot_120 (mV) | at most 120 | 110.9 | 103.8 | 125.3, missed | 127.6, missed | 131.5, missed | extracted |
 | stretch: overshoot_120 (mV) | at most 120 | missed at every corner | | | | | extracted |
-| stretch: psr_1m (dB) | at least 20 | 10.1, missed | 7.1, missed | 14.0, missed | 6.5, missed | 15.7, missed | extracted |
-| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 161 | 126 | 206 | 177 | 198 | extracted |
+| stretch: psr_1m (dB) | at least 20 | 10.3, missed | 7.4, missed | 14.3, missed | 6.6, missed | 16.2, missed | extracted |
+| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 165 | 130 | 211 | 181 | 205 | extracted |
 | stretch: core_area (um2) | none | 95,859 | | | | | layout |
-| model_undershoot, trim_residual, powerdown_current, wakeup_*, logic_*, flow_* | | | | | | | not built, pending |
+| model_undershoot, model against transistors at tt (mV) | at most 20 | 9.5 | | | | | model |
+| trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.15 to 2.08 | | | | | extracted |
+| powerdown_current, every pin, no load (uA) | at most 1 | 0.773 | | | | | extracted, controller from Liberty |
+| wakeup_time, release to READY at 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 | extracted |
+| wakeup_error, VOUT at READY (mV) | at most 30 | 2.7 | 3.0 | 0.6 | 5.6 | 4.6 | extracted |
+| logic_bench and logic_reset, failures and unknown outputs | 0 | 0, 0 | | | | | RTL and model |
+| flow_setup and flow_hold at slow and fast with 5 % derate (ns), flow_violations | at least 0, 0 | 3.14, 0.16, 0 | | | | | routed controller |
+
+The datasheet, doc/datasheet.rst, has every row at every corner (its table is generated from the
+last sign-off values by `make datasheet`), the pins, the trim, power-down and wake-up, the
+controller, the model against the transistors, the plain-FVF baseline, the area and the curves.
 
 The project adds rows of its own, all in the same run. Start-up with no load, into 60 ohm, and
 after EN is held low for 200 ns settles within 6.6 us at every corner and rises no more than
-0.005 mV above its final value. While EN is low the VREF pin draws at most 3.4 nA. The 30
-mismatch samples of iq at tt run from 201.0 to 256.6 uA. One project row is missed: after EN is
-held low for 1 us with the output charged, VOUT falls 17 to 288 mV below its value at the
+0.005 mV above its final value. While EN is low the VREF pin draws at most 1.7 nA. The 30
+mismatch samples of iq at tt run from 200.7 to 256.3 uA. One project row is missed: after EN is
+held low for 1 us with the output charged, VOUT falls 18 to 291.5 mV below its value at the
 release (worst at ss_cold with 0.1 mA) against 20 mV. The Miller capacitor couples GATE's
 return from VIN onto the output before the pass array conducts, and three recorded attempts
 did not meet the row, so it stands in signoff/pending with its figure.
@@ -103,7 +113,8 @@ in a band on the left, with the port columns on metal 4 at the left edge.
 ## Use
 
 Two commands do all the set-up and the work on a fresh machine of this kind, which comes with
-ngspice 45, Magic, netgen, KLayout, the sign-off command and the sky130A PDK under $PDK_ROOT
+ngspice 45, Magic, netgen, KLayout, Icarus Verilog, Yosys, OpenSTA, OpenROAD with its flow under
+$FLOW_HOME (/opt/orfs/flow), the sign-off command and the sky130A PDK under $PDK_ROOT
 (/opt/pdk). Both install tclsh from Debian when it is missing and stop with a clear message when
 anything else is.
 
@@ -113,27 +124,29 @@ anything else is.
 `make sim BENCH=loop CORNER=ff_hot` runs one bench at one corner, and stops with a clear error
 for a bench or corner that does not exist. `make blocks` runs each block's own short bench,
 `make review` runs the design-review cases, `make mismatch` the 30-sample spreads and
-`make crossings` the crossings, and each keeps its output in doc/review. `make plots` draws
-doc/plots/*.png from those runs with gnuplot (Debian's gnuplot-nox, installed when missing; the
-script is doc/plots/plots.gp) and the layout picture with KLayout's Python module
-(doc/plots/layout.py, run with $PYTHON_EXE). `.ci/run` installs the Debian packages it uses and
-calls `make test`.
+`make crossings` the crossings, and each keeps its output in doc/review. `make model` runs the
+model bench at tt, `make baseline` the plain-FVF baseline (doc/review/baseline.txt), and
+`make datasheet` writes the datasheet's table from the last sign-off runs. `make plots` draws
+doc/plots/*.png from runs with gnuplot (Debian's gnuplot-nox, installed when missing; the
+scripts are doc/plots/*.gp, with doc/plots/loop_table.tcl for the loop gain) and the layout
+picture with KLayout's Python module (doc/plots/layout.py, run with $PYTHON_EXE). `.ci/run`
+installs the Debian packages it uses and calls `make test`.
 
 ![Load step at tt](doc/plots/loadstep_tt.png)
 
 The project needs the sign-off command `signoff`, installed on the machine. It judges every row
 at every corner. Only a last line of SIGNOFF PASS is signed off. signoff/flareg_core.toml ends
-with SIGNOFF PASS. signoff/flareg.toml ends with SIGNOFF OPEN: everything that fails is on
-signoff/pending, which holds the re-enable row and the parts not built yet (the real-number
-model, the trim, power-down and its controller, the plain-FVF baseline, and the planted faults
-that wait for those parts).
+with SIGNOFF PASS. signoff/flareg.toml ends with SIGNOFF OPEN: the one row that fails, the re-enable drop,
+is on signoff/pending as out of reach after three recorded attempts, with its best figure.
 
 ## Benches
 
 Each bench is a plain ngspice deck in benches/, listed in signoff/flareg.benches.toml. The supply
 comes from {vdd} through 1 ohm and 1 nH, VREF through 10 kohm, EN with a 1 ns edge through
 1 kohm, and the load is a current source with 20 ns edges beside 200 pF. The transient measures
-are computed by benches/measure.tcl, whose tests are in tests/. CPU time at tt with the
+are computed by benches/measure.tcl, whose tests are in tests/. The model, trim, controller and
+flow benches are commands (model/fit.tcl, benches/trim.tcl, benches/ctrl_sim.tcl, flow/run.tcl)
+that write and run their own decks or tools. CPU time at tt with the
 extracted core, from `signoff sim` on this machine (one ngspice thread a run, including about
 0.5 s of signoff's own start-up), for all the runs a bench makes at tt:
 
@@ -152,6 +165,12 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | noise | vn_uvrms | 1 | 6.6 s |
 | psr | psr_10k_db psr_1m_db | 1 | 5.8 s |
 | bias | t_start_us ibias_ua iq_bias_ua | 1 | 3.0 s |
+| model | block fits, both load steps, the parameters | 1 | 99 s |
+| trim | residual_mv code untrimmed_mv step_mv | 30 samples | 174 s |
+| powerdown | each pin's current, analog_ua, ctrl_pd_ua, current_ua | 1 | 31 s |
+| wakeup | t_ready_us error_at_ready_mv t_near_us | 1 | 26 s |
+| ctrl_sim | unknown_outputs failures checks | 1 | 25 s |
+| ctrl_flow | setup_slack_ns hold_slack_ns violations | 1 | 54 s |
 
 `make layout` takes 5.8 s. The whole CI run (.ci/run in a fresh clone with an empty HOME: the
 Debian packages, the layout, `signoff run` on signoff/flareg_core.toml with DRC, LVS, extraction,
