@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [file normalize [info script]]] files.tcl]
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval trim {
     variable target 1.2        ;# V at 1 mA
@@ -8,7 +9,6 @@ namespace eval trim {
     variable lowest_code 0
     variable highest_code 15
     variable same_draw 1e-4    ;# relative spread of the divider fingerprint within a sample
-    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # ERRORS AND NUMBERS
@@ -17,14 +17,10 @@ proc trim::fail {message} {
     return -code error -errorcode TRIM $message
 }
 
+# The project's own number reader, with this script's error code.
 proc trim::number {text what} {
-    variable number_pattern
-    if {![regexp $number_pattern $text]} {
-        fail "$what must be a number, not \"$text\""
-    }
-    scan $text %f value
-    if {abs($value) > 1e300} {
-        fail "$what is out of range: $text"
+    if {[catch {measure::number $text $what} value]} {
+        fail $value
     }
     return $value
 }

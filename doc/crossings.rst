@@ -65,8 +65,8 @@ crossings of the first circuit and are now sign-off corners (fs_hot and ss_hot).
 Regulator
 ---------
 Every binding row holds at every crossing. The tightest are the margin at 1 mA at sf_hot
-(49.7 degrees, against 45), the supply rejection at sf_cold (42.8 dB, against 40) and the
-overshoot with fast transistors, hot, at the low supply (184.3 mV, against 200).
+(50.3 degrees, against 45), the supply rejection at sf_cold (42.9 dB, against 40) and the
+overshoot with fast transistors, hot, at the low supply (185.2 mV, against 200).
 
 .. list-table::
    :header-rows: 1
@@ -82,76 +82,76 @@ overshoot with fast transistors, hot, at the low supply (184.3 mV, against 200).
      - Start-up (us)
    * - sf_cold
      - 103.0
-     - 143.5
-     - 83
-     - 135
-     - 63.9
-     - 42.8
-     - 1.1990
-     - 5.09
+     - 144.1
+     - 84
+     - 132
+     - 64.3
+     - 42.9
+     - 1.1995
+     - 4.83
    * - fs_cold
      - 102.1
-     - 153.8
+     - 153.9
      - 69
-     - 122
-     - 61.2
-     - 48.1
-     - 1.1944
-     - 4.85
+     - 117
+     - 61.4
+     - 48.3
+     - 1.1946
+     - 4.78
    * - tt_cold
      - 102.3
-     - 146.2
+     - 146.7
      - 75
-     - 122
-     - 62.2
-     - 45.8
-     - 1.1963
-     - 4.90
+     - 119
+     - 62.5
+     - 46.0
+     - 1.1966
+     - 4.78
    * - sf_hot
-     - 130.8
-     - 149.7
-     - 85
-     - 170
-     - 49.7
-     - 53.0
-     - 1.1940
-     - 3.94
+     - 130.9
+     - 150.8
+     - 90
+     - 174
+     - 50.3
+     - 53.5
+     - 1.1944
+     - 3.93
    * - fs_hot_nominal
      - 130.1
-     - 183.2
-     - 139
-     - 120
-     - 54.9
-     - 48.7
-     - 1.1996
-     - 5.24
+     - 183.9
+     - 137
+     - 262
+     - 55.3
+     - 49.0
+     - 1.1997
+     - 5.23
    * - ff_hot_1v62_passives_high
-     - 127.1
-     - 184.3
-     - 159
-     - 145
-     - 58.2
-     - 47.7
-     - 1.1963
-     - 6.68
+     - 127.2
+     - 185.2
+     - 151
+     - 142
+     - 58.7
+     - 48.1
+     - 1.1964
+     - 6.65
    * - ff_hot_1v98_passives_high
      - 122.1
-     - 177.2
-     - 145
+     - 178.7
+     - 139
      - 138
-     - 55.4
-     - 50.0
-     - 1.1974
-     - 6.60
+     - 55.9
+     - 50.5
+     - 1.1976
+     - 6.54
    * - ss_cold_1v98_passives_low
-     - 96.2
-     - 125.6
+     - 96.3
+     - 127.0
      - 51
-     - 90
-     - 53.8
-     - 49.0
-     - 1.2009
-     - 3.51
+     - 88
+     - 54.3
+     - 49.2
+     - 1.2014
+     - 3.14
 
 Blocks
 ------
@@ -246,8 +246,9 @@ and is not a regulation error.
      - 1.189
      - 0.000
 
-The divider's ratio is 0.5 to four places at every passive corner and both temperatures, and
-its current runs from 8.7 uA (high passives, 125 C) to 11.7 uA (low passives, 125 C).
+At code 8 the divider's ratio lies between 0.49981 and 0.49996 at every passive corner and both
+temperatures, its current runs from 8.4 uA (high passives, 125 C) to 11.3 uA (low passives,
+125 C), and a trim step is 4.60 to 4.74 mV at VOUT.
 
 No crossing missed a row or stopped a block, so none is kept as a project row. The release
 boost's leakage at these crossings is in the design review.

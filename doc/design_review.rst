@@ -122,7 +122,7 @@ Findings
      - 50 kohm and 1 pF from VC to VSS (9 degrees at the same Miller capacitor), a PMOS
        mirror of 20 um and an NMOS mirror of L = 0.35 um in the FVF stage, 16 Miller units.
      - Rows phase_margin and core_phase_margin at ss_hot: 49.2 degrees extracted, 48.1 on the
-       schematic (loop_schematic.txt). make crossings: 49.7 degrees at sf_hot.
+       schematic (loop_schematic.txt). make crossings: 50.3 degrees at sf_hot.
    * - 14
      - recovery_up at ff, 1.62 V, 125 C with high and nominal passives (787 and 349 ns).
      - serious
@@ -136,7 +136,7 @@ Findings
      - moderate
      - The tail device keeps 0.28 V (case 12), and the folding mirror runs from VOUT: from
        VIN its drain-source change cost 13 to 17 dB.
-     - Row psr_10k (44.6 dB worst, ss_cold). make crossings: 42.8 dB at sf_cold.
+     - Row psr_10k (44.6 dB worst, ss_cold). make crossings: 42.9 dB at sf_cold.
    * - 16
      - Mismatch at tt: iq 177 to 263 uA, margin at 1 mA 47.4 to 52.0 degrees, overshoot 149
        to 172 mV over 30 samples.

@@ -17,7 +17,9 @@ with only 200 pF on chip, from a 1.62 to 1.98 V input over -40 to 125 C.
        │   flareg_amp:   VREF (soft start) +, VFB - into NMOS diodes, folded onto VC_AMP,
        │                 M1 replica as load, release kick from VOUT, RC damping on VC
        │   flareg_bias:  beta multiplier on res_high_po, start-up, EN inverter ─► VBN, VBP, ENB
-       └── flareg_divider: VOUT ─ 6 x 10 kohm (0.4 pF across) ─ VFB ─ 6 x 10 kohm ─ VSS
+       └── flareg_divider: VOUT ─ 6 x 10 kohm (0.4 pF across) ─ 16 trim taps ─ 6 x 10 kohm ─ VSS,
+                           the taps selected into VFB, both ends cut in power-down
+ flareg_ctrl (rtl/): EN, PD ─► core enable;  TRIM_DATA, TRIM_WE ─► trim[3:0];  READY after 400 clocks
 ```
 
 In steady state the mirrored M1 current K·I1 equals the GATE sink, so M1 runs at a fixed current
@@ -28,12 +30,21 @@ keeps its headroom at the skew corners and the supply stays out of the output. I
 diode replica of M1 sourced from VOUT, which puts the balanced output at VOUT - Vsg1 at every
 corner. A 29 pF Miller capacitor from VOUT to GATE compensates the main loop, with 50 kohm and
 1 pF from VC to VSS damping the boost loop. On a rising load the slew boost sinks about 1 mA
-from GATE within 4 ns, and a pull-down that acts while I1 is below two thirds of its standing
-value moves the rest of the gate charge. On a falling load VOUT kicks the amplifier through
+from GATE within 4 ns, and a pull-down that acts while I1 is below three quarters of its
+standing value moves the rest of the gate charge. On a falling load VOUT kicks the amplifier through
 3.6 pF so that VC falls within a few ns, and a regular-threshold device beside M1, off at the
 operating point, adds up to 2 mA to the mirror so that GATE rises fast. A soft start on the
 amplifier's copy of VREF keeps the loop closed through start-up, and while EN is low the ramp
 and VC follow VFB, so a re-enable starts from the present output.
+
+A controller (rtl/flareg_ctrl.sv, 50 MHz, asynchronous reset) holds a 4-bit trim code (reset
+value 8) that picks one of 16 divider taps through transmission gates, in steps of about 4.7 mV.
+The core runs while EN is high and PD is low, with no clock on that path; in power-down the
+pass gate goes to VIN, the bias, amplifier and soft-start string are off and the divider is cut
+at both ends, and the controller's clock is gated. READY rises on the 400th clock after the
+release, 8 us, when VOUT is within 30 mV of 1.2 V at every corner. model/flareg_model.sv is a
+real-number SystemVerilog model of the regulator whose parameters the model bench fits from
+block simulations of the extracted core at each corner.
 
 ## Results
 
@@ -173,7 +184,8 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | ctrl_flow | setup_slack_ns hold_slack_ns violations | 1 | 54 s |
 
 `make layout` takes 5.8 s. The whole CI run (.ci/run in a fresh clone with an empty HOME: the
-Debian packages, the layout, `signoff run` on signoff/flareg_core.toml with DRC, LVS, extraction,
-the loop at five corners and three loads and its fault, `signoff run` on signoff/flareg.toml with
-60 vout and 30 iq mismatch runs and two faults, and the unit tests) took 2 min 15 s on 8 cores
-and 10.6 min of CPU.
+Debian packages, the layout and the controller's co-simulation image, `signoff run` on
+signoff/flareg_core.toml with DRC, LVS, extraction, the loop at five corners and three loads and
+its fault, `signoff run` on signoff/flareg.toml with 60 vout, 30 iq and 30 trim mismatch runs,
+the model bench, the controller's flow and five faults, and the unit tests) took 4 min 2 s on
+8 cores and 24.4 min of CPU.
