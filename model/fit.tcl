@@ -57,14 +57,13 @@ foreach name {vout0 gate0 vc0 vfb0 vs0 vp0 vg0} {
 dict set params IQ [expr {-[dict get $op iq_a]}]
 
 # PASS ARRAY
-spice::run $setup pass pass_high [dict merge $point [list vout_pass [dict get $op vout0]]]
-spice::run $setup pass pass_low [dict merge $point [list vout_pass [expr {[dict get $op vout0] - 0.2}]]]
 # Both sweeps together, each point with its own source-drain voltage, so that the reverse
 # term of the EKV form carries the array into the linear region at 20 mA.
 set vsg {}
 set vsd {}
 set ip {}
 foreach {name vout_pass} [list pass_high [dict get $op vout0] pass_low [expr {[dict get $op vout0] - 0.2}]] {
+    spice::run $setup pass $name [dict merge $point [list vout_pass $vout_pass]]
     set data [table [file join $dir $name pass.dat]]
     foreach gate [column $data v(gate)] current [column $data i(vout)] {
         if {$current > 3e-5 && $current < 4e-2} {
@@ -185,8 +184,6 @@ spice::run $setup sink_mirror sink_mirror $point
 set data [table [file join $dir sink_mirror sink_mirror.dat]]
 set mirror_v {}
 set mirror_i {}
-set lift_i {}
-set lift_v {}
 set lift_max 0.0
 foreach t [times $data] p [column $data v(p)] i [column $data i(vp)] g1 [column $data v(g1)] {
     if {$t < 1.2e-6} {
@@ -415,6 +412,7 @@ foreach {role rate} {fit 4e6 check 8e6 fit 16e6} {
     }
     close $channel
     set peak [expr {max([measure::maximum $measured_delta], 1e-9)}]
+    dict set ramp_peaks $name $peak
     for {set j 0} {$j < [llength $lift_taus]} {incr j} {
         set column_j {}
         foreach row $model_i {
@@ -432,7 +430,6 @@ foreach {role rate} {fit 4e6 check 8e6 fit 16e6} {
             incr count
         }
         dict lappend ramp_errors $role$j [expr {sqrt($sum / $count) / $peak}]
-        dict set ramp_peaks $name $peak
     }
 }
 set fit_errors {}

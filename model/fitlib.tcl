@@ -132,6 +132,11 @@ proc fit::ekv_fit {vs is args} {
     set with_offset [dict get $options -offset]
     lassign [dict get $options -vt] vt_low vt_high
     lassign [dict get $options -n] n_low n_high
+    set weights {}
+    foreach i $is {
+        set scale_i [expr {max(abs($i), $floor)}]
+        lappend weights [expr {1.0 / ($scale_i * $scale_i)}]
+    }
     set best {}
     for {set pass 0} {$pass < 3} {incr pass} {
         set vt_step [expr {($vt_high - $vt_low) / 24.0}]
@@ -147,11 +152,6 @@ proc fit::ekv_fit {vs is args} {
                         set value [expr {$value - [ekv [expr {$v - $vt - $n * ($u + $d)}] 1.0 $n]}]
                     }
                     lappend shape $value
-                }
-                set weights {}
-                foreach i $is {
-                    set scale_i [expr {max(abs($i), $floor)}]
-                    lappend weights [expr {1.0 / ($scale_i * $scale_i)}]
                 }
                 if {$with_offset} {
                     set columns [list $shape [lrepeat [llength $vs] 1.0]]
