@@ -181,7 +181,7 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | powerdown | each pin's current, analog_ua, ctrl_pd_ua, current_ua | 1 | 31 s |
 | wakeup | t_ready_us error_at_ready_mv t_near_us | 1 | 26 s |
 | ctrl_sim | unknown_outputs failures checks | 1 | 25 s |
-| ctrl_flow | setup_slack_ns hold_slack_ns violations | 1 | 54 s |
+| ctrl_flow | setup_slack_ns hold_slack_ns violations | 1 | 54 s (timed as tclsh flow/run.tcl) |
 
 `make layout` takes 5.8 s. The whole CI run (.ci/run in a fresh clone with an empty HOME: the
 Debian packages, the layout and the controller's co-simulation image, `signoff run` on
