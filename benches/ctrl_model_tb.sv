@@ -54,6 +54,7 @@ module ctrl_model_tb;
         .vref (vref),
         .iload(iload),
         .en   (core_en),
+        .disch(1'b1),
         .trim (trim),
         .vin  (vin),
         .vout (vout),

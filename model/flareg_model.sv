@@ -151,6 +151,7 @@ module flareg_model #(
     input  real vref,
     input  real iload,
     input  logic en,                    // core enable
+    input  logic disch,                 // off state: 1 discharges VOUT, 0 holds it
     input  logic [3:0] trim,
     output real vin,
     output real vout,
