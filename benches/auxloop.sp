@@ -11,7 +11,7 @@ REN ENS EN 1k
 
 * REGULATOR WITH VC_AMP CUT FROM VC_M1
 * As flareg.spice, wire loads included, with the probe between the amplifier output and M1's gate.
-XCORE VIN 0 VOUT VFB VREF EN GATE VC_AMP VC_M1 flareg_core
+XCORE VIN 0 VOUT VFB VREF EN DISCH GATE VC_AMP VC_M1 flareg_core
 XPASS VIN GATE VOUT flareg_pass
 XDIV VOUT VFB 0 VIN EN TRIM0 TRIM1 TRIM2 TRIM3 flareg_divider
 CWG GATE 0 200f

@@ -11,8 +11,8 @@
 * REGULATOR WITH ITS PASS GATE CUT
 * As flareg_baseline.spice, wire loads included, with the probe between the FVF stage's GATE
 * and the pass array.
-XBIAS VIN 0 EN ENB VBN VBP flareg_bias
-XFVF VIN 0 VOUT VC GATE_CORE VBN VBP EN ENB flareg_fvf
+XBIAS VIN 0 EN DISCH ENB TRACK HOLD HOLDB DOFF VBN VBP flareg_bias
+XFVF VIN 0 VOUT VC GATE_CORE VBN VBP EN ENB HOLD HOLDB DOFF flareg_fvf
 XPASS VIN GATE_PASS VOUT flareg_pass
 CWG GATE_CORE 0 200f
 CWO VOUT 0 500f

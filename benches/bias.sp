@@ -11,7 +11,8 @@ VIQ vin vinb 0   $ block supply only, the loads sit on vin
 VEN endrive 0 pulse(0 {vdd} 200n 1n 1n 1 2)
 REN endrive en 1k
 
-XDUT vinb 0 en enb vbn vbp flareg_bias
+VDISCH disch 0 {vdd}
+XDUT vinb 0 en disch enb track hold holdb doff vbn vbp flareg_bias
 CENB enb 0 50f
 
 * NMOS UNIT LOADS

@@ -7,7 +7,7 @@
 VENS ENS 0 {vdd}
 REN ENS EN 1k
 
-XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
+XDUT VIN 0 VOUT VREF EN DISCH TRIM0 TRIM1 TRIM2 TRIM3 flareg
 
 * LOAD
 * The test current is injected at VOUT; the ratio does not depend on its size.

@@ -6,7 +6,7 @@
 VENS ENS 0 PWL(0 0 500n 0 501n {vdd})
 REN ENS EN 1k
 
-XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
+XDUT VIN 0 VOUT VREF EN DISCH TRIM0 TRIM1 TRIM2 TRIM3 flareg
 
 * LOAD
 * 1, 20, 1 and 0.1 mA plateaus with 20 ns edges, set in amperes by LOADSET. The load draws its

@@ -8,12 +8,13 @@ VSUP SUP 0 {vdd}
 RSUP SUP SUPL 1
 LSUP SUPL VIN 1n
 VENS ENS 0 {vdd}
+VDISCH DISCH 0 {vdd}
 REN ENS EN 1k
 * VC at the regulator's own value at tt, so VOUT settles near 1.2 V
 VVC VC 0 0.546
 
-XBIAS VIN 0 EN ENB VBN VBP flareg_bias
-XFVF VIN 0 VOUT VC GATE VBN VBP EN ENB flareg_fvf
+XBIAS VIN 0 EN DISCH ENB TRACK HOLD HOLDB DOFF VBN VBP flareg_bias
+XFVF VIN 0 VOUT VC GATE VBN VBP EN ENB HOLD HOLDB DOFF flareg_fvf
 XSLEW VIN 0 VOUT GATE VBN VBP EN ENB flareg_slew
 XPASS VIN GATE VOUT flareg_pass
 CLOAD VOUT 0 200p

@@ -6,7 +6,7 @@
 VENS ENS 0 {vdd}
 REN ENS EN 1k
 
-XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
+XDUT VIN 0 VOUT VREF EN DISCH TRIM0 TRIM1 TRIM2 TRIM3 flareg
 
 * LOAD
 * settled at 1 mA, rising edge at 3 us, falling edge at 6 us

@@ -5,10 +5,11 @@
 * SUPPLY, REFERENCE AND ENABLE
 * EN rises at 1 us, falls at 10 us and rises again at 11 us.
 .include supply.inc
+.param disch=0
 VENS ENS 0 PWL(0 0 1u 0 1.001u {vdd} 10u {vdd} 10.001u 0 11u 0 11.001u {vdd})
 REN ENS EN 1k
 
-XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
+XDUT VIN 0 VOUT VREF EN DISCH TRIM0 TRIM1 TRIM2 TRIM3 flareg
 
 * LOAD
 CLOAD VOUT 0 200p

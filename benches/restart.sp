@@ -8,7 +8,7 @@
 VENS ENS 0 PWL(0 0 1u 0 1.001u {vdd} 8u {vdd} 8.001u 0 8.2u 0 8.201u {vdd})
 REN ENS EN 1k
 
-XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
+XDUT VIN 0 VOUT VREF EN DISCH TRIM0 TRIM1 TRIM2 TRIM3 flareg
 
 * LOAD
 CLOAD VOUT 0 200p

@@ -7,7 +7,7 @@
 VENS ENS 0 PWL(0 0 1u 0 1.001u {vdd})
 REN ENS EN 1k
 
-XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
+XDUT VIN 0 VOUT VREF EN DISCH TRIM0 TRIM1 TRIM2 TRIM3 flareg
 
 * LOAD
 * The current load draws its full value only above 0.3 V, as a powered circuit would; a bare

@@ -14,3 +14,8 @@ VTRIM0 TRIM0 0 {vdd * (trim - 2 * floor(trim / 2))}
 VTRIM1 TRIM1 0 {vdd * (floor(trim / 2) - 2 * floor(trim / 4))}
 VTRIM2 TRIM2 0 {vdd * (floor(trim / 4) - 2 * floor(trim / 8))}
 VTRIM3 TRIM3 0 {vdd * (floor(trim / 8) - 2 * floor(trim / 16))}
+
+* OFF STATE
+* DISCH at its reset value 1, the output discharged while disabled; disch=0 holds it.
+.param disch=1
+VDISCH DISCH 0 {vdd * disch}

@@ -1,4 +1,4 @@
-.subckt flareg_amp VIN VSS VREF VFB VC_AMP VOUT VBN VBP EN ENB
+.subckt flareg_amp VIN VSS VREF VFB VC_AMP VOUT VBN VBP EN ENB TRACK HOLD
 
 * SOFT START
 * The amplifier's copy of VREF rises with a 1 us time constant, so that the loop stays closed
@@ -19,7 +19,7 @@ XCS2 VREFI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ ramp unit
 XCS3 VREFI VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ ramp unit
 * While disabled the ramp follows VFB, so an enable starts from the present output: from zero
 * on a cold start, and from the regulated value when EN is lowered only briefly.
-XSS VREFI ENB VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSS VREFI TRACK VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAIL
 * two bias units, 20 uA, with the pair's wells on the tail for 0.28 V of headroom at sf, -40 C
@@ -63,7 +63,9 @@ XCV RV3 VSS sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 * M1 REPLICA
 * near M1's current density on about 1/30 of its current, so the balanced output is VOUT - Vsg1
 * and the gain is gm of the pair over gm of the replica; the long L makes up for its small W
-XMR VC_AMP VC_AMP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR VC_AMP VC_AMP RSRC VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=1.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cut in the hold state, where with VC_AMP at VFB it drew about 1 uA from a held output
+XMRS RSRC HOLD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * the replica's current leaves through a long bias device, about 1/10 of a unit
 XMX VC_AMP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -75,4 +77,6 @@ XSR DR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 * GATE low: with the pass array's leakage charging the idle output to 1.3 V at ff, 125 C,
 * VOUT then rose 257 mV above its final value.
 XSC VC_AMP ENB VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The feedback mirror's gate goes to VOUT while disabled, so that XMPO cannot leak from VOUT.
+XPU PD EN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends flareg_amp

@@ -1,4 +1,4 @@
-.subckt flareg_bias VIN VSS EN ENB VBN VBP
+.subckt flareg_bias VIN VSS EN DISCH ENB TRACK HOLD HOLDB DOFF VBN VBP
 
 * ENABLE INVERTER
 XMI1 ENB EN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ ENB fans out to ten gates
@@ -32,5 +32,40 @@ XMS2 STACK VBN VIN VIN sky130_fd_pr__pfet_01v8 W=0.42 L=20 nf=1 ad=0.1218 as=0.1
 XMS3 KICK VBN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ outruns the pull-up early
 XMS4 VBP KICK TAIL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   $ start-up device, weak to limit overshoot
 XMS5 TAIL EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ short enable switch
+
+* OFF-STATE LOGIC
+* HOLD is high while disabled with DISCH low, DOFF while disabled with DISCH high.
+XMJ1 DISCHB DISCH VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMJ2 DISCHB DISCH VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH1 HS1 EN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NOR pull-ups stacked, twice as wide
+XMH2 HOLD DISCH HS1 VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMH3 HOLD EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMH4 HOLD DISCH VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMK1 HOLDB HOLD VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the Miller switch's NMOS
+XMK2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 DS1 EN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD4 DOFF DISCHB DS1 VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD5 DOFF EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD6 DOFF DISCHB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* TRACKING DELAY
+* TRACK stays high for about 300 ns after EN rises, so that the soft-start ramp and VC follow
+* the reconnected divider before they are released. While disabled the string is open and VFB
+* drifts, so a ramp released at the enable edge started from a stale VFB.
+XMT1 DLY EN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ recharges DLY at once on a disable
+XMT2 DLR EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRT1 DLY DLR1 VSS sky130_fd_pr__res_high_po W=0.35 L=40   $ eight give about 290 kohm
+XRT2 DLR1 DLR2 VSS sky130_fd_pr__res_high_po W=0.35 L=40
+XRT3 DLR2 DLR3 VSS sky130_fd_pr__res_high_po W=0.35 L=40
+XRT4 DLR3 DLR4 VSS sky130_fd_pr__res_high_po W=0.35 L=40
+XRT5 DLR4 DLR5 VSS sky130_fd_pr__res_high_po W=0.35 L=40
+XRT6 DLR5 DLR6 VSS sky130_fd_pr__res_high_po W=0.35 L=40
+XRT7 DLR6 DLR7 VSS sky130_fd_pr__res_high_po W=0.35 L=40
+XRT8 DLR7 DLR VSS sky130_fd_pr__res_high_po W=0.35 L=40
+XCT1 DLY VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ one core unit, 1.8 pF
+XMT3 TRACKB DLY VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ long, limits the crowbar on the slow edge
+XMT4 TRACKB DLY VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMT5 TRACK TRACKB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT6 TRACK TRACKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends flareg_bias

@@ -1,17 +1,18 @@
-.subckt flareg_fvf VIN VSS VOUT VC_M1 GATE VBN VBP EN ENB
+.subckt flareg_fvf VIN VSS VOUT VC_M1 GATE VBN VBP EN ENB HOLD HOLDB DOFF
 
 * CONTROL TRANSISTOR AND CASCODE
 * M1 at about 38 uA, lvt so that VC clears the amplifier's NMOS load at ss, -40 C, and narrow so that
 * its Vsg keeps the amplifier's output device saturated at ff, 125 C
 XM1 D1 VC_M1 VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=7.16 ps=14.32
-* cascode gate at VSS, so D1 sits one Vsg above ground and M1 keeps 0.5 V of Vsd
-XMC D2 VSS D1 VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=24.3 ps=36.4
+* cascode gate at VSS, so D1 sits one Vsg above ground and M1 keeps 0.5 V of Vsd. HOLD takes it
+* to VIN in the hold state, so that M1 draws nothing from a held output.
+XMC D2 HOLD D1 VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 ad=5.8 as=8.7 pd=24.3 ps=36.4
 
 * RELEASE BOOST
 * Regular-Vt device on M1's gate. At the operating point its Vsg is 0.45 to 0.8 V, below threshold,
 * so the loop gain is unchanged. When VOUT jumps and the amplifier drives VC to its rail it adds
 * 1 to 2 mA to the mirror input. The drain goes to D2 because the cascode drops out at that current.
-XM1B D2 VC_M1 VOUT VOUT sky130_fd_pr__pfet_01v8 W=80 L=0.2 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28   $ L 0.2 holds the ff, 125 C leakage near 20 uA, L 0.15 leaked three times as much
+XM1B D2 VCB VOUT VOUT sky130_fd_pr__pfet_01v8 W=80 L=0.2 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28   $ L 0.2 holds the ff, 125 C leakage near 20 uA, L 0.15 leaked three times as much
 
 * NMOS MIRROR 2:1
 * The whole K = 0.5 is taken here, so the PMOS diode carries I1/2 instead of I1.
@@ -48,22 +49,22 @@ XMSB GATE Y VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10
 * the worst load, above 45 degrees at ss, 1.62 V, 125 C (42 without the damping). More would
 * slow the release at fs, 1.62 V, 125 C past the overshoot limit. Drawn as 16 units of 30 um,
 * the largest the kit's generator draws.
-XCM1 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM2 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM3 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM4 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM5 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM6 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM7 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM8 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM9 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM10 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM11 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM12 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM13 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM14 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM15 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
-XCM16 VOUT GATE sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM1 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM2 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM3 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM4 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM5 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM6 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM7 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM8 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM9 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM10 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM11 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM12 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM13 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM14 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM15 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
+XCM16 VOUT CMP sky130_fd_pr__cap_mim_m3_1 W=30 L=30   $ Miller unit
 
 * DISABLE
 * GATE and the PMOS mirror to VIN while EN is low, to turn the pass device off
@@ -73,4 +74,23 @@ XSY Y ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 * While disabled, VC is held at VFB and M1 still conducts from a charged output. Holding D2 at
 * VSS stops the NMOS mirror, which would otherwise draw M1's current from VIN through XSD.
 XSN D2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* MILLER SWITCH
+* The Miller capacitor's GATE plate is cut in the hold state and keeps its charge, so GATE's
+* return to VIN does not lift a held output and its fall at the enable does not drag it down.
+* lvt on both sides, because at ss, -40 C GATE idles near 0.8 V, where regular devices leave a gap.
+XMWN CMP HOLDB GATE VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ about 100 ohm with the PMOS, zero near 50 MHz
+XMWP CMP HOLD GATE VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+
+* RELEASE BOOST GATE
+* The release boost follows VC_M1 while enabled. While disabled its gate goes to VOUT, because
+* with VC_M1 at VFB it would drain a held output at up to 20 uA at ff, 125 C.
+XMGN VC_M1 EN VCB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGP VC_M1 ENB VCB VOUT sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMGU VCB EN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT DISCHARGE
+* about 150 ohm at 1.62 V: 200 pF below 0.1 V within 0.2 us, and 25 mV against the pass array's
+* 160 uA of leakage at ff, 125 C
+XDIS VOUT DOFF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 .ends flareg_fvf

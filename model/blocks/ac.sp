@@ -1,6 +1,7 @@
 * node capacitances at the operating point, for the model fit
 VIN VIN 0 {vdd}
 VEN EN 0 {vdd}
+VDISCH DISCH 0 {vdd}
 VREF VREF 0 {vref}
 VFB VFB 0 {vfb0}
 VOUT VOUT 0 {vout0} ac 1
@@ -10,7 +11,7 @@ VCM VCM 0 {vc0}
 VS S 0 {vs0} ac 0
 VP P 0 {vp0} ac 0
 VG1 G1 0 {vg0} ac 0
-XCORE VIN 0 VOUT VFB VREF EN GATE VCA VCM S P G1 flareg_core_probe
+XCORE VIN 0 VOUT VFB VREF EN DISCH GATE VCA VCM S P G1 flareg_core_probe
 XPASS VIN GATE VOUT flareg_pass
 @WIRES@
 

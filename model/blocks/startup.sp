@@ -2,7 +2,7 @@
 .include @ROOT@/benches/supply.inc
 VENS ENS 0 PWL(0 0 1u 0 1.001u {vdd})
 REN ENS EN 1k
-XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
+XDUT VIN 0 VOUT VREF EN DISCH TRIM0 TRIM1 TRIM2 TRIM3 flareg
 CLOAD VOUT 0 200p
 ILOAD VOUT 0 1m
 
