@@ -21,9 +21,12 @@ module ctrl_model_tb;
     logic       pd;
     logic [3:0] trim_data;
     logic       trim_we;
+    logic       disch_data;
+    logic       disch_we;
     wire        core_en;
     wire  [3:0] trim;
     wire        ready;
+    wire        disch;
 
     real vdd   = 1.8;
     real vref  = 0.6;
@@ -38,15 +41,18 @@ module ctrl_model_tb;
     end
 
     flareg_ctrl ctrl (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .en       (en),
-        .pd       (pd),
-        .trim_data(trim_data),
-        .trim_we  (trim_we),
-        .core_en  (core_en),
-        .trim     (trim),
-        .ready    (ready)
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .en        (en),
+        .pd        (pd),
+        .trim_data (trim_data),
+        .trim_we   (trim_we),
+        .disch_data(disch_data),
+        .disch_we  (disch_we),
+        .core_en   (core_en),
+        .trim      (trim),
+        .ready     (ready),
+        .disch     (disch)
     );
 
     flareg_model #(.STEP(50e-12)) model (
@@ -54,7 +60,7 @@ module ctrl_model_tb;
         .vref (vref),
         .iload(iload),
         .en   (core_en),
-        .disch(1'b1),
+        .disch(disch),
         .trim (trim),
         .vin  (vin),
         .vout (vout),
@@ -183,12 +189,13 @@ module ctrl_model_tb;
     initial begin
         // reset and the first release
         // Inputs stay unknown until 1 ns, as at power-up, so that the asynchronous clears see an edge.
-        #1 {en, pd, trim_data, trim_we} = '0;
+        #1 {en, pd, trim_data, trim_we, disch_data, disch_we} = '0;
         rst_n = 1'b0;
         #102 rst_n = 1'b1;
         #1;
-        check(trim === 4'd8 && ready === 1'b0 && core_en === 1'b0,
-              $sformatf("reset values: trim %0d, READY %b, core_en %b", trim, ready, core_en));
+        check(trim === 4'd8 && ready === 1'b0 && core_en === 1'b0 && model.disch === 1'b1,
+              $sformatf("reset values: trim %0d, READY %b, core_en %b, model's DISCH %b", trim, ready, core_en,
+                        model.disch));
 
         wait_clock(1'b1);
         #7.3 en = 1'b1;

@@ -539,9 +539,16 @@ proc measure::margins {frequency loop} {
         t0_db [lindex $gain_db 0]]
 }
 
+# margins gives a gain margin of 999 where the phase never falls to -180 degrees, which the
+# plot tables keep. That is no figure, so it is reported in words and left out.
 proc measure::tian {args} {
     set options [parse tian $args {} 2]
-    return [margins {*}[loop_gain {*}[dict get $options files]]]
+    set figures [margins {*}[loop_gain {*}[dict get $options files]]]
+    if {[dict get $figures gm_db] == 999} {
+        puts "gm_db: no phase crossing"
+        dict unset figures gm_db
+    }
+    return $figures
 }
 
 # COMMAND LINE

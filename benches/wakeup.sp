@@ -20,8 +20,8 @@ REN ENS EN 1k
 RPD PDS PD 1k
 
 * The trim register is never written and keeps its reset code 8.
-XCTRL VIN 0 CLK RST_N EN PD 0 0 0 0 0
-+ CORE_EN TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 READY flareg_ctrl_cosim
+XCTRL VIN 0 CLK RST_N EN PD 0 0 0 0 0 0 0
++ CORE_EN TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 READY DISCH_OUT flareg_ctrl_cosim
 CREADY READY 0 20f
 
 XDUT VIN 0 VOUT VREF CORE_EN TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 flareg

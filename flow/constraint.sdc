@@ -8,7 +8,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 set_clock_transition 0.15 [get_clocks clk]
 
 # DRIVERS AND LOADS
-set synchronous_inputs [get_ports {trim_data[*] trim_we}]
+set synchronous_inputs [get_ports {trim_data[*] trim_we disch_data disch_we}]
 set asynchronous_inputs [get_ports {rst_n en pd}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [concat $synchronous_inputs $asynchronous_inputs]
@@ -18,8 +18,8 @@ set_max_transition 1.5 [current_design]
 # SYNCHRONOUS PORTS
 set_input_delay -max [expr {0.5 * $period}] -clock clk $synchronous_inputs
 set_input_delay -min 1.0 -clock clk $synchronous_inputs
-set_output_delay -max [expr {0.25 * $period}] -clock clk [get_ports {trim[*] ready}]
-set_output_delay -min 0.0 -clock clk [get_ports {trim[*] ready}]
+set_output_delay -max [expr {0.25 * $period}] -clock clk [get_ports {trim[*] ready disch}]
+set_output_delay -min 0.0 -clock clk [get_ports {trim[*] ready disch}]
 
 # ASYNCHRONOUS INPUTS
 # rst_n, en and pd may change at any time. Every register they clear has its data equal to its

@@ -1,4 +1,4 @@
-// Power-down, trim and ready controller of the flareg regulator.
+// Power-down, trim, discharge and ready controller of the flareg regulator.
 
 `timescale 1ns / 1ps
 
@@ -11,9 +11,12 @@ module flareg_ctrl #(
     input  logic       pd,
     input  logic [3:0] trim_data,
     input  logic       trim_we,
+    input  logic       disch_data,
+    input  logic       disch_we,
     output logic       core_en,
     output logic [3:0] trim,
-    output logic       ready
+    output logic       ready,
+    output logic       disch   // 1 discharges the output while disabled, 0 holds it
 );
 
     localparam int COUNT_BITS = $clog2(READY_CYCLES);
@@ -24,14 +27,15 @@ module flareg_ctrl #(
     assign core_en = en & ~pd;
 
     // CLOCK GATE
-    // The trim register must still take a write in power-down, so trim_we opens the gate too.
-    // core_en reaches the gate's latch asynchronously and can give one runt clock pulse at an
-    // entry or a release. Only armed has its data unlike its output then, and started resolves it.
+    // The trim and discharge registers must still take a write in power-down, so trim_we and
+    // disch_we open the gate too. core_en reaches the gate's latch asynchronously and can give
+    // one runt clock pulse at an entry or a release. Only armed has its data unlike its output
+    // then, and started resolves it.
     logic gated_clk;
 
     flareg_ctrl_clock_gate clock_gate (
         .clk      (clk),
-        .enable   (core_en | trim_we),
+        .enable   (core_en | trim_we | disch_we),
         .gated_clk(gated_clk)
     );
 
@@ -41,6 +45,15 @@ module flareg_ctrl #(
             trim <= 4'd8;
         end else if (trim_we) begin
             trim <= trim_data;
+        end
+    end
+
+    // DISCHARGE REGISTER
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n) begin
+            disch <= 1'b1;
+        end else if (disch_we) begin
+            disch <= disch_data;
         end
     end
 

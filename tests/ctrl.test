@@ -268,5 +268,27 @@ test runner-8 {a testbench around the model without its failures stops the runne
     list $status [string match "*ctrl_model_tb printed failures and checks apart*" $output]
 } -result {1 1}
 
+# PLANTED FAULTS
+# Each patch of tests/faults is applied to a copy of the sources, as signoff plants it.
+proc faulty_tree {name patch} {
+    set tree [runner_tree $name]
+    exec patch -p1 -s -d $tree -i [file join $::root tests faults $patch]
+    return $tree
+}
+
+test fault-1 {a count kept across a PD pulse is caught by the pulse inside the count} -body {
+    lassign [run_runner [faulty_tree count_reset_only ctrl_count_reset_only.patch]] status output
+    regexp -line {^check_failures = (\d+)$} $output - failures
+    list $status [expr {$failures > 0}] [regexp -line {^FAIL .*PD pulse inside the count: READY low} $output] \
+        [regexp -all -line {^unknown_outputs = 0$} $output]
+} -result {0 1 1 1}
+
+test fault-2 {a synchronous clear leaves READY high in PD and unknown after a reset} -body {
+    lassign [run_runner [faulty_tree sync_clear ctrl_ready_sync_clear.patch]] status output
+    regexp -line {^check_failures = (\d+)$} $output - failures
+    regexp -line {^unknown_outputs = (\d+)$} $output - unknown
+    list $status [expr {$failures > 0}] [expr {$unknown > 0}]
+} -result {0 1 1}
+
 file delete -force $scratch
 cleanupTests

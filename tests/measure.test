@@ -439,11 +439,15 @@ proc compare_loop {name} {
     if {abs([dict get $figures t0_db] - [dict get $expected t0_db]) > 0.05} {
         lappend problems "t0_db [dict get $figures t0_db], expected [dict get $expected t0_db]"
     }
-    if {[dict get $figures gm_db] != 999} {
-        lappend problems "gm_db [dict get $figures gm_db], expected 999"
+    if {[dict exists $figures gm_db]} {
+        lappend problems "gm_db [dict get $figures gm_db], expected none"
     }
     return $problems
 }
+
+# Printed by tian where the phase never falls to -180 degrees
+set no_crossing "gm_db: no phase crossing\n"
+
 
 test tian-1 {closed-form loops match their expected margins} -body {
     list [format %.0f [dict get [closed_form c2_wide] pm_deg]] [format %.0f [dict get [closed_form c2_narrow] pm_deg]]
@@ -451,11 +455,11 @@ test tian-1 {closed-form loops match their expected margins} -body {
 
 test tian-2 {loop near 65 degrees simulated} -body {
     compare_loop wide
-} -result {}
+} -output $no_crossing -result {}
 
 test tian-3 {loop near 30 degrees simulated} -body {
     compare_loop narrow
-} -result {}
+} -output $no_crossing -result {}
 
 test tian-4 {voltage injection alone misses the crossover of this cut} -body {
     set folder [ngspice_case tian_loop.sp]
@@ -544,10 +548,10 @@ test tian-6 {three crossings, worst margin last} -body {
     mismatches [measure::tian {*}$files] [list pm_deg 44.444444 fc_hz [expr {10 ** (6 + 5 / 27.0)}] gm_db 38.888889 t0_db 38]
 } -result {}
 
-test tian-7 {phase never reaches -180 degrees} -body {
+test tian-7 {phase never reaches -180 degrees, so no gain margin} -body {
     set files [synthetic_loop single {0 38  4 38  5.5 -10  8 -60} {0 0  4 -90  8 -170}]
-    mismatches [measure::tian {*}$files] [list pm_deg 66.25 fc_hz [expr {10 ** 5.1875}] gm_db 999 t0_db 38]
-} -result {}
+    mismatches [measure::tian {*}$files] [list pm_deg 66.25 fc_hz [expr {10 ** 5.1875}] t0_db 38]
+} -output $no_crossing -result {}
 
 test tian-8 {gain margin taken above the crossover, not at a dip below it} -body {
     set files [synthetic_loop conditional {0 60  4 38  5.5 -10  8 -60} \
@@ -561,8 +565,8 @@ test tian-9 {positive feedback at low frequency} -body {
 
 test tian-10 {sweep that starts above the dominant pole} -body {
     set files [synthetic_loop late_start {0 40  8 -72} {0 -100  8 -140}]
-    mismatches [measure::tian {*}$files] [list pm_deg 65.714286 fc_hz [expr {10 ** (20 / 7.0)}] gm_db 999 t0_db 40]
-} -result {}
+    mismatches [measure::tian {*}$files] [list pm_deg 65.714286 fc_hz [expr {10 ** (20 / 7.0)}] t0_db 40]
+} -output $no_crossing -result {}
 
 test tian-11 {positive feedback with the sweep above the dominant pole} -body {
     measure::tian {*}[synthetic_loop late_inverted {0 40  8 -72} {0 -100  8 -140} -1]
@@ -631,11 +635,19 @@ test cli-5 {plateaus, windows split by the shell} -body {
     figure_lines [lindex [run_cli plateaus $plateau_path -target 1.2 -window "{4e-6" "5e-6}" -window 1e-6 2e-6] 1]
 } -result {error_mv 25}
 
-test cli-6 {tian} -body {
+test cli-6 {tian, phase never reaching -180 degrees} -body {
     set folder [ngspice_case tian_loop.sp]
     lassign [run_cli tian [file join $folder wide_v.dat] [file join $folder wide_i.dat]] code output
-    list $code [dict keys [figure_lines $output]]
-} -result {0 {pm_deg fc_hz gm_db t0_db}}
+    set lines [split $output \n]
+    list $code [lindex $lines 0] [regexp -all -line {^gm_db\s*=} $output] [dict keys [figure_lines [join [lrange $lines 1 end] \n]]]
+} -result {0 {gm_db: no phase crossing} 0 {pm_deg fc_hz t0_db}}
+
+test cli-6b {tian with a phase crossing prints its gain margin} -body {
+    set files [synthetic_loop cli_crossing $triple_gain {0 0  4 -90  5 -100  5.5 -110  6 -130  7 -160  8 -205}]
+    lassign [run_cli tian {*}$files] code output
+    set figures [figure_lines $output]
+    list $code [dict keys $figures] [format %.4f [dict get $figures gm_db]]
+} -result {0 {pm_deg fc_hz gm_db t0_db} 38.8889}
 
 test cli-7 {file names relative to SIGNOFF_DIR} -setup {
     set env(SIGNOFF_DIR) $scratch
