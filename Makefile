@@ -77,6 +77,8 @@ review: tools layout
 	signoff sim $(CONFIG) divider_ac --corner ss_cold --out build/review/divider $(call RECORD,divider_ac)
 	signoff sim $(CONFIG) divider pass_leak --corner $(CORNER_LIST) --out build/review/pass_leak $(call RECORD,pass_leak)
 	signoff sim $(CONFIG) iq --corner $(CORNER_LIST) --samples 0 --out build/review/iq $(call RECORD,iq_corners)
+	signoff sim $(CONFIG) powerdown disable --corner $(CORNER_LIST) --at disch=0,1 --out build/review/offstate \
+	  $(call RECORD,offstate_corners)
 	signoff sim $(CONFIG) auxloop --corner ff_hot --out build/review/auxloop $(call RECORD,auxloop_ff_hot)
 	signoff sim $(CONFIG) release --corner $(CORNER_LIST) --schematic --out build/review/release $(call RECORD,release_corners)
 	signoff sim review/crossings.toml release --corner $(CROSSINGS) --schematic \
@@ -141,7 +143,8 @@ model: tools layout
 # PLAIN FVF BASELINE
 # flareg's pass array, FVF stage and bias with M1's gate as the reference pin, and no boost
 # amplifier, slew block or divider (review/baseline.toml). Its benches run once at tt, and its DC
-# output at every corner of that file with the same fixed reference.
+# output at every corner of that file with the same fixed reference. flareg's own side of the
+# comparison runs the same figures on its schematic into the same record.
 BASELINE := review/baseline.toml
 
 baseline: tools
@@ -150,6 +153,10 @@ baseline: tools
 	  --corner tt --out build/baseline/main $(call RECORD,baseline)
 	signoff sim $(BASELINE) baseline_vout --corner $(subst $(space),$(comma),$(call corner_names,$(BASELINE))) \
 	  --out build/baseline/dc_corners $(call RECORD,baseline_dc_corners)
+	signoff sim $(CONFIG) vout loadreg loadstep loop psr --corner tt --schematic --samples 0 \
+	  --out build/baseline/flareg $(call RECORD,baseline_flareg)
+	signoff sim $(CONFIG) vout --corner $(CORNER_LIST) --schematic --samples 0 \
+	  --out build/baseline/flareg_dc $(call RECORD,baseline_flareg_dc)
 
 # DATASHEET TABLE
 # doc/datasheet_table.rst from the values of the last signoff run on both configurations.

@@ -24,7 +24,7 @@ XCTRL VIN 0 CLK RST_N EN PD 0 0 0 0 0 0 0
 + CORE_EN TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 READY DISCH_OUT flareg_ctrl_cosim
 CREADY READY 0 20f
 
-XDUT VIN 0 VOUT VREF CORE_EN DISCH TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 flareg
+XDUT VIN 0 VOUT VREF CORE_EN DISCH_OUT TRIM_OUT0 TRIM_OUT1 TRIM_OUT2 TRIM_OUT3 flareg
 
 * LOAD
 * A resistor draws 1 mA at 1.2 V and discharges the output to VSS in power-down, where a
