@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first circuit was built, with its cause and the fix that
+Each entry is a failure met while the circuit was built, with its cause and the fix that
 stands in the sources now. Figures are from schematic runs at tt unless a corner is named.
 
 Main loop unstable without a Miller capacitor
@@ -196,16 +196,51 @@ from VIN at tt with the output held at 1.2 V, and no enable overshoot at ff_hot.
 Re-enable with a charged output
 -------------------------------
 The first circuit reset the soft start to VSS while disabled, so on a re-enable after 1 us the
-amplifier drove VC to ground, and M1 and the release boost pulled VOUT from 1.22 to 0.81 V. The
-ramp now follows VFB while disabled, and VC and D2 are held as above. The fall is still 87 mV at
-tt with no load and 269 mV at ss_cold with 0.1 mA on the schematic (288 mV on the extracted
-core), which misses the project's 20 mV row. When GATE returns from VIN to its operating level
-(0.45 to 0.85 V below VIN), the Miller capacitor couples about 0.14 of that swing onto VOUT
-before the pass array conducts, and with 0.1 mA the load discharges the output while Ib and the
-pull-down slew GATE. Three attempts are recorded in doc/review/reenable_attempt_1.txt to _3.txt:
-the ramp alone (269 mV worst), the present circuit (269 mV), and a 14.6 pF capacitor from an
-enable-driven inverter to VOUT, which cancelled the kick with no load but left 179 mV at ss_cold
-with 0.1 mA and was not kept.
+amplifier drove VC to ground, and M1 and the release boost pulled VOUT from 1.22 to 0.81 V. With
+the ramp following VFB the fall was still 87 mV at tt with no load and 269 mV at ss_cold with
+0.1 mA on the schematic (291.5 mV on the extracted core). When GATE returned from VIN to its
+operating level, the Miller capacitor coupled about 0.14 of that swing onto VOUT before the
+pass array conducted. The Miller capacitor's GATE plate is now cut while the output is held
+(the hold state below), so GATE moves alone and the plate keeps its charge. With 0.1 mA the
+fall is now at most 1.3 mV at every corner on the schematic. The records are
+doc/review/offstate_attempt_1.txt to _3.txt, and what is left is the leakage case under
+"Held output lifted by the pass array's leakage".
+
+Output undefined while disabled
+-------------------------------
+GATE's return to VIN lifted VOUT by up to 102 mV through the Miller capacitor at ss_cold, and
+M1, with its gate held at VFB, then drained the output at up to 46 uA at ff_hot. The off state
+is now defined by DISCH. With DISCH high an NMOS switch of about 150 ohm discharges the output
+and holds it at VSS. With DISCH low the Miller plate is cut, M1's cascode gate goes to VIN, the
+release boost's gate goes to VOUT, the amplifier's replica is cut and its feedback mirror's gate
+goes to VOUT, so the core draws at most 0.41 uA from a held output (fs_hot, schematic).
+
+Ramp and VC held through the tracking window
+--------------------------------------------
+With the string cut while disabled, VFB drifts on leakage (from 0.598 to 0.473 V in 1 us at
+ss_hot), so the soft-start ramp must follow the reconnected divider for a while after the
+enable. The first version held both the ramp and VC on VFB for that time. The amplifier's
+output then drove VFB through VC's switch, VFB stood 85 mV above VOUT/2, and VOUT fell 35 mV
+after the re-enable at ss_hot. VC is now released at the enable and only the ramp follows VFB
+for about 300 ns (5 mV at ss_hot).
+
+Replica feeding VFB in the hold state
+-------------------------------------
+Leaving the amplifier's M1 replica connected in the hold state kept VC and VFB near their
+regulated values, and the re-enable fell at most 64 mV, but the replica drew 2.6 uA from the
+held output at ff_hot and 2.4 uA at fs_hot through VC's switch and the VFB hold diode, over the
+1 uA row. The replica is cut by a PMOS switch on HOLD.
+
+Held output lifted by the pass array's leakage
+----------------------------------------------
+With DISCH low and no load, the pass array's leakage at ff_hot and fs_hot (16.3 and 5.1 uA at
+1.2 V) charges the held output by about 62 and 20 mV/us, to 1.79 and 1.42 V after 20 us. The
+hold-state lift row reads 127.9 and 59.5 mV in its 2 us window, and after a 1 us hold the
+regulator returns the lifted output to 1.2 V, which the re-enable row counts as a 74.9 mV drop.
+A bleed that tracks the leakage met the lift but drew 47 uA from the held output and let it fall
+to 0.33 V, and a pass array at L = 0.18 um leaked 50 times less but left an edge lift of 32 to
+37 mV. Neither was kept, and both rows stand in signoff/pending with their attempts. A held
+output at a hot corner needs a load of at least the leakage to stay near 1.2 V.
 
 Extracted core slower on the release
 ------------------------------------
