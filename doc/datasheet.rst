@@ -57,19 +57,24 @@ Pins
    * - RST_N
      - input
      - VSS or VIN
-     - Asynchronous, active low. Trim returns to code 8, READY clears.
+     - Asynchronous, active low. Trim returns to code 8, DISCH to 1, READY clears.
    * - TRIM_DATA[3:0], TRIM_WE
      - input
      - VSS or VIN
      - Trim write, sampled on a rising CLK edge; taken in power-down too.
+   * - DISCH_DATA, DISCH_WE
+     - input
+     - VSS or VIN
+     - Off-state write (1 discharges the output while off, 0 holds it), sampled on a rising
+       CLK edge; taken in power-down too.
    * - READY
      - output
      - VSS or VIN
      - Rises on the 400th CLK edge after the release of EN, PD and RST_N (8.0 us).
 
-The analog macro (cells/flareg.spice) has the pins VIN, VSS, VOUT, VREF, EN (the core enable)
-and TRIM0 to TRIM3. The controller (rtl/flareg_ctrl.sv) drives its EN and TRIM pins through kit
-standard cells.
+The analog macro (cells/flareg.spice) has the pins VIN, VSS, VOUT, VREF, EN (the core enable),
+DISCH (the off state, VSS or VIN, no clock) and TRIM0 to TRIM3. The controller
+(rtl/flareg_ctrl.sv) drives its EN, DISCH and TRIM pins through kit standard cells.
 
 Operating conditions
 --------------------
@@ -210,6 +215,10 @@ Controller
      - 4
      - 8
      - Written from TRIM_DATA when TRIM_WE is high at a CLK edge.
+   * - disch
+     - 1
+     - 1
+     - Written from DISCH_DATA when DISCH_WE is high at a CLK edge; drives the macro's DISCH.
    * - release synchroniser
      - 2
      - 0
@@ -220,12 +229,16 @@ Controller
      - Counts from the synchronised release; clears with the synchroniser.
 
 The core enable is EN and not PD, with no clock on the path. The clock passes the kit's
-integrated clock gate, enabled by the core enable or a trim write. The routed controller meets
+integrated clock gate, enabled by the core enable, a trim write or an off-state write. The routed controller meets
 timing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate:
-worst setup slack 3.14 ns and hold slack 0.16 ns, with no routing violation (963 um2 of cells
-in a 50 by 50 um block). Its testbench around the regulator model runs 73 checks, including
-trim writes while regulating, PD entry and exit, EN low while READY is high, a 10 ns PD pulse
-between two clock edges and a reset with PD low, and none fails.
+worst setup slack 3.01 ns and hold slack 0.15 ns, with no routing violation (signoff run,
+ctrl_flow). Its benches run 98 checks and none fails: 56 in the self-checking testbench of the
+RTL (trim and off-state writes in every mode, each write offering the other register the
+opposite value, PD entry and exit, a 10 ns PD pulse between two clock edges, and a PD pulse
+inside the 400-clock count, after which READY must wait a whole count again) and 42 in the
+testbench around the regulator model (trim writes while regulating, EN low while READY is high,
+a reset with PD low). The reset test runs 108 controller instances over nine input cases and finds no
+unknown output.
 
 Real-number model
 -----------------
