@@ -278,8 +278,9 @@ Plain FVF baseline
 ------------------
 
 A plain FVF with the same pass array, control stage and bias, M1's gate held at a fixed
-0.595 V, and no boost amplifier or slew boost (make baseline, doc/review/baseline.txt, schematic
-at tt; flareg's side also schematic):
+0.595 V, and no boost amplifier or slew boost. Both columns come from ``make baseline`` on the
+schematics at tt, the DC error at every corner: the plain FVF from doc/review/baseline.txt and
+baseline_dc_corners.txt, flareg from baseline_flareg.txt and baseline_flareg_dc.txt.
 
 .. list-table::
    :header-rows: 1
@@ -288,23 +289,26 @@ at tt; flareg's side also schematic):
      - flareg
      - Plain FVF
    * - DC error at 1 mA, tt / ss_cold / ff_hot / fs_hot / ss_hot (mV)
-     - -2.4 / -1.9 / -0.7 / -1.1 / -4.8
+     - -2.3 / -1.8 / -0.7 / -1.2 / -4.8
      - -1.8 / +159.0 / -182.1 / -274.6 / -48.9
    * - Load regulation, 1 to 20 mA (mV/mA)
-     - 0.153
+     - 0.151
      - 0.329
    * - Undershoot (mV)
-     - 103.0
-     - 263.7
+     - 96.4
+     - 260.9
    * - Overshoot (mV)
-     - 123.4
-     - 245.4
+     - 105.3
+     - 239.3
    * - Recovery after the rising / falling step (ns)
-     - 60.3 / 100.9
-     - 241.8 / 406.1
+     - 63.8 / 118.0
+     - 245.8 / 420.4
    * - Phase margin at 0.1 / 1 / 20 mA (deg)
-     - 66.3 / 54.8 / 91.3
-     - 41.6 / 81.6 / 94.4
+     - 71.8 / 64.9 / 83.2
+     - 44.1 / 81.3 / 89.8
+   * - Supply rejection at 10 kHz / 1 MHz, 20 mA (dB)
+     - 49.9 / 11.8
+     - 28.6 / 8.8
 
 The baseline's reference is set at tt, so its error there is small by construction; nothing
 corrects M1's Vsg at the other corners.
