@@ -42,14 +42,16 @@ proc top_strap_over {net x ytop y} {
 }
 
 # M1 REPLICA AND VOUT MIRROR
-# XMR is the first device of the bottom row, so it lies above M1 in the FVF stage and in
-# the same orientation. XMPD and XMPO in four units each, ABBA twice.
-set mirror {{XMR pfet_01v8_lvt 1 1.5 1 VC_AMP VC_AMP VOUT}}
+# XMR follows its hold switch at the start of the bottom row, so it lies above M1 in the
+# FVF stage and in the same orientation, and RSRC joins the two without a track. XMPD and
+# XMPO in four units each, ABBA twice, then the mirror's pull-up.
+set mirror {{XMRS pfet_01v8_lvt 4 0.35 1 RSRC HOLD VOUT} {XMR pfet_01v8_lvt 1 1.5 1 VC_AMP VC_AMP RSRC}}
 foreach {name index} {XMPD 1 XMPO 1 XMPO 2 XMPD 2 XMPD 3 XMPO 3 XMPO 4 XMPD 4} {
     set drain [expr {$name eq "XMPD" ? "PD" : "VC_AMP"}]
     lappend mirror [list ${name}_$index pfet_01v8_lvt 8 1 1 $drain PD VOUT]
 }
-set y [row amp_out p VOUT $x0 $y $mirror]
+lappend mirror {XPU pfet_01v8_lvt 1 0.35 1 PD EN VOUT}
+set y [row amp_out p VOUT $x0 $y $mirror {} {RSRC}]
 
 # NMOS
 # Diodes and their copies in two units each, every pair centred on the middle of the group.
@@ -69,7 +71,7 @@ set y [row amp_n n VSS $x0 [expr {$y + 0.6}] [concat \
     {{XSR nfet_01v8 1 0.15 1 DR ENB VSS}
      {XMX nfet_01v8 3 8 1 VC_AMP VBN VSS}
      {XSV nfet_01v8 1 0.15 1 VREF EN RS0}
-     {XSS nfet_01v8 1 0.15 1 VREFI ENB VFB}
+     {XSS nfet_01v8 1 0.15 1 VREFI TRACK VFB}
      {XSC nfet_01v8 1 0.15 1 VC_AMP ENB VFB}}]]
 
 # INPUT PAIR
@@ -120,7 +122,7 @@ guard_ring [expr {$x0 - 1.6}] 0.7 [expr {$block_right + 1.0}] $y
 # The soft start units take the second and third columns of the grid, and the kick units
 # the first and second columns above them. The soft start risers cross the first column
 # below the kick units, so every VREFI and VSS track must stay below the soft start units.
-set soft [mim_columns amp_cs [expr {$mim_x0 + $mim_pitch_x}] [expr {3.0 + $mim_pitch_y}] VREFI {
+set soft [mim_columns amp_cs [expr {$mim_x0 + $mim_pitch_x}] [expr {5.4 + $mim_pitch_y}] VREFI {
     {VSS 2} {VSS 1}
 }]
 foreach net {VREFI VSS} {
@@ -156,4 +158,4 @@ set riser_ends(RV3,[expr {$damping_x - 1.0}]) $damping_y
 lappend links(VSS) $bar_x
 set riser_ends(VSS,$bar_x) $damping_y
 
-block_end {VIN VSS VOUT VBN VBP EN ENB VREF VFB VC_AMP} 0 [expr {$y + 0.6}]
+block_end {VIN VSS VOUT VBN VBP EN ENB VREF VFB VC_AMP TRACK HOLD} 0 [expr {$y + 0.6}]

@@ -1,6 +1,9 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build layout]
 file mkdir $out
+# Magic exits with status 0 after a Tcl error, so the old GDS goes first and a failed run
+# leaves none behind.
+file delete [file join $out flareg_core.gds]
 drc off
 units internal
 snap internal
@@ -126,19 +129,21 @@ proc place {device name x y args} {
 # Each device row has a channel of m3 tracks below it for drains and sources and one above
 # it for gates. Pins drop to their track on m2 at their own x, so drops never cross.
 # Tracks reach left to a vertical m4 link, either a block port column (shared by all
-# blocks) or a link of the block's own.
+# blocks) or a link of the block's own. A strap is a track three times as wide on two
+# slots of the channel, reached through two cuts at every via.
 
 set track_pitch 0.8
 set track_width 0.4
 set link_width 0.4
 
 proc block_begin {name} {
-    global block pins tracks links link_next columns riser_ends
+    global block pins tracks links link_next columns riser_ends straps
     set block $name
     array unset pins
     array unset tracks
     array unset links
     array unset riser_ends
+    array unset straps
     set link_next $columns(internal)
     set ::block_right 0
     load $name
@@ -150,14 +155,26 @@ proc pin {channel net x y} {
 }
 
 # Assigns tracks in the order given, from y0 away from the row (dir -1 or +1).
-proc channel_tracks {channel nets y0 dir} {
-    global tracks track_pitch
-    set index 0
+proc channel_tracks {channel nets y0 dir {wide {}}} {
+    global tracks track_pitch straps
+    set offset 0.0
     foreach net $nets {
-        set tracks($channel,$net) [expr {$y0 + $dir * ($index * $track_pitch + $track_pitch / 2.0)}]
-        incr index
+        set slots 1
+        if {[lsearch -exact $wide $net] >= 0} {
+            set slots 2
+            set straps($channel,$net) 1
+        }
+        set tracks($channel,$net) [expr {$y0 + $dir * ($offset + $slots * $track_pitch / 2.0)}]
+        set offset [expr {$offset + $slots * $track_pitch}]
     }
-    return [expr {$y0 + $dir * $index * $track_pitch}]
+    return [expr {$y0 + $dir * $offset}]
+}
+
+# Cut offsets from a track's centre line.
+proc cuts {key} {
+    global straps
+    if {[info exists straps($key)]} {return {-0.3 0.3}}
+    return {0}
 }
 
 proc drops {channel} {
@@ -165,10 +182,13 @@ proc drops {channel} {
     foreach key [array names pins $channel,*] {
         set net [lindex [split $key ,] 1]
         set ty $tracks($key)
+        set offsets [cuts $key]
         foreach point $pins($key) {
             lassign $point x y
-            rect m2 [expr {$x - 0.13}] $y [expr {$x + 0.13}] $ty
-            via via2 $x $ty
+            set ends [list $y]
+            foreach offset $offsets {lappend ends [expr {$ty + $offset}]}
+            rect m2 [expr {$x - 0.13}] [tcl::mathfunc::min {*}$ends] [expr {$x + 0.13}] [tcl::mathfunc::max {*}$ends]
+            foreach offset $offsets {via via2 $x [expr {$ty + $offset}]}
         }
     }
 }
@@ -206,14 +226,22 @@ proc draw_tracks {} {
         if {[info exists links($net)]} {
             foreach x $links($net) {
                 lappend xs $x
-                via via3 $x $ty
+                foreach offset [cuts $key] {via via3 $x [expr {$ty + $offset}]}
             }
         }
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         set hw [expr {$track_width / 2.0}]
-        rect m3 $x1 [expr {$ty - $hw}] $x2 [expr {$ty + $hw}]
+        if {[llength [cuts $key]] > 1} {set hw [expr {3 * $hw}]}
+        drawn m3 $net $x1 [expr {$ty - $hw}] $x2 [expr {$ty + $hw}]
     }
+}
+
+# Paints a track or link and keeps it for the clash check of blocks that share a band.
+proc drawn {layer net x1 y1 x2 y2} {
+    global drawn_wires block
+    rect $layer $x1 $y1 $x2 $y2
+    lappend drawn_wires($block) [list $layer $net $x1 $y1 $x2 $y2]
 }
 
 # Port columns run the height of the block and carry the port's label. Other links run
@@ -229,10 +257,12 @@ proc draw_links {ports ymin ymax} {
                 continue
             }
             set ys {}
-            foreach key [array names tracks *,$net] {lappend ys $tracks($key)}
+            foreach key [array names tracks *,$net] {
+                foreach offset [cuts $key] {lappend ys [expr {$tracks($key) + $offset}]}
+            }
             if {[info exists riser_ends($net,$x)]} {lappend ys $riser_ends($net,$x)}
             set hw [expr {$link_width / 2.0}]
-            rect m4 [expr {$x - $hw}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            drawn m4 $net [expr {$x - $hw}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
                 [expr {$x + $hw}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
         }
     }
@@ -272,8 +302,13 @@ proc mos {name model w l nf x y d g s} {
     set first [expr {$x - $nf * $pitch / 2.0}]
     for {set strip 0} {$strip <= $nf} {incr strip} {
         set sx [expr {$first + $strip * $pitch}]
-        via via1 $sx $y y
-        pin $::row(south) [expr {$strip % 2 ? $d : $s}] $sx $y
+        set net [expr {$strip % 2 ? $d : $s}]
+        if {[lsearch -exact $::row(straps) $net] >= 0} {
+            strip_vias $sx $y $w
+        } else {
+            via via1 $sx $y y
+        }
+        pin $::row(south) $net $sx $y
     }
     set gy [expr {$y + $w / 2.0 + [poly_gap $model]}]
     for {set finger 0} {$finger < $nf} {incr finger} {
@@ -283,6 +318,16 @@ proc mos {name model w l nf x y d g s} {
         centred $gx [expr {2 * $y - $gy}] 0.36 0.26
         paint m1
     }
+}
+
+# A column of via1 cuts at a 0.5 um pitch along a strip that carries a strap's current.
+proc strip_vias {x y w} {
+    set count [expr {int(($w - 0.6) / 0.5) + 1}]
+    set reach [expr {($count - 1) * 0.25}]
+    for {set index 0} {$index < $count} {incr index} {
+        via via1 $x [expr {$y - $reach + $index * 0.5}] y
+    }
+    rect m2 [expr {$x - 0.13}] [expr {$y - $reach - 0.18}] [expr {$x + 0.13}] [expr {$y + $reach + 0.18}]
 }
 
 # Single-finger units of one device, named NAME_1 to NAME_count, as row entries.
@@ -297,8 +342,10 @@ proc units {name count model w l d g s} {
 # ROWS
 # A row is a list of {name model w l nf d g s} entries placed left to right from x0, above
 # the cursor y0, with its drain and source channel below and its gate channel above.
-# Taps run along the top of the row and join the body net's column on local
-# interconnect, so the body needs no track. Returns the next free y.
+# Nets named in straps get straps in the lower channel. Nets named in joined link two
+# neighbouring strips on m2 at the row's own level and take no track. Taps run along the
+# top of the row and join the body net's column on local interconnect, so the body needs
+# no track. Returns the next free y.
 
 set diff_gap 0.7
 
@@ -310,10 +357,11 @@ proc unique {items} {
     return $seen
 }
 
-proc row {name type body x0 y0 entries} {
-    global row diff_gap columns track_pitch
+proc row {name type body x0 y0 entries {straps {}} {joined {}}} {
+    global row diff_gap columns track_pitch pins
     set row(south) ${name}_s
     set row(north) ${name}_n
+    set row(straps) $straps
     set south {}
     set north {}
     set top 0
@@ -323,11 +371,16 @@ proc row {name type body x0 y0 entries} {
         lappend north $g
         set top [expr {max($top, $w / 2.0 + [poly_gap $model] + 0.3)}]
     }
-    set south [unique $south]
+    set tracked {}
+    foreach net [unique $south] {
+        if {[lsearch -exact $joined $net] < 0} {lappend tracked $net}
+    }
+    set south $tracked
     set north [unique $north]
     set margin [expr {$type eq "p" ? 1.6 : 0.6}]
-    set y [expr {$y0 + [llength $south] * $track_pitch + $margin + $top}]
-    channel_tracks $row(south) $south [expr {$y - $top - $margin}] -1
+    set slots [expr {[llength $south] + [llength $straps]}]
+    set y [expr {$y0 + $slots * $track_pitch + $margin + $top}]
+    channel_tracks $row(south) $south [expr {$y - $top - $margin}] -1 $straps
 
     set x $x0
     foreach entry $entries {
@@ -339,6 +392,23 @@ proc row {name type body x0 y0 entries} {
     }
     set xend [expr {$x - $diff_gap}]
     set ::block_right [expr {max($::block_right, $xend)}]
+
+    foreach net $joined {
+        set xs [lmap point $pins($row(south),$net) {lindex $point 0}]
+        set x1 [tcl::mathfunc::min {*}$xs]
+        set x2 [tcl::mathfunc::max {*}$xs]
+        foreach key [array names pins $row(south),*] {
+            foreach point $pins($key) {
+                set px [lindex $point 0]
+                if {$px > $x1 && $px < $x2} {
+                    puts stderr "flareg_core.tcl: $key lies between the strips of $net in $name"
+                    exit 1
+                }
+            }
+        }
+        rect m2 [expr {$x1 - 0.13}] [expr {$y - 0.15}] [expr {$x2 + 0.13}] [expr {$y + 0.15}]
+        unset pins($row(south),$net)
+    }
 
     # The well gets a second tap below the row to keep every diffusion within 15 um of one.
     set tap_y [expr {$y + $top + 0.6}]
@@ -497,25 +567,48 @@ proc block_end {ports ymin ymax} {
 
 set column_width 0.8
 set x 1.0
-foreach net {VFB VSS VIN VOUT GATE VBN VBP EN ENB VREF VC_M1 VC_AMP} {
+foreach net {VFB VSS VIN VOUT GATE VBN VBP EN ENB VREF VC_M1 VC_AMP DISCH TRACK HOLD HOLDB DOFF} {
     set columns($net) $x
     set x [expr {$x + 1.6}]
 }
-set columns(internal) 20.5
+set columns(internal) 28.5
 
 # FLOOR PLAN
-# Devices fill a band from x = 38 to about 90 um and the MIM columns of every block stand
+# Devices fill a band from x = 38 to about 105 um and the MIM columns of every block stand
 # in one grid to its right, first column centred at mim_x0. The slew block is at the
 # bottom. The bias block sits in the lower part of the fvf block's band, below the fvf
-# rows, and the amplifier's slot is above the fvf block, whose top row holds M1.
+# rows, and the amplifier's slot is above the fvf block, whose top row holds M1. The bias
+# block's delay string stands right of the fvf rows and its capacitor in the fifth column
+# of the grid, beside the Miller capacitor.
 
 set devices_x0 38.0
 set mim_x0 [expr {108.0 + 15.93}]
-set fvf_rows_y0 72.0
+set fvf_rows_y0 73.8
+set band_offset 1.0
 
 foreach part {bias slew fvf amp} {
     set script [file join $root layout $part.tcl]
     if {[file exists $script]} {source $script}
+}
+
+# BAND CLASH CHECK
+# The bias and fvf blocks overlap, so their tracks and links must keep the metal spacing.
+foreach bias $drawn_wires(flareg_bias) {
+    lassign $bias layer net x1 y1 x2 y2
+    foreach fvf $drawn_wires(flareg_fvf) {
+        lassign $fvf other_layer other_net u1 v1 u2 v2
+        if {$layer ne $other_layer || $net eq $other_net} continue
+        if {$x1 < $u2 + 0.3 && $u1 < $x2 + 0.3 &&
+            $y1 + $band_offset < $v2 + 0.3 && $v1 < $y2 + $band_offset + 0.3} {
+            puts stderr "flareg_core.tcl: bias $layer $net meets fvf $other_net at x $x1..$x2, fvf y [expr {$y1 + $band_offset}]"
+            exit 1
+        }
+    }
+}
+
+if {$string_top + $band_offset > $block_height(flareg_fvf)} {
+    puts stderr "flareg_core.tcl: the delay string ends at [expr {$string_top + $band_offset}], above the fvf block"
+    exit 1
 }
 
 # CORE
@@ -525,7 +618,7 @@ set amp_y [expr {$slew_height + $block_height(flareg_fvf) + 0.5}]
 load flareg_core
 foreach {cell instance x y} [list flareg_slew XSLEW 0 0 \
                                 flareg_fvf XFVF 0 $slew_height \
-                                flareg_bias XBIAS 0 [expr {$slew_height + 1.0}]] {
+                                flareg_bias XBIAS 0 [expr {$slew_height + $band_offset}]] {
     box values 0 0 0 0
     getcell $cell child 0 0 parent ${x}um ${y}um
     identify $instance
@@ -539,15 +632,23 @@ if {[cellname list exists flareg_amp] ne "0"} {
 # The columns run the full height of the core and into the first micrometre of the
 # amplifier's slot, where its own columns start. VC_M1 starts at the fvf block and VC_AMP
 # is only a stub below the amplifier, because every femtofarad on VC slows the release.
-set ports {VIN VSS VOUT VFB VREF EN GATE VC_AMP VC_M1}
-set column_bottom(VC_M1) $slew_height
+# The off-state nets start at the fvf block, and HOLDB and DOFF end with it.
+set ports {VIN VSS VOUT VFB VREF EN DISCH GATE VC_AMP VC_M1}
 set column_bottom(VC_AMP) [expr {$amp_y - 2.0}]
+foreach net {VC_M1 DISCH TRACK HOLD HOLDB DOFF} {
+    set column_bottom($net) $slew_height
+}
+foreach net {HOLDB DOFF} {
+    set column_top($net) [expr {$amp_y - 0.5}]
+}
 foreach net [array names columns] {
     if {$net eq "internal"} continue
     set bottom 0
+    set top [expr {$amp_y + 1.0}]
     if {[info exists column_bottom($net)]} {set bottom $column_bottom($net)}
+    if {[info exists column_top($net)]} {set top $column_top($net)}
     set hw [expr {$column_width / 2.0}]
-    rect m4 [expr {$columns($net) - $hw}] $bottom [expr {$columns($net) + $hw}] [expr {$amp_y + 1.0}]
+    rect m4 [expr {$columns($net) - $hw}] $bottom [expr {$columns($net) + $hw}] $top
     if {[lsearch -exact $ports $net] >= 0} {
         label_net $net m4 $columns($net) [expr {$amp_y - 1.0}]
     }
