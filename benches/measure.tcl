@@ -513,7 +513,7 @@ proc measure::margins {frequency loop} {
 
     # Gain margin, where the phase first falls to -180 above the lowest crossover
     lassign [lindex $crossings 0] - log_first first
-    set gain_margin 999
+    set gain_margin {}
     for {set k $first} {$k < [llength $frequency] - 1} {incr k} {
         set p0 [lindex $phase_deg $k]
         set p1 [lindex $phase_deg $k+1]
@@ -532,21 +532,21 @@ proc measure::margins {frequency loop} {
         break
     }
 
-    return [dict create \
-        pm_deg $margin \
-        fc_hz [expr {10 ** $log_crossover}] \
-        gm_db $gain_margin \
-        t0_db [lindex $gain_db 0]]
+    set figures [dict create pm_deg $margin fc_hz [expr {10 ** $log_crossover}]]
+    if {$gain_margin ne ""} {
+        dict set figures gm_db $gain_margin
+    }
+    dict set figures t0_db [lindex $gain_db 0]
+    return $figures
 }
 
-# margins gives a gain margin of 999 where the phase never falls to -180 degrees, which the
-# plot tables keep. That is no figure, so it is reported in words and left out.
+# Where the phase never falls to -180 degrees margins gives no gain margin, which is
+# reported in words.
 proc measure::tian {args} {
     set options [parse tian $args {} 2]
     set figures [margins {*}[loop_gain {*}[dict get $options files]]]
-    if {[dict get $figures gm_db] == 999} {
+    if {![dict exists $figures gm_db]} {
         puts "gm_db: no phase crossing"
-        dict unset figures gm_db
     }
     return $figures
 }

@@ -152,6 +152,14 @@ test loop_table-4 {margins block, crossover then phase margin} -body {
     list [expr {abs($fc / $fc_expected - 1) < 0.01}] [expr {abs($pm - $pm_expected) < 0.5}]
 } -result {1 1}
 
+test loop_table-4b {one-pole loop never reaches -180 degrees, so its gain margin is NaN} -body {
+    set table [table_for single_no_crossing [poles 100 1e4]]
+    set channel [open $table]
+    set lines [split [read $channel] \n]
+    close $channel
+    lindex [lindex $lines 1] 2
+} -result NaN
+
 test loop_table-5 {ngspice loop of tests/cases near 65 degrees} -body {
     set folder [file join $scratch tian_case]
     file mkdir $folder

@@ -27,7 +27,8 @@ proc loop_table::bode {frequency loop} {
 }
 
 # Two blocks for gnuplot's index: the margins as the sign-off rows take them,
-# then the sweep.
+# then the sweep. A gain margin with no phase crossing is written as NaN, which gnuplot
+# reads as a missing value.
 proc loop_table::text {path_voltage path_current} {
     lassign [measure::loop_gain $path_voltage $path_current] frequency loop
     set margins [measure::margins $frequency $loop]
@@ -35,7 +36,11 @@ proc loop_table::text {path_voltage path_current} {
     set names {fc_hz pm_deg gm_db t0_db}
     set text "# [join $names { }]\n"
     foreach name $names {
-        append text [format " %.6g" [dict get $margins $name]]
+        if {[dict exists $margins $name]} {
+            append text [format " %.6g" [dict get $margins $name]]
+        } else {
+            append text " NaN"
+        }
     }
     append text "\n\n\n# frequency_hz gain_db phase_deg\n"
     foreach row [bode $frequency $loop] {
