@@ -166,8 +166,9 @@ Power-down and wake-up
 
 In power-down the pass gate goes to VIN, the bias, amplifier, slew boost and soft-start string
 are off, and the divider is cut at both ends. The current into every pin of the IP at tt with no
-load is 0.773 uA against 1 uA: 0.036 uA into the analog pins, settled 1 ms after the enable
-falls, and 0.737 uA for the controller from the kit's tt Liberty with the 50 MHz clock running
+load and DISCH at its reset value is 0.840 uA against 1 uA: 0.103 uA into the analog pins,
+settled 1 ms after the enable falls, nearly all of it the pass array's leakage into the discharge
+switch, and 0.737 uA for the controller from the kit's tt Liberty with the 50 MHz clock running
 at its input (OpenSTA on the synthesised netlist). Nearly all of the controller's share is its
 clock gate's own clock pin. The clock input's capacitance is charged by the clock's driver and is
 not counted.
@@ -200,6 +201,213 @@ After a power-down release with 1 mA (1.2 kohm) and 200 pF, VOUT comes within 30
 3.0 to 5.3 us after the release, and READY rises 7.995 us after it at every corner, with VOUT
 0.6 to 5.6 mV from 1.2 V (rows wakeup_time and wakeup_error; the controller runs in Icarus
 through d_cosim and drives the core through kit buffers).
+
+Wake-up also runs from a held output: DISCH is written 0, PD is high for 5 us, and the 1 mA
+load is switched on with the core. READY rises 7.995 us after the release at every corner, with
+VOUT 0.7 to 4.7 mV from 1.2 V (rows wakeup_hold_time and wakeup_hold_error). At the release the
+held output has moved by 9 mV (tt) to 273 mV (ff_hot, the pass array's leakage). A load switched
+on at the release finds the core still starting, so VOUT dips within about 100 ns, to 1.12 V at
+tt, 1.01 V at ss_hot and 0.87 V at fs_hot, before the loop takes it. A load should wait for
+READY.
+
+Off state
+---------
+
+While the core is off (EN low, or PD high at the controller), the DISCH pin sets what the output
+does. DISCH needs no clock, and the controller drives it from its disch register, whose reset
+value is 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DISCH
+     - State
+     - What the core does while off
+   * - 1
+     - Discharge
+     - An NMOS switch of about 150 ohm ties VOUT to VSS. It takes 200 pF below 0.1 V well
+       within 1 us and holds the output near VSS against the pass array's leakage.
+   * - 0
+     - Hold
+     - The Miller capacitor's GATE plate is cut, M1's cascode gate goes to VIN, the release
+       boost's gate to VOUT and the amplifier's replica is cut, and the divider is open. The
+       output keeps its charge less what its load draws, and gains the pass array's leakage.
+
+In both states the pass gate goes to VIN before the output moves, so the disable edge does not
+lift VOUT through the Miller capacitor. The table gives the output after the disable edge with no
+load and 200 pF (make review, offstate_corners.txt, extracted core). The lift is the highest VOUT
+in the 2 us after the edge less its value before it.
+
+.. list-table:: Output after the disable edge, no load
+   :header-rows: 1
+
+   * - Corner
+     - Lift, discharge (mV)
+     - Below 0.1 V after (us)
+     - VOUT at 20 us, discharge (V)
+     - Lift, hold (mV)
+     - VOUT at 20 us, hold (V)
+     - VOUT at 100 us, hold (V)
+   * - tt
+     - 0.8
+     - 0.23
+     - 0.000
+     - 4.8
+     - 1.206
+     - 1.212
+   * - ss_cold
+     - 1.0
+     - 0.27
+     - 0.000
+     - 13.7
+     - 1.213
+     - 1.213
+   * - ff_hot
+     - 0.6
+     - 0.33
+     - 0.032
+     - 127.4
+     - 1.786
+     - 1.831
+   * - fs_hot
+     - 0.8
+     - 0.42
+     - 0.009
+     - 59.7
+     - 1.416
+     - 1.437
+   * - ss_hot
+     - 0.8
+     - 0.36
+     - 0.001
+     - 4.3
+     - 1.240
+     - 1.349
+
+A held output with no load does not stay at 1.2 V at the hot corners. The pass array leaks
+16.3 uA into it at ff_hot and 5.1 uA at fs_hot, which charges 200 pF by about 62 and 20 mV/us,
+so within 100 us it rises to 1.83 V at ff_hot, 1.44 V at fs_hot and 1.35 V at ss_hot, while it
+stays within 15 mV of its value at tt and ss_cold. The hold state has no bleed, by choice. A
+bleed from VOUT that tracks the leakage must draw up to 16 uA from the output, where the hold
+state allows 1 uA (row off_core_current), and the one we tried, a scaled copy of a pass finger,
+drew three times the array's leakage because its drain sits higher, and pulled the held output
+down to 0.33 V at fs_hot (doc/review/offstate_attempt_2.txt). Hold is meant for a rail whose
+load draws more than the leakage while it is off, or for a short hold before a re-enable. Where
+neither applies, DISCH = 1 gives a defined output. For the same reason the rows disable_lift_hold
+and reenable_drop are missed with no load at ff_hot and fs_hot and stand in signoff/pending.
+
+The current into each pin while off, with no load, is below, settled 1 ms after the disable
+edge (make review, offstate_corners.txt, extracted core; magnitudes). The controller's share is
+0.737 uA at every corner, from the kit's tt Liberty, and is added in the last column. In the
+discharge state the VIN current at the hot corners is the pass array's leakage into the
+discharge switch.
+
+.. list-table:: Pin currents while off, hold state (DISCH = 0)
+   :header-rows: 1
+
+   * - Corner
+     - VIN (uA)
+     - VREF (pA)
+     - EN (pA)
+     - DISCH (pA)
+     - TRIM0 to TRIM3 (pA)
+     - VOUT (uA)
+     - With the controller (uA)
+   * - tt
+     - 0.011
+     - 1.16
+     - 1.33
+     - 0.09
+     - 0.24
+     - 0.008
+     - 0.757
+   * - ss_cold
+     - 0.000
+     - 1.25
+     - 1.07
+     - 0.07
+     - 0.22
+     - 0.000
+     - 0.737
+   * - ff_hot
+     - 5.30
+     - 13.8
+     - 0.16
+     - 0.01
+     - 0.01
+     - 0.000
+     - 6.04
+   * - fs_hot
+     - 4.07
+     - 13.8
+     - 0.07
+     - 0.01
+     - 0.05
+     - 0.000
+     - 4.81
+   * - ss_hot
+     - 0.222
+     - 13.8
+     - 0.37
+     - 0.02
+     - 0.13
+     - 0.000
+     - 0.958
+
+.. list-table:: Pin currents while off, discharge state (DISCH = 1)
+   :header-rows: 1
+
+   * - Corner
+     - VIN (uA)
+     - VREF (pA)
+     - EN (pA)
+     - DISCH (pA)
+     - TRIM0 to TRIM3 (pA)
+     - VOUT (uA)
+     - With the controller (uA)
+   * - tt
+     - 0.103
+     - 1.09
+     - 0.76
+     - 0.10
+     - 0.19
+     - 0.000
+     - 0.840
+   * - ss_cold
+     - 0.000
+     - 1.22
+     - 1.23
+     - 0.12
+     - 0.24
+     - 0.000
+     - 0.737
+   * - ff_hot
+     - 151.2
+     - 38.3
+     - 0.05
+     - 0.00
+     - 0.00
+     - 0.000
+     - 152.0
+   * - fs_hot
+     - 29.4
+     - 16.6
+     - 0.34
+     - 0.00
+     - 0.01
+     - 0.000
+     - 30.15
+   * - ss_hot
+     - 1.85
+     - 15.9
+     - 0.49
+     - 0.00
+     - 0.01
+     - 0.000
+     - 2.59
+
+In the hold state at ff_hot and fs_hot the output has risen towards VIN after 1 ms (1.83 and
+1.44 V), which is why the VIN current there is below the 16.3 and 5.1 uA of leakage at 1.2 V.
 
 Controller
 ----------

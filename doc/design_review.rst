@@ -225,6 +225,43 @@ Findings
        controller's share.
      - Row powerdown_current. Pass-array leakage at every corner: make review
        (pass_leak.txt).
+   * - 26
+     - Output undefined while disabled. At the disable edge GATE returned to VIN through the
+       Miller capacitor and lifted a charged output by 102 mV at ss_cold, then M1, its gate
+       at VFB, drained it at up to 46 uA (ff_hot), so 20 us later VOUT was anywhere from 0.68
+       to 1.10 V. The power-down bench read its currents after 0.9 ms and counted none of it.
+     - serious
+     - A DISCH pin chooses the off state. Discharge: a 150 ohm NMOS switch from VOUT to VSS.
+       Hold: a transmission gate cuts the Miller capacitor's GATE plate, M1's cascode gate
+       goes to VIN, the release boost's gate to VOUT, the replica is cut and the divider is
+       open. The controller drives DISCH from a register that resets to 1, and the power-down
+       bench counts the DISCH pin and runs in both states in make review. The pass array's
+       leakage still charges a held output with no load at ff_hot and fs_hot, and the hold
+       state has no bleed (datasheet, Off state).
+     - Rows disable_lift_discharge (at most 1.0 mV), discharge_time (0.23 to 0.42 us),
+       discharge_hold, off_core_current (at most 0.42 uA, at fs_hot), wakeup_hold_error
+       and wakeup_hold_time; disable_lift_hold met at tt, ss_cold and ss_hot and pending at
+       ff_hot and fs_hot. Fault cascode_gate_vss fails off_core_current. make review:
+       offstate_corners.txt.
+   * - 27
+     - The re-enable record named three attempts, of which the second was the unchanged
+       circuit and the third was dropped with no reason given.
+     - moderate
+     - Three attempts, each aimed at the cause and recorded with its runs, figures and why it
+       was kept or dropped: the defined hold state (kept, meets the row with 0.1 mA at every
+       corner and with no load at tt, ss_cold and ss_hot), a bleed that tracks the pass
+       array's leakage (dropped, it drew 47 uA from the held output) and a longer pass
+       channel (dropped, the lift stayed above 30 mV and the re-enable got worse at fs_hot).
+       What is left is the leakage lift at ff_hot and fs_hot with no load.
+     - Row reenable_drop, pending with its best figure. doc/review/offstate_attempt_1.txt to
+       offstate_attempt_3.txt.
+   * - 28
+     - vout_dc ran its mismatch samples at tt alone, so mismatch and the other corners never
+       met. Run together they gave 1.1760 to 1.2118 V, 6 mV above the lower limit at ss_hot.
+     - moderate
+     - The row's samples now run at the five corners: 30 samples at each, at both supplies,
+       300 runs. No design change was needed.
+     - Row vout_dc: VOUTDC_RANGE (signoff run).
 
 Main loop, hand against simulated
 ---------------------------------

@@ -16,10 +16,13 @@ with only 200 pF on chip, from a 1.62 to 1.98 V input over -40 to 125 C.
        │                 release boost beside M1, on the NMOS mirror diode
        │   flareg_amp:   VREF (soft start) +, VFB - into NMOS diodes, folded onto VC_AMP,
        │                 M1 replica as load, release kick from VOUT, RC damping on VC
-       │   flareg_bias:  beta multiplier on res_high_po, start-up, EN inverter ─► VBN, VBP, ENB
+       │   flareg_bias:  beta multiplier on res_high_po, start-up, EN inverter ─► VBN, VBP, ENB,
+       │                 off-state logic from EN and DISCH ─► HOLD, DOFF, ramp tracking delay ─► TRACK
+       │   off state:    DOFF ─► 150 ohm switch VOUT to VSS;  HOLD ─► Miller plate cut, M1 paths cut
        └── flareg_divider: VOUT ─ 6 x 10 kohm (0.4 pF across) ─ 16 trim taps ─ 6 x 10 kohm ─ VSS,
                            the taps selected into VFB, both ends cut in power-down
- flareg_ctrl (rtl/): EN, PD ─► core enable;  TRIM_DATA, TRIM_WE ─► trim[3:0];  READY after 400 clocks
+ flareg_ctrl (rtl/): EN, PD ─► core enable;  TRIM_DATA, TRIM_WE ─► trim[3:0];
+                     DISCH_DATA, DISCH_WE ─► DISCH (reset 1);  READY after 400 clocks
 ```
 
 In steady state the mirrored M1 current K·I1 equals the GATE sink, so M1 runs at a fixed current
@@ -34,14 +37,21 @@ from GATE within 4 ns, and a pull-down that acts while I1 is below three quarter
 standing value moves the rest of the gate charge. On a falling load VOUT kicks the amplifier through
 3.6 pF so that VC falls within a few ns, and a regular-threshold device beside M1, off at the
 operating point, adds up to 2 mA to the mirror so that GATE rises fast. A soft start on the
-amplifier's copy of VREF keeps the loop closed through start-up, and while EN is low the ramp
-and VC follow VFB, so a re-enable starts from the present output.
+amplifier's copy of VREF keeps the loop closed through start-up. For about 300 ns after EN rises
+the ramp follows VFB, so a re-enable starts from the present output.
+
+While the core is off, the DISCH pin (VSS or VIN, no clock) sets the output's state. With DISCH
+high a 150 ohm switch discharges VOUT and holds it near VSS. With DISCH low the output is held:
+the Miller capacitor's GATE plate is cut, so the pass gate's return to VIN neither lifts VOUT nor
+drags it at the next enable, M1's cascode, release boost and replica are cut, and the divider is
+open, so the core and divider draw at most 0.42 uA from a held output. The pass array's own
+leakage still charges a held output with no load, by up to 62 mV/us at ff, 1.98 V, 125 C.
 
 A controller (rtl/flareg_ctrl.sv, 50 MHz, asynchronous reset) holds a 4-bit trim code (reset
 value 8) that picks one of 16 divider taps through transmission gates, in steps of about 4.7 mV.
-The core runs while EN is high and PD is low, with no clock on that path; in power-down the
-pass gate goes to VIN, the bias, amplifier and soft-start string are off and the divider is cut
-at both ends, and the controller's clock is gated. READY rises on the 400th clock after the
+A one-bit register (reset value 1) drives DISCH. The core runs while EN is high and PD is low,
+with no clock on that path. In power-down the pass gate goes to VIN, the bias, amplifier and
+soft-start string are off, the divider is cut at both ends, and the controller's clock is gated. READY rises on the 400th clock after the
 release, 8 us, when VOUT is within 30 mV of 1.2 V at every corner. model/flareg_model.sv is a
 real-number SystemVerilog model of the regulator whose parameters the model bench fits from
 block simulations of the extracted core at each corner.
@@ -111,12 +121,12 @@ layout/flareg_core.tcl draws the control stage, boost amplifier, slew boost and 
 with the kit's device generators in Magic, one file a block, and `make layout` writes
 build/layout/flareg_core.gds (never committed). `signoff run signoff/flareg_core.toml` checks it:
 zero DRC errors in the kit's KLayout deck and Magic's full rules, an LVS match with netgen,
-5.10 pF of extracted wiring capacitance, and the main-loop margin above on the extracted core.
+5.66 pF of extracted wiring capacitance, and the main-loop margin above on the extracted core.
 The planted layout fault (one unit of the input pair with its drain on the wrong side) fails LVS.
 
-The core is 272 by 352 um (95,859 um2). Its 35 MIM units of 30 um (16 Miller, 11 Ct1, 3 Ct2,
-3 soft start and 2 release kick, about 65 pF with the damping capacitor) form the right-hand
-side and take about 40,000 um2, which sets the area. The plan budgeted 40 pF. The devices stand
+The core is 272 by 363 um (98,663 um2). Its 36 MIM units of 30 um (16 Miller, 11 Ct1, 3 Ct2,
+3 soft start, 2 release kick and the ramp tracking delay, about 67 pF with the damping
+capacitor) form the right-hand side and take about 41,000 um2, which sets the area. The plan budgeted 40 pF. The devices stand
 in a band on the left, with the port columns on metal 4 at the left edge.
 
 ![Drawn core](doc/plots/layout.png)
@@ -168,7 +178,7 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | function | error_mv | 1 | 25.9 s |
 | loadstep | undershoot_mv overshoot_mv recovery_up_ns recovery_down_ns | 1 | 25.3 s |
 | restart | t_start_us peak_mv | 1 | 18.8 s |
-| loop | pm_deg fc_hz gm_db t0_db | 3 | 9.4 s |
+| loop | pm_deg fc_hz gm_db (or that there is no phase crossing) t0_db | 3 | 9.4 s |
 | loadreg | mv_per_ma | 1 | 8.8 s |
 | auxloop | pm_deg fc_hz gm_db t0_db | 3 | 8.8 s |
 | iq | iq_ua | 1 | 8.1 s |
@@ -178,8 +188,11 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | bias | t_start_us ibias_ua iq_bias_ua | 1 | 3.0 s |
 | model | block fits, both load steps, the parameters | 1 | 99 s |
 | trim | residual_mv code untrimmed_mv step_mv | 30 samples | 174 s |
-| powerdown | each pin's current, analog_ua, ctrl_pd_ua, current_ua | 1 | 31 s |
+| powerdown | each pin's current, analog_ua, ctrl_pd_ua, current_ua | 1 | 36 s |
+| disable | lift_mv discharge_us vout_20us_v vout_100us_v | 2 | 195 s |
+| offcurrent | off_core_ua pass_into_vout_ua | 1 | 14 s |
 | wakeup | t_ready_us error_at_ready_mv t_near_us | 1 | 26 s |
+| wakeup_hold | t_ready_us error_at_ready_mv held_error_mv release_dip_mv | 1 | 75 s |
 | ctrl_sim | unknown_outputs failures checks | 1 | 25 s |
 | ctrl_flow | setup_slack_ns hold_slack_ns violations | 1 | 54 s (timed as tclsh flow/run.tcl) |
 
