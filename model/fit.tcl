@@ -49,12 +49,15 @@ set params [dict create]
 
 # OPERATING POINT
 set op [spice::run $setup op op {}]
-require $op {iq_a vout0 vin0 gate0 vc0 vfb0 vs0 vp0 vg0 vrefi0} op
+require $op {iq_a ipass_noload_a vout0 vin0 gate0 vc0 vfb0 vs0 vp0 vg0 vrefi0} op
 set point [dict create vdd $vdd vref $vref]
 foreach name {vout0 gate0 vc0 vfb0 vs0 vp0 vg0} {
     dict set point $name [dict get $op $name]
 }
-dict set params IQ [expr {-[dict get $op iq_a]}]
+# The pass array's share of the supply current feeds VOUT's own draws, which the model counts
+# at VOUT, so the core's share is the rest.
+set iq_transistor [expr {-[dict get $op iq_a]}]
+dict set params I_CORE [expr {$iq_transistor - [dict get $op ipass_noload_a]}]
 
 # PASS ARRAY
 # Both sweeps together, each point with its own source-drain voltage, so that the reverse
@@ -99,6 +102,15 @@ foreach t [times $fvf] v [column $fvf vsg1] i [column $fvf i(vout)] {
     }
 }
 set m1 [fit::ekv_fit $v_m1 $i_m1 -floor 2e-6 -vt {0.0 1.0}]
+set vsg_sweep {}
+set m1_sweep {}
+foreach t [times $fvf] v [column $fvf vsg1] i [column $fvf i(vout)] {
+    if {$t > 1.2e-6} {
+        lappend vsg_sweep $v
+        lappend m1_sweep [expr {-$i - $draw}]
+    }
+}
+set m1_transistor [measure::interpolate $vsg_sweep $m1_sweep [expr {[dict get $op vout0] - [dict get $op vc0]}]]
 dict set params M1_IS [dict get $m1 scale]
 dict set params M1_VT [dict get $m1 vt]
 dict set params M1_N [dict get $m1 n]
@@ -178,6 +190,12 @@ dict set params SINK_IS [dict get $sink scale]
 dict set params SINK_VT [dict get $sink vt]
 dict set params SINK_N [dict get $sink n]
 dict set params SOURCE_BIAS [expr {-[dict get $sink offset]}]
+
+# The control stage's sweep ran with the slew block at its standing point, so the line's GATE
+# sink holds the slew sink's standing current as well. The model draws that through its own
+# sink, so it is taken out of Ib here.
+set standing_sink [expr {[dict get $params SOURCE_BIAS] * (1.0 - exp(-$vs0 / $fit::thermal))}]
+dict set params SINK_BIAS [expr {[dict get $params SINK_BIAS] - $standing_sink}]
 puts "sink_dc_fit_error_pct = [format %.3g [expr {100 * [dict get $sink rms]}]]"
 
 spice::run $setup sink_mirror sink_mirror $point
@@ -199,47 +217,48 @@ dict set params SLEW_MIRROR_VT [dict get $mirror vt]
 dict set params SLEW_MIRROR_N [dict get $mirror n]
 dict set params SLEW_MIRROR_BIAS [expr {-[dict get $mirror offset]}]
 
-# G1's load against its current. XMT3 (three diode units) sources into G1 and the replica
-# XMB4 sinks two units' worth, through a gate filter of about 100 ns. In this slow sweep the
-# filter follows, so G1 gets I0 + 1 x the diode's change; in a dip it holds, and G1 gets
-# I0 + 3 x the change, which is the model's LIFT_RATIO.
-set best {}
-for {set step 1} {$step <= 40} {incr step} {
-    set standing [expr {$step * 1e-6}]
-    set columns {{} {} {}}
-    set ys {}
-    foreach t [times $data] i [column $data i(vp)] g1 [column $data v(g1)] {
-        set current [expr {$standing + $i}]
-        if {$t < 1.2e-6 || $current < 0.5e-6 || $g1 > 0.9 * $lift_max} {
-            continue
-        }
+# G1'S LOAD AND THE LIFT RATIO
+# With P at VIN the mirror and its replica sink are off, so the source on G1 carries G1's own
+# load (XRG and the diode XMT4) alone. LIFT_I0 is that load at the operating point's G1.
+spice::run $setup lift_load lift_load $point
+set data [table [file join $dir lift_load lift_load.dat]]
+set columns {{} {} {}}
+set lift_v {}
+set lift_i {}
+set lift_fit_v {}
+foreach t [times $data] g1 [column $data v(g1)] current [column $data iload_g1] {
+    if {$t < 1.2e-6} {
+        continue
+    }
+    lappend lift_v $g1
+    lappend lift_i $current
+    if {$current > 0.5e-6 && $g1 < 0.9 * $lift_max} {
         lset columns 0 end+1 1.0
         lset columns 1 end+1 [expr {log($current / 1e-6)}]
         lset columns 2 end+1 $current
-        lappend ys $g1
-    }
-    if {[llength $ys] < 10 || [catch {fit::least_squares $columns $ys} coefficients]} {
-        continue
-    }
-    set error 0.0
-    foreach a [lindex $columns 1] b [lindex $columns 2] y $ys {
-        lassign $coefficients b0 b1 r
-        set error [expr {$error + ($b0 + $b1 * $a + $r * $b - $y) ** 2}]
-    }
-    if {![llength $best] || $error < [lindex $best 0]} {
-        set best [list $error $standing {*}$coefficients]
+        lappend lift_fit_v $g1
     }
 }
-if {![llength $best]} {
-    fit::fail "the gate lift could not be fitted"
+if {[llength [lindex $columns 0]] < 10} {
+    fit::fail "G1's load has [llength [lindex $columns 0]] points above 0.5 uA"
 }
-lassign $best error standing b0 b1 r
-dict set params LIFT_I0 $standing
-dict set params LIFT_RATIO 3.0
+lassign [fit::least_squares $columns $lift_fit_v] b0 b1 r
+dict set params LIFT_I0 [measure::interpolate $lift_v $lift_i [dict get $op vg0]]
 dict set params LIFT_B0 $b0
 dict set params LIFT_B1 $b1
 dict set params LIFT_R $r
 dict set params LIFT_MAX $lift_max
+
+# A fast step of P reaches G1 through XMT3's three units at once, and through the replica's
+# two only after its 100 ns gate filter. The model holds the filter, so LIFT_RATIO is the
+# ratio of the two current changes in the first 10 ns.
+spice::run $setup lift_step lift_step $point
+set data [table [file join $dir lift_step lift_step.dat]]
+set g1_base [fit::mean [fit::window $data i(vg1) 1.96e-6 1.999e-6]]
+set p_base [fit::mean [fit::window $data i(vp) 1.96e-6 1.999e-6]]
+set p_step [expr {[fit::mean [fit::window $data i(vp) 2.5e-6 2.6e-6]] - $p_base}]
+set g1_step [expr {[measure::maximum [fit::window $data i(vg1) 2.001e-6 2.011e-6]] - $g1_base}]
+dict set params LIFT_RATIO [expr {$g1_step / $p_step}]
 
 # NODE CAPACITANCES
 set caps [spice::run $setup ac ac $point]
@@ -307,6 +326,57 @@ spice::run $setup startup startup $point
 set start [table [file join $dir startup startup.dat]]
 dict set params SOFT_START_TAU [expr {[fit::crossing_time [times $start] [column $start v(xdut.xcore.xamp_vrefi)] 1.001e-6 0.632] - 1.001e-6}]
 dict set params BIAS_TAU [expr {[fit::crossing_time [times $start] [column $start v(xdut.xcore.vbn)] 1.001e-6 0.632] - 1.001e-6}]
+
+# The start-up circuit turns the beta multiplier on within about 10 mV of VIN, so BIAS_VIN is
+# the VIN at which the core's current first reaches a fifth of its full-supply value under a
+# slow ramp. BIAS_WIDTH stays at 10 mV, which keeps the model's start smooth.
+spice::run $setup supply supply $point
+set data [table [file join $dir supply supply.dat]]
+set core_full [lindex [column $data icore] end]
+set bias_vin {}
+foreach v [column $data v(vin)] current [column $data icore] {
+    if {$current >= 0.2 * $core_full} {
+        set bias_vin $v
+        break
+    }
+}
+if {$bias_vin eq ""} {
+    fit::fail "the core's current never reaches a fifth of its full-supply value"
+}
+dict set params BIAS_VIN $bias_vin
+dict set params BIAS_WIDTH 0.01
+
+# OFF STATE
+# The pass array's leakage with its gate at VIN, at VOUT = 0 and at the regulated output, sets
+# its growth with the source-drain voltage. The discharge switch is what DISCH adds to the
+# disabled output's current, at 0.1 V and at the regulated output: a resistance that saturates.
+set leak [spice::run $setup pass_leak pass_leak $point]
+require $leak {leak_zero_a leak_high_a} pass_leak
+set vds_high [expr {$vdd - [dict get $op vout0]}]
+set leak_zero [dict get $leak leak_zero_a]
+set leak_high [dict get $leak leak_high_a]
+if {$leak_high <= 0.0 || $leak_zero <= $leak_high} {
+    fit::fail "pass leakage $leak_zero A at 0 V against $leak_high A at [dict get $op vout0] V"
+}
+set leak_v [expr {($vdd - $vds_high) / log($leak_zero / $leak_high)}]
+dict set params PASS_LEAK_V $leak_v
+dict set params PASS_LEAK [expr {$leak_zero / exp($vdd / $leak_v) / (1.0 - exp(-$vdd / $fit::thermal))}]
+
+set hold [spice::run $setup offstate hold [dict merge $point {disch 0}]]
+set discharge [spice::run $setup offstate discharge [dict merge $point {disch 1}]]
+require $hold {i_low_a i_high_a} offstate
+require $discharge {i_low_a i_high_a} offstate
+set low_v 0.1
+set high_v [dict get $op vout0]
+set low_r [expr {$low_v / ([dict get $hold i_low_a] - [dict get $discharge i_low_a])}]
+set high_r [expr {$high_v / ([dict get $hold i_high_a] - [dict get $discharge i_high_a])}]
+if {$low_r <= 0.0 || $high_r <= $low_r} {
+    fit::fail "discharge switch at $low_r ohm at $low_v V and $high_r ohm at $high_v V"
+}
+set r_disch [expr {$low_r - $low_v * ($high_r - $low_r) / ($high_v - $low_v)}]
+dict set params R_DISCH $r_disch
+dict set params V_DISCH [expr {$r_disch * ($high_v - $low_v) / ($high_r - $low_r)}]
+puts "disch_r_low_ohm = [format %.4g $low_r]"
 
 # ICARUS
 
@@ -394,7 +464,7 @@ foreach {role rate} {fit 4e6 check 8e6 fit 16e6} {
     append text "            dvout = (t >= 2e-6 && vout > [dict get $op vout0] - $ramp_drop) ? -$rate : 0.0;\n"
     set outputs {}
     for {set j 0} {$j < [llength $lift_taus]} {incr j} {
-        append text "            sink$j.evaluate($vdd);\n            sink$j.advance(dvout, STEP);\n"
+        append text "            sink$j.evaluate($vdd, 1.0);\n            sink$j.advance(dvout, STEP, $vdd);\n"
         lappend outputs "sink$j.isink"
     }
     append text "            if (k % 10 == 0) \$fdisplay(fd, \"%g [lrepeat [llength $lift_taus] %g]\", t, [join $outputs {, }]);\n"
@@ -449,40 +519,85 @@ foreach {name peak} $ramp_peaks {
 spice::run $setup loadstep loadstep $point
 set transistor [measure::loadstep [file join $dir loadstep loadstep.dat] -rise 3e-6 -fall 6e-6]
 
+# PARAMETER FILE
+# The fit as a macro of parameter overrides for flareg_model, which make model copies to
+# model/params. The integration step, the supply feed and the load capacitor are the user's.
+set corner [env_value SIGNOFF_CORNER]
+set fitted_names {PASS_IS PASS_VT PASS_N PASS_LEAK PASS_LEAK_V C_GATE C_MILLER C_OUT
+    M1_IS M1_VT M1_N BOOST_IS BOOST_VT BOOST_N MIRROR_K MIRROR_TAU SINK_BIAS PULLDOWN_GAIN
+    PULLDOWN_KNEE VOUT_DRAW AMP_GAIN AMP_OFFSET AMP_TAU AMP_SLEW_UP AMP_SLEW_DOWN AMP_KICK_UP
+    AMP_KICK_DOWN CT1 CS CT2 CP SINK_IS SINK_VT SINK_N SOURCE_BIAS SLEW_MIRROR_IS SLEW_MIRROR_VT
+    SLEW_MIRROR_N SLEW_MIRROR_BIAS LIFT_I0 LIFT_RATIO LIFT_B0 LIFT_B1 LIFT_R LIFT_MAX LIFT_TAU
+    DIV_RATIO TRIM_STEP DIV_R SOFT_START_TAU BIAS_TAU BIAS_VIN BIAS_WIDTH I_CORE R_DISCH V_DISCH}
+set items {}
+foreach name $fitted_names {
+    lappend items "    .$name\([format %.6g [dict get $params $name]])"
+}
+set params_file [file join $dir params.svh]
+files::write $params_file "// Generated by model/fit.tcl from the extracted core at $corner, vdd $vdd V.\n`define FLAREG_MODEL_PARAMS \\\n[join $items ", \\\n"]\n"
+
+# Compile the parameter file, the model and a top, and run it in the run folder.
+proc simulate {dir name top {plusargs {}}} {
+    set model [file join $::here flareg_model.sv]
+    set program [file join $dir $name.vvp]
+    if {[catch {exec iverilog -g2012 -Wno-timescale -o $program $::params_file $model $top 2>@1} message]} {
+        fit::fail "iverilog on $name: $message"
+    }
+    set cwd [pwd]
+    cd $dir
+    set status [catch {exec vvp -n $program {*}$plusargs 2>@1} message]
+    cd $cwd
+    if {$status} {
+        fit::fail "vvp on $name: $message"
+    }
+    set values {}
+    foreach line [split $message \n] {
+        if {[regexp {^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$} $line -> key value]} {
+            dict set values $key $value
+        }
+    }
+    return [list $message $values]
+}
+
+# A top that starts the model at the transistors' operating point at 1 mA. The mirror's
+# current starts at M1's own at that point.
+proc model_top {name body {step 10e-12} {load 1e-3}} {
+    global op params vdd vref
+    set standing [fit::ekv [expr {[dict get $op vout0] - [dict get $op vc0] - [dict get $params M1_VT]}] \
+        [dict get $params M1_IS] [dict get $params M1_N]]
+    set text "`timescale 1ps / 1fs\nmodule $name;\n"
+    append text "    real vdd = $vdd, vref = $vref, iload = $load, vin, vout, vgate, vc, iq, ipass, t, sum;\n"
+    append text "    logic en = 1'b1;\n    logic disch = 1'b1;\n    logic \[3:0\] trim = 4'd8;\n    integer fd, k;\n"
+    append text "    flareg_model #(`FLAREG_MODEL_PARAMS, .STEP($step), .R_SUPPLY(1.0), .C_LOAD(200e-12)) dut (.*);\n"
+    append text "    initial begin\n"
+    append text "        dut.v_out = [dict get $op vout0];\n        dut.v_gate = [dict get $op gate0];\n"
+    append text "        dut.v_c = [dict get $op vc0];\n        dut.v_in = [dict get $op vin0];\n"
+    append text "        dut.bias = 1.0;\n        dut.vref_soft = $vref;\n"
+    append text "        dut.i_pull = [expr {[dict get $params MIRROR_K] * $standing}];\n"
+    append text "        dut.sink.hold([dict get $op vs0], [dict get $op vp0], [dict get $op vg0]);\n"
+    append text $body
+    append text "        \$finish;\n    end\nendmodule\n"
+    set path [file join $::dir $name.sv]
+    files::write $path $text
+    return $path
+}
+
 # LOAD STEP, MODEL
-# The model starts at the transistors' operating point and settles for 2 us before the same
-# load step, so that both are measured alike.
-set model_names {STEP R_SUPPLY C_LOAD PASS_IS PASS_VT PASS_N C_GATE C_MILLER C_OUT
-    M1_IS M1_VT M1_N BOOST_IS BOOST_VT BOOST_N MIRROR_K SINK_BIAS PULLDOWN_GAIN PULLDOWN_KNEE
-    VOUT_DRAW AMP_GAIN AMP_OFFSET AMP_TAU AMP_SLEW_UP AMP_SLEW_DOWN AMP_KICK_UP AMP_KICK_DOWN
-    CT1 CS CT2 CP MIRROR_TAU
-    SINK_IS SINK_VT SINK_N SOURCE_BIAS SLEW_MIRROR_IS SLEW_MIRROR_VT SLEW_MIRROR_N
-    SLEW_MIRROR_BIAS LIFT_I0 LIFT_RATIO LIFT_B0 LIFT_B1 LIFT_R LIFT_MAX LIFT_TAU DIV_RATIO
-    TRIM_STEP DIV_R SOFT_START_TAU BIAS_TAU IQ}
-dict set params STEP 10e-12
-dict set params R_SUPPLY 1.0
-dict set params C_LOAD 200e-12
-set i_standing [fit::ekv [expr {[dict get $op vout0] - [dict get $op vc0] - [dict get $params M1_VT]}] [dict get $params M1_IS] [dict get $params M1_N]]
-set text "`timescale 1ps / 1fs\nmodule model_loadstep;\n"
-append text "    real vdd = $vdd, vref = $vref, iload = 1e-3, vin, vout, vgate, vc, iq, ipass, t;\n"
-append text "    logic en = 1'b1;\n    logic \[3:0\] trim = 4'd8;\n    integer fd;\n"
-append text "    flareg_model [overrides $params $model_names] dut (.*);\n"
-append text "    initial begin\n"
-append text "        dut.vout = [dict get $op vout0];\n        dut.vgate = [dict get $op gate0];\n"
-append text "        dut.vc = [dict get $op vc0];\n        dut.vin = [dict get $op vin0];\n"
-append text "        dut.bias = 1.0;\n        dut.vref_soft = $vref;\n"
-append text "        dut.i_pull = [expr {[dict get $params MIRROR_K] * $i_standing}];\n"
-append text "        dut.sink.hold([dict get $op vs0], [dict get $op vp0], [dict get $op vg0]);\n"
-append text "        fd = \$fopen(\"model_loadstep.dat\", \"w\");\n"
-append text "        \$fdisplay(fd, \"time v(vout)\");\n"
-append text "        for (t = 0.0; t < 7e-6; t = t + 0.5e-9) begin\n"
-append text "            if (t >= 2e-6 && t < 2.02e-6) iload = 1e-3 + 19e-3 * (t - 2e-6) / 20e-9;\n"
-append text "            else if (t >= 2.02e-6 && t < 5e-6) iload = 20e-3;\n"
-append text "            else if (t >= 5e-6 && t < 5.02e-6) iload = 20e-3 - 19e-3 * (t - 5e-6) / 20e-9;\n"
-append text "            else iload = 1e-3;\n"
-append text "            \$fdisplay(fd, \"%.6e %.9e\", t, vout);\n"
-append text "            #500;\n        end\n        \$fclose(fd);\n        \$finish;\n    end\nendmodule\n"
-icarus $dir model_loadstep $text
+# The model settles for 2 us before the same load step, so that both are measured alike.
+set top [model_top model_loadstep {
+        fd = $fopen("model_loadstep.dat", "w");
+        $fdisplay(fd, "time v(vout)");
+        for (t = 0.0; t < 7e-6; t = t + 0.5e-9) begin
+            if (t >= 2e-6 && t < 2.02e-6) iload = 1e-3 + 19e-3 * (t - 2e-6) / 20e-9;
+            else if (t >= 2.02e-6 && t < 5e-6) iload = 20e-3;
+            else if (t >= 5e-6 && t < 5.02e-6) iload = 20e-3 - 19e-3 * (t - 5e-6) / 20e-9;
+            else iload = 1e-3;
+            $fdisplay(fd, "%.6e %.9e", t, vout);
+            #500;
+        end
+        $fclose(fd);
+}]
+simulate $dir model_loadstep $top
 set model [measure::loadstep [file join $dir model_loadstep.dat] -rise 2e-6 -fall 5e-6]
 
 dict for {name value} $transistor {
@@ -493,6 +608,77 @@ dict for {name value} $model {
 }
 puts "undershoot_error_mv = [format %.4g [expr {abs([dict get $model undershoot_mv] - [dict get $transistor undershoot_mv])}]]"
 puts "overshoot_error_mv = [format %.4g [expr {abs([dict get $model overshoot_mv] - [dict get $transistor overshoot_mv])}]]"
+
+# DC AND SUPPLY CURRENT, MODEL
+# Settled for 8 us at 1 mA and with no load, each mean over its last microsecond. The settled
+# state does not depend on the step, so a longer one is taken.
+set settle {
+        #7000000;
+        sum = 0.0;
+        for (k = 0; k < 1000; k = k + 1) begin
+            #1000 sum = sum + vout;
+        end
+        $display("vout_v = %.9f", sum / 1000.0);
+        $display("m1_a = %.6e", dut.i_m1);
+        $display("supply_a = %.6e", ipass + iq);
+}
+lassign [simulate $dir model_dc [model_top model_dc $settle 50e-12 1e-3]] output dc
+lassign [simulate $dir model_noload [model_top model_noload $settle 50e-12 0.0]] output noload
+require $dc {vout_v m1_a} model_dc
+require $noload {supply_a} model_noload
+puts "transistor_vout_v = [format %.6f [dict get $op vout0]]"
+puts "model_vout_v = [format %.6f [dict get $dc vout_v]]"
+puts "transistor_m1_ua = [format %.4g [expr {1e6 * $m1_transistor}]]"
+puts "model_m1_ua = [format %.4g [expr {1e6 * [dict get $dc m1_a]}]]"
+puts "dc_error_mv = [format %.4g [expr {1e3 * ([dict get $dc vout_v] - [dict get $op vout0])}]]"
+puts "transistor_iq_ua = [format %.4g [expr {1e6 * $iq_transistor}]]"
+puts "model_iq_ua = [format %.4g [expr {1e6 * [dict get $noload supply_a]}]]"
+
+# BROWN-OUT, TRANSISTORS
+set brownout [spice::bench $setup brownout.sp brownout]
+require $brownout {vout_settled_v vout_dip_v vout_recovered_v} brownout
+puts "transistor_brownout_vout_v = [format %.6f [dict get $brownout vout_recovered_v]]"
+
+# MODEL CASES
+# The model's own testbench with this fit, each case a run. Every output of every case must
+# stay finite, and the brown-out's recovered VOUT is held against the transistors'.
+set testbench [file join $here flareg_model_tb.sv]
+set program [file join $dir model_cases.vvp]
+if {[catch {exec iverilog -g2012 -Wno-timescale -P flareg_model_tb.VDD=$vdd -o $program $params_file \
+        [file join $here flareg_model.sv] $testbench 2>@1} message]} {
+    fit::fail "iverilog on the model's testbench: $message"
+}
+set failures 0
+set nonfinite 0
+set cases {}
+foreach case {ramp low_supply brownout discharge hold unknown} {
+    set status [catch {exec vvp -n $program +case=$case 2>@1} output]
+    files::write [file join $dir case_$case.log] $output
+    if {$status || ![regexp -line {^failures = (\d+)$} $output -> count] ||
+            ![regexp -line {^nonfinite_outputs = (\d+)$} $output -> bad]} {
+        fit::fail "model case $case stopped without its counts; see case_$case.log"
+    }
+    incr failures $count
+    incr nonfinite $bad
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+_v) = ([-+0-9.eE]+)$} $line -> key value]} {
+            dict set cases $key $value
+        }
+    }
+}
+foreach key {settled_vout_v ramp_vout_v brownout_vout_v} {
+    if {![dict exists $cases $key]} {
+        fit::fail "the model's cases printed no $key"
+    }
+}
+if {abs([dict get $cases ramp_vout_v] - [dict get $cases settled_vout_v]) > 0.03} {
+    puts "FAIL  ramp: VOUT [dict get $cases ramp_vout_v] V after the supply ramp, [dict get $cases settled_vout_v] V after a plain start"
+    incr failures
+}
+puts "model_brownout_vout_v = [format %.6f [dict get $cases brownout_vout_v]]"
+puts "brownout_error_mv = [format %.4g [expr {1e3 * abs([dict get $cases brownout_vout_v] - [dict get $brownout vout_recovered_v])}]]"
+puts "case_failures = $failures"
+puts "nonfinite_outputs = $nonfinite"
 
 # PARAMETERS
 # Printed in the units a designer reads them in; params.txt keeps them in SI for the model.
@@ -505,10 +691,10 @@ proc unit_of {name} {
     switch -glob -- $name {
         C_* - CT? - CS - CP { return {pf 1e12} }
         *_TAU - STEP { return {ns 1e9} }
-        *_IS - *_BIAS - *_KNEE - IQ - VOUT_DRAW - LIFT_I0 { return {ua 1e6} }
-        *_VT - AMP_OFFSET - LIFT_B0 - LIFT_B1 - LIFT_MAX { return {v 1} }
+        *_IS - *_BIAS - *_KNEE - I_CORE - VOUT_DRAW - LIFT_I0 - PASS_LEAK { return {ua 1e6} }
+        *_VT - AMP_OFFSET - LIFT_B0 - LIFT_B1 - LIFT_MAX - *_V - BIAS_VIN - BIAS_WIDTH { return {v 1} }
         *_SLEW_* { return {v_per_us 1e-6} }
-        LIFT_R - DIV_R - R_SUPPLY { return {kohm 1e-3} }
+        LIFT_R - DIV_R - R_DISCH { return {kohm 1e-3} }
         default { return {{} 1} }
     }
 }

@@ -17,6 +17,21 @@ function automatic real softplus(input real x, input real w);
     return w * $ln(1.0 + $exp(x / w));
 endfunction
 
+// smooth step from 0 to 1 over a width w around x = 0
+function automatic real logistic(input real x, input real w);
+    if (x / w < -40.0)
+        return 0.0;
+    return 1.0 / (1.0 + $exp(-x / w));
+endfunction
+
+function automatic real clamp(input real x, input real low, input real high);
+    if (x < low)
+        return low;
+    if (x > high)
+        return high;
+    return x;
+endfunction
+
 // SLEW SINK
 // Ct1 couples VOUT onto the source S of the common-gate sink, whose drain is GATE, and Ct2
 // couples VOUT onto the diode P of a PMOS mirror that lifts the sink's gate G1. The sink's
@@ -35,7 +50,7 @@ module flareg_slew_sink #(
     parameter real MIRROR_N = 1.4,      // P diode slope factor
     parameter real MIRROR_BIAS = 10e-6, // P bias sink
     parameter real LIFT_I0 = 10e-6,     // G1 standing current
-    parameter real LIFT_RATIO = 3.0,    // mirror ratio P to G1
+    parameter real LIFT_RATIO = 3.0,    // mirror ratio P to G1 during a dip
     parameter real LIFT_B0 = 0.6,       // G1 = B0 + B1 ln(I / 1 uA) + R I
     parameter real LIFT_B1 = 0.03,
     parameter real LIFT_R = 15e3,
@@ -49,9 +64,7 @@ module flareg_slew_sink #(
     function automatic real lift(input real current);
         real clamped;
         clamped = current < 1e-9 ? 1e-9 : current;
-        lift = LIFT_B0 + LIFT_B1 * $ln(clamped / 1e-6) + LIFT_R * clamped;
-        if (lift > LIFT_MAX)
-            lift = LIFT_MAX;
+        lift = clamp(LIFT_B0 + LIFT_B1 * $ln(clamped / 1e-6) + LIFT_R * clamped, 0.0, LIFT_MAX);
     endfunction
 
     task automatic hold(input real vs0, input real vp0, input real vg0);
@@ -63,18 +76,20 @@ module flareg_slew_sink #(
         ip_net = 0.0;
     endtask
 
-    task automatic evaluate(input real vin);
+    // the bias sinks and G1's standing current scale with the bias
+    task automatic evaluate(input real vin, input real bias);
         isink = ekv(vg - SINK_VT - SINK_N * vs, SINK_IS, SINK_N);
-        is_net = isink - SOURCE_BIAS * (1.0 - $exp(-(vs > 0.0 ? vs : 0.0) / 0.02585));
+        is_net = isink - bias * SOURCE_BIAS * (1.0 - $exp(-(vs > 0.0 ? vs : 0.0) / 0.02585));
         ip2 = ekv(vin - vp - MIRROR_VT, MIRROR_IS, MIRROR_N);
-        ip_net = ip2 - MIRROR_BIAS;
-        lift_target = lift(LIFT_I0 + LIFT_RATIO * ip_net);
+        ip_net = ip2 - bias * MIRROR_BIAS;
+        lift_target = lift(bias * LIFT_I0 + LIFT_RATIO * ip_net);
     endtask
 
-    // S and P each follow VOUT through their own capacitor
-    task automatic advance(input real dvout, input real dt);
-        vs = vs + dt * (CT1 * dvout + is_net) / (CT1 + CS);
-        vp = vp + dt * (CT2 * dvout + ip_net) / (CT2 + CP);
+    // S and P each follow VOUT through their own capacitor. Their junctions keep them within
+    // a diode drop of the rails.
+    task automatic advance(input real dvout, input real dt, input real vin);
+        vs = clamp(vs + dt * (CT1 * dvout + is_net) / (CT1 + CS), -0.5, vin + 0.5);
+        vp = clamp(vp + dt * (CT2 * dvout + ip_net) / (CT2 + CP), -0.5, vin + 0.5);
         vg = vg + dt * (lift_target - vg) / LIFT_TAU;
     endtask
 endmodule
@@ -82,8 +97,8 @@ endmodule
 // REGULATOR
 // States: VOUT, GATE, VC, the mirrored M1 current, the bias and the soft start, and the slew
 // sink's own three. GATE and VOUT share the Miller capacitor, so they are solved together.
-// The defaults are the model bench's fit at tt on the extracted core (its params.txt); the
-// bench passes its own fit at each corner.
+// The defaults are the model bench's fit at tt on the extracted core (model/params/tt.svh);
+// the other corners' fits are in model/params as well.
 module flareg_model #(
     parameter real STEP = 10e-12,       // integration step, s
     parameter real R_SUPPLY = 1.0,      // VIN feed
@@ -92,6 +107,8 @@ module flareg_model #(
     parameter real PASS_IS = 0.003128,
     parameter real PASS_VT = 0.7481,
     parameter real PASS_N = 2.167,
+    parameter real PASS_LEAK = 1e-9,    // off-state leakage into VOUT at zero source-drain voltage
+    parameter real PASS_LEAK_V = 1.0,   // its growth with the source-drain voltage, V per e-fold
     // node capacitances
     parameter real C_GATE = 1.955e-12,    // GATE to VIN and ground
     parameter real C_MILLER = 3.027e-11, // GATE to VOUT
@@ -105,7 +122,7 @@ module flareg_model #(
     parameter real BOOST_N = 1.156,
     parameter real MIRROR_K = 0.4918,      // GATE pull-up over M1's current
     parameter real MIRROR_TAU = 1.003e-09,   // mirror delay
-    parameter real SINK_BIAS = 1.665e-05,   // Ib and the standing sinks on GATE
+    parameter real SINK_BIAS = 1.665e-05,   // Ib and the standing sinks on GATE, less the slew sink
     parameter real PULLDOWN_GAIN = 2.061, // low-I1 pull-down per ampere of shortfall
     parameter real PULLDOWN_KNEE = 2.889e-05,
     parameter real VOUT_DRAW = 2.315e-05,   // drawn from VOUT by the amplifier and the replica
@@ -130,22 +147,26 @@ module flareg_model #(
     parameter real SLEW_MIRROR_VT = 0.9792,
     parameter real SLEW_MIRROR_N = 1.533,
     parameter real SLEW_MIRROR_BIAS = 9.223e-06,
-    parameter real LIFT_I0 = 4e-05,
+    parameter real LIFT_I0 = 1e-05,
     parameter real LIFT_RATIO = 3,
-    parameter real LIFT_B0 = -1.687,
-    parameter real LIFT_B1 = 0.6188,
-    parameter real LIFT_R = 1949,
+    parameter real LIFT_B0 = 0.4,
+    parameter real LIFT_B1 = 0.04,
+    parameter real LIFT_R = 15e3,
     parameter real LIFT_MAX = 1.598,
     parameter real LIFT_TAU = 3e-09,
     // divider and trim
     parameter real DIV_RATIO = 0.4999,  // VFB over VOUT at code 8
     parameter real TRIM_STEP = 0.003934,  // relative VOUT step a code
     parameter real DIV_R = 1.175e+05,
-    // start-up and enable
+    // start-up, supply and enable
     parameter real SOFT_START_TAU = 1.068e-06,
     parameter real BIAS_TAU = 9.128e-08,
+    parameter real BIAS_VIN = 0.94,     // VIN at which the bias starts
+    parameter real BIAS_WIDTH = 0.01,   // and the width of its start
     parameter real DISABLE_TAU = 20e-9, // GATE and VC while disabled
-    parameter real IQ = 0.0002286      // from VIN, no load, enabled
+    parameter real I_CORE = 1.5e-04,    // from VIN into the core beside the pass array, no load
+    parameter real R_DISCH = 150.0,     // discharge switch at low VOUT
+    parameter real V_DISCH = 1e3        // VOUT at which the switch's current is half of VOUT / R_DISCH
 ) (
     input  real vdd,                    // supply ahead of the feed
     input  real vref,
@@ -157,17 +178,23 @@ module flareg_model #(
     output real vout,
     output real vgate,
     output real vc,
-    output real iq,
+    output real iq,                     // from VIN into the core, beside the pass array
     output real ipass
 );
     localparam real SHARE_S = CT1 / (CT1 + CS);
     localparam real SHARE_P = CT2 / (CT2 + CP);
     localparam real C_EFF = C_LOAD + C_OUT + C_MILLER + CT1 * (1.0 - SHARE_S) + CT2 * (1.0 - SHARE_P);
     localparam real DET = C_EFF * (C_GATE + C_MILLER) - C_MILLER * C_MILLER;
+    localparam real C_OFF = C_LOAD + C_OUT + CT1 + CT2;  // VOUT while disabled, S and P held
+    localparam real THERMAL = 0.02585;
 
-    real bias, vref_soft, vfb, ratio;
+    real v_in, v_out, v_gate, v_c;      // states behind the outputs
+    real bias, headroom, vref_soft, vfb, ratio;
+    real i_pass, i_core, i_disch;
     real i_m1, i_pull, i_low, i_gate, i_out, i_eff, dvout, dgate;
     real vc_target, dvc;
+    real nan;
+    logic unknown;
 
     flareg_slew_sink #(
         .CT1(CT1), .CS(CS), .CT2(CT2), .CP(CP),
@@ -178,13 +205,24 @@ module flareg_model #(
         .LIFT_TAU(LIFT_TAU)
     ) sink ();
 
+    // pass array, forward less reverse, with its leakage either way
+    function automatic real pass_current(input real vsource, input real vg, input real vdrain);
+        real vds, spread, leak;
+        vds = vsource - vdrain;
+        spread = vds < 0.0 ? -vds : vds;
+        leak = PASS_LEAK * $exp(spread / PASS_LEAK_V) * (1.0 - $exp(-spread / THERMAL));
+        return ekv(vsource - vg - PASS_VT, PASS_IS, PASS_N)
+             - ekv(vsource - vg - PASS_VT - PASS_N * vds, PASS_IS, PASS_N) + (vds < 0.0 ? -leak : leak);
+    endfunction
+
     initial begin
-        vin = 1.8;
-        vout = 0.0;
-        vgate = 1.8;
-        vc = 0.0;
-        iq = 0.0;
-        ipass = 0.0;
+        nan = $bitstoreal(64'h7FF8000000000000);
+        v_in = 1.8;
+        v_out = 0.0;
+        v_gate = 1.8;
+        v_c = 0.0;
+        i_pass = 0.0;
+        i_core = 0.0;
         bias = 0.0;
         vref_soft = 0.0;
         i_pull = 0.0;
@@ -192,66 +230,96 @@ module flareg_model #(
     end
 
     always #(STEP * 1e12) begin
-        // divider and trim
-        ratio = DIV_RATIO / (1.0 + TRIM_STEP * ($itor(trim) - 8.0));
-        vfb = ratio * vout;
+        // An unknown enable, off-state or trim input leaves the states as they are and the
+        // outputs at NaN, so that a missing reset or tie-off cannot pass for a working supply.
+        unknown = (^{en, disch, trim}) === 1'bx;
+        if (!unknown) begin
+            // DIVIDER AND TRIM
+            ratio = DIV_RATIO / (1.0 + TRIM_STEP * ($itor(trim) - 8.0));
+            vfb = ratio * v_out;
 
-        // bias and soft start; while disabled the ramp follows VFB
-        if (en) begin
-            bias = bias + STEP * (1.0 - bias) / BIAS_TAU;
-            vref_soft = vref_soft + STEP * (vref - vref_soft) / SOFT_START_TAU;
-        end else begin
-            bias = 0.0;
-            vref_soft = vfb;
+            // BIAS, SOFT START AND SUPPLY HEADROOM
+            // While disabled the ramp follows VFB.
+            headroom = logistic(v_in - BIAS_VIN, BIAS_WIDTH);
+            if (en) begin
+                bias = bias + STEP * (headroom - bias) / BIAS_TAU;
+                vref_soft = vref_soft + STEP * (vref - vref_soft) / SOFT_START_TAU;
+            end else begin
+                bias = 0.0;
+                vref_soft = vfb;
+            end
+
+            // SUPPLY FEED
+            // VIN moves half way to its target each step, which keeps the feed stable for a
+            // pass conductance up to 3 / R_SUPPLY.
+            i_core = bias * I_CORE;
+            i_pass = pass_current(v_in, v_gate, v_out);
+            v_in = v_in + 0.5 * (vdd - R_SUPPLY * (i_pass + i_core) - v_in);
+            if (v_in < 0.0)
+                v_in = 0.0;
+
+            if (en) begin
+                // CONTROL STAGE
+                // M1 and the release boost, the mirror's delay, Ib and the low-I1 pull-down
+                i_m1 = ekv(v_out - v_c - M1_VT, M1_IS, M1_N) + ekv(v_out - v_c - BOOST_VT, BOOST_IS, BOOST_N);
+                i_pull = i_pull + STEP * (MIRROR_K * i_m1 - i_pull) / MIRROR_TAU;
+                i_low = PULLDOWN_GAIN * softplus(PULLDOWN_KNEE - i_pull / MIRROR_K, 1e-6);
+                sink.evaluate(v_in, bias);
+                i_gate = i_pull - bias * (SINK_BIAS + i_low) - sink.isink;
+
+                // VOUT AND GATE
+                // S and P are folded into VOUT's equation.
+                i_disch = 0.0;
+                i_out = i_pass - iload - i_m1 - bias * VOUT_DRAW - v_out / DIV_R;
+                i_eff = i_out + SHARE_S * sink.is_net + SHARE_P * sink.ip_net;
+                dvout = (i_eff * (C_GATE + C_MILLER) + C_MILLER * i_gate) / DET;
+                dgate = (C_EFF * i_gate + C_MILLER * i_eff) / DET;
+
+                // BOOST AMPLIFIER
+                // First order and slew-limited, its balance tracking VOUT through the replica
+                vc_target = clamp(v_out - AMP_OFFSET + AMP_GAIN * (vref_soft - vfb), 0.0, v_out);
+                dvc = clamp((vc_target - v_c) / AMP_TAU, -AMP_SLEW_DOWN * bias, AMP_SLEW_UP * bias);
+                dvc = dvc + (dvout > 0.0 ? AMP_KICK_UP : AMP_KICK_DOWN) * dvout;
+            end else begin
+                // OFF STATE
+                // M1, the replica and the divider are cut and the Miller capacitor's GATE plate
+                // is open or of no account, so VOUT keeps its own capacitors with S and P held.
+                // GATE returns to VIN and VC follows VFB. DISCH adds the discharge switch.
+                i_m1 = 0.0;
+                i_pull = i_pull - STEP * i_pull / MIRROR_TAU;
+                i_disch = disch ? (v_out / R_DISCH) / (1.0 + v_out / V_DISCH) : 0.0;
+                i_out = i_pass - iload - i_disch;
+                dvout = i_out / C_OFF;
+                dgate = (v_in - v_gate) / DISABLE_TAU;
+                dvc = (vfb - v_c) / DISABLE_TAU;
+            end
+
+            // INTEGRATION
+            // A load cannot pull the output below VSS, and GATE and VC stay within the rails.
+            v_out = v_out + STEP * dvout;
+            if (v_out < 0.0)
+                v_out = 0.0;
+            v_gate = v_gate + STEP * dgate;
+            if (v_gate < 0.0)
+                v_gate = 0.0;
+            if (v_gate > v_in)
+                v_gate = v_in;
+            v_c = v_c + STEP * dvc;
+            if (v_c < 0.0)
+                v_c = 0.0;
+            if (v_c > v_in)
+                v_c = v_in;
+            if (en)
+                sink.advance(dvout, STEP, v_in);
+            else
+                sink.hold(0.0, v_in, 0.0);
         end
 
-        // pass array, forward less reverse, and the supply feed
-        ipass = ekv(vin - vgate - PASS_VT, PASS_IS, PASS_N)
-              - ekv(vin - vgate - PASS_VT - PASS_N * (vin - vout), PASS_IS, PASS_N);
-        iq = bias * IQ;
-        vin = vdd - R_SUPPLY * (ipass + iq);
-
-        // control stage: M1 and the release boost, the mirror's delay, Ib and the low-I1 pull-down
-        i_m1 = ekv(vout - vc - M1_VT, M1_IS, M1_N) + ekv(vout - vc - BOOST_VT, BOOST_IS, BOOST_N);
-        if (!en)
-            i_m1 = 0.0;
-        i_pull = i_pull + STEP * (MIRROR_K * i_m1 - i_pull) / MIRROR_TAU;
-        i_low = PULLDOWN_GAIN * softplus(PULLDOWN_KNEE - i_pull / MIRROR_K, 1e-6);
-        if (en)
-            sink.evaluate(vin);
-        i_gate = i_pull - bias * (SINK_BIAS + i_low) - sink.isink;
-
-        // VOUT and GATE, with S and P folded into VOUT's equation
-        i_out = ipass - iload - i_m1 - bias * VOUT_DRAW - vout / DIV_R;
-        i_eff = i_out + SHARE_S * sink.is_net + SHARE_P * sink.ip_net;
-        dvout = (i_eff * (C_GATE + C_MILLER) + C_MILLER * i_gate) / DET;
-        dgate = (C_EFF * i_gate + C_MILLER * i_eff) / DET;
-        if (!en)
-            dgate = dgate + (vin - vgate) / DISABLE_TAU;
-
-        // boost amplifier: first order and slew-limited, its balance tracking VOUT through the replica
-        vc_target = vout - AMP_OFFSET + AMP_GAIN * (vref_soft - vfb);
-        if (vc_target > vout)
-            vc_target = vout;
-        if (vc_target < 0.0)
-            vc_target = 0.0;
-        dvc = (vc_target - vc) / AMP_TAU;
-        if (dvc > AMP_SLEW_UP * bias)
-            dvc = AMP_SLEW_UP * bias;
-        if (dvc < -AMP_SLEW_DOWN * bias)
-            dvc = -AMP_SLEW_DOWN * bias;
-        if (!en)
-            dvc = (vfb - vc) / DISABLE_TAU;
-
-        // a load cannot pull the output below VSS
-        vout = vout + STEP * dvout;
-        if (vout < 0.0)
-            vout = 0.0;
-        vgate = vgate + STEP * dgate;
-        vc = vc + STEP * (dvc + (dvout > 0.0 ? AMP_KICK_UP : AMP_KICK_DOWN) * dvout);
-        if (en)
-            sink.advance(dvout, STEP);
-        else
-            sink.hold(0.0, vin, 0.0);
+        vin = unknown ? nan : v_in;
+        vout = unknown ? nan : v_out;
+        vgate = unknown ? nan : v_gate;
+        vc = unknown ? nan : v_c;
+        iq = unknown ? nan : i_core;
+        ipass = unknown ? nan : i_pass;
     end
 endmodule

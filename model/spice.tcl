@@ -106,6 +106,33 @@ proc spice::run {setup template name params} {
     }
     append deck [string range $body 0 $at] $settings [string range $body $at+1 end]
 
+    return [execute $setup $name $deck]
+}
+
+# A deck of benches/ on the configured netlist. Its include of the cells gives way to the netlist
+# and the top, and its other includes are read from benches/.
+proc spice::bench {setup deck name} {
+    variable root
+    set lines [split [files::read [file join $root benches $deck]] \n]
+    set text [lindex $lines 0]\n
+    append text ".include [dict get $setup header]\n"
+    append text ".include [dict get $setup netlist]\n"
+    append text ".include [file join [dict get $setup dir] top.spice]\n"
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
+            if {[string match ../cells/* $path]} {
+                continue
+            }
+            set line ".include [file join $root benches $path]"
+        }
+        append text $line\n
+    }
+    return [execute $setup $name $text]
+}
+
+# Run a deck in its own folder and return its printed "name = number" lines as a dict.
+proc spice::execute {setup name deck} {
+    set dir [dict get $setup dir]
     set run_dir [file join $dir $name]
     file mkdir $run_dir
     files::write [file join $run_dir $name.sp] $deck
