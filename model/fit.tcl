@@ -104,13 +104,17 @@ foreach t [times $fvf] v [column $fvf vsg1] i [column $fvf i(vout)] {
 set m1 [fit::ekv_fit $v_m1 $i_m1 -floor 2e-6 -vt {0.0 1.0}]
 set vsg_sweep {}
 set m1_sweep {}
-foreach t [times $fvf] v [column $fvf vsg1] i [column $fvf i(vout)] {
+set gate_sweep {}
+foreach t [times $fvf] v [column $fvf vsg1] i [column $fvf i(vout)] g [column $fvf i(vg)] {
     if {$t > 1.2e-6} {
         lappend vsg_sweep $v
         lappend m1_sweep [expr {-$i - $draw}]
+        lappend gate_sweep $g
     }
 }
-set m1_transistor [measure::interpolate $vsg_sweep $m1_sweep [expr {[dict get $op vout0] - [dict get $op vc0]}]]
+set vsg_op [expr {[dict get $op vout0] - [dict get $op vc0]}]
+set m1_transistor [measure::interpolate $vsg_sweep $m1_sweep $vsg_op]
+set gate_op [measure::interpolate $vsg_sweep $gate_sweep $vsg_op]
 dict set params M1_IS [dict get $m1 scale]
 dict set params M1_VT [dict get $m1 vt]
 dict set params M1_N [dict get $m1 n]
@@ -150,7 +154,6 @@ foreach t [times $fvf] i [column $fvf i(vout)] g [column $fvf i(vg)] {
 }
 lassign [fit::line $lines_im $lines_ig] mirror_k sink_bias
 dict set params MIRROR_K $mirror_k
-dict set params SINK_BIAS [expr {-$sink_bias}]
 set short_im {}
 set short_rest {}
 foreach current $all_im g $all_ig {
@@ -191,11 +194,15 @@ dict set params SINK_VT [dict get $sink vt]
 dict set params SINK_N [dict get $sink n]
 dict set params SOURCE_BIAS [expr {-[dict get $sink offset]}]
 
-# The control stage's sweep ran with the slew block at its standing point, so the line's GATE
-# sink holds the slew sink's standing current as well. The model draws that through its own
-# sink, so it is taken out of Ib here.
+# Ib is placed so that GATE's current is the sweep's own at the operating point's M1 current.
+# The mirror's line from above 70 uA bends below it, and extrapolated it left M1 5 uA short at
+# 1 mA. The sweep ran with the slew block at its standing point, so its GATE sink holds the
+# slew sink's standing current as well. The model draws that through its own sink, so it is
+# taken out of Ib here.
 set standing_sink [expr {[dict get $params SOURCE_BIAS] * (1.0 - exp(-$vs0 / $fit::thermal))}]
-dict set params SINK_BIAS [expr {[dict get $params SINK_BIAS] - $standing_sink}]
+set shortfall [expr {[dict get $params PULLDOWN_KNEE] - $m1_transistor}]
+set low_op [expr {[dict get $params PULLDOWN_GAIN] * 1e-6 * log(1.0 + exp(min($shortfall / 1e-6, 40.0)))}]
+dict set params SINK_BIAS [expr {$mirror_k * $m1_transistor - $gate_op - $low_op - $standing_sink}]
 puts "sink_dc_fit_error_pct = [format %.3g [expr {100 * [dict get $sink rms]}]]"
 
 spice::run $setup sink_mirror sink_mirror $point
@@ -251,13 +258,13 @@ dict set params LIFT_MAX $lift_max
 
 # A fast step of P reaches G1 through XMT3's three units at once, and through the replica's
 # two only after its 100 ns gate filter. The model holds the filter, so LIFT_RATIO is the
-# ratio of the two current changes in the first 10 ns.
+# ratio of the two current changes 1 to 3 ns after the step.
 spice::run $setup lift_step lift_step $point
 set data [table [file join $dir lift_step lift_step.dat]]
 set g1_base [fit::mean [fit::window $data i(vg1) 1.96e-6 1.999e-6]]
 set p_base [fit::mean [fit::window $data i(vp) 1.96e-6 1.999e-6]]
 set p_step [expr {[fit::mean [fit::window $data i(vp) 2.5e-6 2.6e-6]] - $p_base}]
-set g1_step [expr {[measure::maximum [fit::window $data i(vg1) 2.001e-6 2.011e-6]] - $g1_base}]
+set g1_step [expr {[fit::mean [fit::window $data i(vg1) 2.002e-6 2.004e-6]] - $g1_base}]
 dict set params LIFT_RATIO [expr {$g1_step / $p_step}]
 
 # NODE CAPACITANCES

@@ -176,7 +176,7 @@ module flareg_model_tb;
         else if (name == "unknown") begin
             load = LOAD;
             #500 en = 1'b1;
-            #3000;
+            #8000;
             vout_before = vout;
             watch = 1'b0;
             en = 1'bx;
