@@ -136,9 +136,18 @@ $(COSIM): benches/ctrl_cosim_top.sv rtl/flareg_ctrl.sv
 	iverilog -g2012 -o $@ $^
 
 # REAL-NUMBER MODEL
-# The model bench at tt: block simulations on the extracted core, the fit, and both load steps.
+# The model bench at every corner: block simulations on the extracted core, the fit, both load
+# steps and the model's own cases. Each corner's fit is kept in model/params for chip-level
+# simulation, and the run's output, with the undershoot error at each corner, in doc/review.
+MODEL_PARAMS := model/params
+
 model: tools layout
-	signoff sim $(CONFIG) model --corner tt
+	mkdir -p $(REVIEW) $(MODEL_PARAMS)
+	signoff sim $(CONFIG) model --corner $(CORNER_LIST) -j 3 --out build/model $(call RECORD,model_corners)
+	tail -n 1 $(REVIEW)/model_corners.txt | grep -qx 'exit status 0'
+	for corner in $(CORNERS); do \
+	  cp build/model/spec/model/$$corner/params.svh $(MODEL_PARAMS)/$$corner.svh || exit 1; \
+	done
 
 # PLAIN FVF BASELINE
 # flareg's pass array, FVF stage and bias with M1's gate as the reference pin, and no boost

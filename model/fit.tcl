@@ -637,8 +637,12 @@ puts "transistor_vout_v = [format %.6f [dict get $op vout0]]"
 puts "model_vout_v = [format %.6f [dict get $dc vout_v]]"
 puts "transistor_m1_ua = [format %.4g [expr {1e6 * $m1_transistor}]]"
 puts "model_m1_ua = [format %.4g [expr {1e6 * [dict get $dc m1_a]}]]"
-puts "dc_error_mv = [format %.4g [expr {1e3 * ([dict get $dc vout_v] - [dict get $op vout0])}]]"
-puts "transistor_iq_ua = [format %.4g [expr {1e6 * $iq_transistor}]]"
+puts "dc_error_mv = [format %.4g [expr {1e3 * abs([dict get $dc vout_v] - [dict get $op vout0])}]]"
+
+# the iq bench's own deck, for its figure beside the model's
+set iq [spice::bench $setup iq.sp iq]
+require $iq {iq_ua} iq
+puts "transistor_iq_ua = [format %.4g [dict get $iq iq_ua]]"
 puts "model_iq_ua = [format %.4g [expr {1e6 * [dict get $noload supply_a]}]]"
 
 # BROWN-OUT, TRANSISTORS

@@ -104,41 +104,41 @@ module flareg_model #(
     parameter real R_SUPPLY = 1.0,      // VIN feed
     parameter real C_LOAD = 200e-12,    // on-chip decoupling at VOUT
     // pass array
-    parameter real PASS_IS = 0.003128,
+    parameter real PASS_IS = 0.003129,
     parameter real PASS_VT = 0.7481,
     parameter real PASS_N = 2.167,
-    parameter real PASS_LEAK = 1e-9,    // off-state leakage into VOUT at zero source-drain voltage
-    parameter real PASS_LEAK_V = 1.0,   // its growth with the source-drain voltage, V per e-fold
+    parameter real PASS_LEAK = 7.357e-10,// off-state leakage into VOUT at zero source-drain voltage
+    parameter real PASS_LEAK_V = 0.3653,// its growth with the source-drain voltage, V per e-fold
     // node capacitances
-    parameter real C_GATE = 1.955e-12,    // GATE to VIN and ground
-    parameter real C_MILLER = 3.027e-11, // GATE to VOUT
-    parameter real C_OUT = 5.199e-12,     // VOUT to ground, less the coupling capacitors
+    parameter real C_GATE = 2.166e-12,  // GATE to VIN and ground
+    parameter real C_MILLER = 3.024e-11,// GATE to VOUT
+    parameter real C_OUT = 5.253e-12,   // VOUT to ground, less the coupling capacitors
     // control stage
-    parameter real M1_IS = 1.127e-06,        // M1, against VOUT - VC
-    parameter real M1_VT = 0.3912,
-    parameter real M1_N = 0.8333,
-    parameter real BOOST_IS = 2.442e-05,     // release boost beside M1
-    parameter real BOOST_VT = 0.8032,
-    parameter real BOOST_N = 1.156,
-    parameter real MIRROR_K = 0.4918,      // GATE pull-up over M1's current
-    parameter real MIRROR_TAU = 1.003e-09,   // mirror delay
-    parameter real SINK_BIAS = 1.665e-05,   // Ib and the standing sinks on GATE, less the slew sink
-    parameter real PULLDOWN_GAIN = 2.061, // low-I1 pull-down per ampere of shortfall
-    parameter real PULLDOWN_KNEE = 2.889e-05,
-    parameter real VOUT_DRAW = 2.315e-05,   // drawn from VOUT by the amplifier and the replica
+    parameter real M1_IS = 1.97e-06,    // M1, against VOUT - VC
+    parameter real M1_VT = 0.3981,
+    parameter real M1_N = 1.067,
+    parameter real BOOST_IS = 2.962e-05,// release boost beside M1
+    parameter real BOOST_VT = 0.8148,
+    parameter real BOOST_N = 1.233,
+    parameter real MIRROR_K = 0.492,    // GATE pull-up over M1's current
+    parameter real MIRROR_TAU = 1.026e-09,// mirror delay
+    parameter real SINK_BIAS = 9.712e-06,// Ib and the standing sinks on GATE, less the slew sink
+    parameter real PULLDOWN_GAIN = 2.062,// low-I1 pull-down per ampere of shortfall
+    parameter real PULLDOWN_KNEE = 2.912e-05,
+    parameter real VOUT_DRAW = 2.271e-05,// drawn from VOUT by the amplifier and the replica
     // boost amplifier
-    parameter real AMP_GAIN = 12.54,     // VC over VREF - VFB
-    parameter real AMP_OFFSET = 0.6669,   // VOUT - VC at balance
-    parameter real AMP_TAU = 1.267e-07,
-    parameter real AMP_SLEW_UP = 7.951e+06,  // V/s
-    parameter real AMP_SLEW_DOWN = 3.38e+06,
-    parameter real AMP_KICK_UP = -1.432,   // share of a rising VOUT step felt at VC
-    parameter real AMP_KICK_DOWN = -0.6821, // share of a falling one
+    parameter real AMP_GAIN = 15.11,    // VC over VREF - VFB
+    parameter real AMP_OFFSET = 0.6715, // VOUT - VC at balance
+    parameter real AMP_TAU = 1.655e-07,
+    parameter real AMP_SLEW_UP = 7.332e+06,// V/s
+    parameter real AMP_SLEW_DOWN = 3.163e+06,
+    parameter real AMP_KICK_UP = -1.287,// share of a rising VOUT step felt at VC
+    parameter real AMP_KICK_DOWN = -0.5617,// share of a falling one
     // slew sink
     parameter real CT1 = 2.089e-11,
     parameter real CS = 1.047e-12,
-    parameter real CT2 = 5.697e-12,
-    parameter real CP = 4.664e-13,
+    parameter real CT2 = 5.694e-12,
+    parameter real CP = 4.697e-13,
     parameter real SINK_IS = 0.0001419,
     parameter real SINK_VT = 0.581,
     parameter real SINK_N = 1.211,
@@ -147,26 +147,26 @@ module flareg_model #(
     parameter real SLEW_MIRROR_VT = 0.9792,
     parameter real SLEW_MIRROR_N = 1.533,
     parameter real SLEW_MIRROR_BIAS = 9.223e-06,
-    parameter real LIFT_I0 = 1e-05,
-    parameter real LIFT_RATIO = 3,
-    parameter real LIFT_B0 = 0.4,
-    parameter real LIFT_B1 = 0.04,
-    parameter real LIFT_R = 15e3,
+    parameter real LIFT_I0 = 9.711e-06,
+    parameter real LIFT_RATIO = 2.966,
+    parameter real LIFT_B0 = 0.4416,
+    parameter real LIFT_B1 = 0.03526,
+    parameter real LIFT_R = 1.513e+04,
     parameter real LIFT_MAX = 1.598,
-    parameter real LIFT_TAU = 3e-09,
+    parameter real LIFT_TAU = 8e-09,
     // divider and trim
     parameter real DIV_RATIO = 0.4999,  // VFB over VOUT at code 8
-    parameter real TRIM_STEP = 0.003934,  // relative VOUT step a code
+    parameter real TRIM_STEP = 0.003934,// relative VOUT step a code
     parameter real DIV_R = 1.175e+05,
     // start-up, supply and enable
-    parameter real SOFT_START_TAU = 1.068e-06,
-    parameter real BIAS_TAU = 9.128e-08,
-    parameter real BIAS_VIN = 0.94,     // VIN at which the bias starts
+    parameter real SOFT_START_TAU = 1.084e-06,
+    parameter real BIAS_TAU = 8.575e-08,
+    parameter real BIAS_VIN = 0.949,    // VIN at which the bias starts
     parameter real BIAS_WIDTH = 0.01,   // and the width of its start
     parameter real DISABLE_TAU = 20e-9, // GATE and VC while disabled
-    parameter real I_CORE = 1.5e-04,    // from VIN into the core beside the pass array, no load
-    parameter real R_DISCH = 150.0,     // discharge switch at low VOUT
-    parameter real V_DISCH = 1e3        // VOUT at which the switch's current is half of VOUT / R_DISCH
+    parameter real I_CORE = 0.0001511,  // from VIN into the core beside the pass array, no load
+    parameter real R_DISCH = 171.2,     // discharge switch at low VOUT
+    parameter real V_DISCH = 0.4393        // VOUT at which the switch's current is half of VOUT / R_DISCH
 ) (
     input  real vdd,                    // supply ahead of the feed
     input  real vref,

@@ -110,24 +110,28 @@ proc spice::run {setup template name params} {
 }
 
 # A deck of benches/ on the configured netlist. Its include of the cells gives way to the netlist
-# and the top, and its other includes are read from benches/.
-proc spice::bench {setup deck name} {
-    variable root
-    set lines [split [files::read [file join $root benches $deck]] \n]
+# and the top, and its other includes are read from the deck's own folder.
+proc spice::bench_deck {setup path} {
+    set lines [split [files::read $path] \n]
     set text [lindex $lines 0]\n
     append text ".include [dict get $setup header]\n"
     append text ".include [dict get $setup netlist]\n"
     append text ".include [file join [dict get $setup dir] top.spice]\n"
     foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.include\s+(\S+)} $line -> path]} {
-            if {[string match ../cells/* $path]} {
+        if {[regexp -nocase {^\.include\s+(\S+)} $line -> included]} {
+            if {[string match ../cells/* $included]} {
                 continue
             }
-            set line ".include [file join $root benches $path]"
+            set line ".include [file join [file dirname [file normalize $path]] $included]"
         }
         append text $line\n
     }
-    return [execute $setup $name $text]
+    return $text
+}
+
+proc spice::bench {setup deck name} {
+    variable root
+    return [execute $setup $name [bench_deck $setup [file join $root benches $deck]]]
 }
 
 # Run a deck in its own folder and return its printed "name = number" lines as a dict.
