@@ -37,25 +37,25 @@ endfunction
 // couples VOUT onto the diode P of a PMOS mirror that lifts the sink's gate G1. The sink's
 // charge is paid from Ct1 at S, so S rises and cuts the sink off once VOUT stops falling.
 module flareg_slew_sink #(
-    parameter real CT1 = 20.9e-12,      // VOUT to S
-    parameter real CS = 1.0e-12,        // S to the rest
-    parameter real CT2 = 5.7e-12,       // VOUT to P
-    parameter real CP = 0.47e-12,       // P to the rest
-    parameter real SINK_IS = 1e-4,      // sink EKV scale
-    parameter real SINK_VT = 0.5,       // sink threshold, at S = 0
-    parameter real SINK_N = 1.4,        // sink slope factor, also its body factor
-    parameter real SOURCE_BIAS = 10e-6, // S bias sink when saturated
-    parameter real MIRROR_IS = 1e-5,    // P diode EKV scale
-    parameter real MIRROR_VT = 0.7,     // P diode threshold
-    parameter real MIRROR_N = 1.4,      // P diode slope factor
-    parameter real MIRROR_BIAS = 10e-6, // P bias sink
-    parameter real LIFT_I0 = 10e-6,     // G1 standing current
-    parameter real LIFT_RATIO = 3.0,    // mirror ratio P to G1 during a dip
-    parameter real LIFT_B0 = 0.6,       // G1 = B0 + B1 ln(I / 1 uA) + R I
+    parameter real CT1 = 20.9e-12,          // VOUT to S
+    parameter real CS = 1.0e-12,            // S to the rest
+    parameter real CT2 = 5.7e-12,           // VOUT to P
+    parameter real CP = 0.47e-12,           // P to the rest
+    parameter real SINK_IS = 1e-4,          // sink EKV scale
+    parameter real SINK_VT = 0.5,           // sink threshold, at S = 0
+    parameter real SINK_N = 1.4,            // sink slope factor, also its body factor
+    parameter real SOURCE_BIAS = 10e-6,     // S bias sink when saturated
+    parameter real MIRROR_IS = 1e-5,        // P diode EKV scale
+    parameter real MIRROR_VT = 0.7,         // P diode threshold
+    parameter real MIRROR_N = 1.4,          // P diode slope factor
+    parameter real MIRROR_BIAS = 10e-6,     // P bias sink
+    parameter real LIFT_I0 = 10e-6,         // G1 standing current
+    parameter real LIFT_RATIO = 3.0,        // mirror ratio P to G1 during a dip
+    parameter real LIFT_B0 = 0.6,           // G1 = B0 + B1 ln(I / 1 uA) + R I
     parameter real LIFT_B1 = 0.03,
     parameter real LIFT_R = 15e3,
-    parameter real LIFT_MAX = 1.6,      // G1 where the mirror leaves saturation
-    parameter real LIFT_TAU = 5e-9      // G1 time constant
+    parameter real LIFT_MAX = 1.6,          // G1 where the mirror leaves saturation
+    parameter real LIFT_TAU = 5e-9          // G1 time constant
 );
     real vs, vp, vg;                    // states: S, P and G1
     real isink, is_net, ip_net;         // sink from GATE; into S and P less their capacitors
@@ -100,40 +100,40 @@ endmodule
 // The defaults are the model bench's fit at tt on the extracted core (model/params/tt.svh);
 // the other corners' fits are in model/params as well.
 module flareg_model #(
-    parameter real STEP = 10e-12,       // integration step, s
-    parameter real R_SUPPLY = 1.0,      // VIN feed
-    parameter real C_LOAD = 200e-12,    // on-chip decoupling at VOUT
+    parameter real STEP = 10e-12,           // integration step, s
+    parameter real R_SUPPLY = 1.0,          // VIN feed
+    parameter real C_LOAD = 200e-12,        // on-chip decoupling at VOUT
     // pass array
     parameter real PASS_IS = 0.003129,
     parameter real PASS_VT = 0.7481,
     parameter real PASS_N = 2.167,
-    parameter real PASS_LEAK = 7.357e-10,// off-state leakage into VOUT at zero source-drain voltage
-    parameter real PASS_LEAK_V = 0.3653,// its growth with the source-drain voltage, V per e-fold
+    parameter real PASS_LEAK = 7.357e-10,   // off-state leakage into VOUT at zero source-drain voltage
+    parameter real PASS_LEAK_V = 0.3653,    // its growth with the source-drain voltage, V per e-fold
     // node capacitances
-    parameter real C_GATE = 2.166e-12,  // GATE to VIN and ground
-    parameter real C_MILLER = 3.024e-11,// GATE to VOUT
-    parameter real C_OUT = 5.253e-12,   // VOUT to ground, less the coupling capacitors
+    parameter real C_GATE = 2.166e-12,      // GATE to VIN and ground
+    parameter real C_MILLER = 3.024e-11,    // GATE to VOUT
+    parameter real C_OUT = 5.253e-12,       // VOUT to ground, less the coupling capacitors
     // control stage
-    parameter real M1_IS = 1.97e-06,    // M1, against VOUT - VC
+    parameter real M1_IS = 1.97e-06,        // M1, against VOUT - VC
     parameter real M1_VT = 0.3981,
     parameter real M1_N = 1.067,
-    parameter real BOOST_IS = 2.962e-05,// release boost beside M1
+    parameter real BOOST_IS = 2.962e-05,    // release boost beside M1
     parameter real BOOST_VT = 0.8148,
     parameter real BOOST_N = 1.233,
-    parameter real MIRROR_K = 0.492,    // GATE pull-up over M1's current
-    parameter real MIRROR_TAU = 1.026e-09,// mirror delay
-    parameter real SINK_BIAS = 9.712e-06,// Ib and the standing sinks on GATE, less the slew sink
-    parameter real PULLDOWN_GAIN = 2.062,// low-I1 pull-down per ampere of shortfall
+    parameter real MIRROR_K = 0.492,        // GATE pull-up over M1's current
+    parameter real MIRROR_TAU = 1.026e-09,  // mirror delay
+    parameter real SINK_BIAS = 9.712e-06,   // Ib and the standing sinks on GATE, less the slew sink
+    parameter real PULLDOWN_GAIN = 2.062,   // low-I1 pull-down per ampere of shortfall
     parameter real PULLDOWN_KNEE = 2.912e-05,
-    parameter real VOUT_DRAW = 2.271e-05,// drawn from VOUT by the amplifier and the replica
+    parameter real VOUT_DRAW = 2.271e-05,   // drawn from VOUT by the amplifier and the replica
     // boost amplifier
-    parameter real AMP_GAIN = 15.11,    // VC over VREF - VFB
-    parameter real AMP_OFFSET = 0.6715, // VOUT - VC at balance
+    parameter real AMP_GAIN = 15.11,        // VC over VREF - VFB
+    parameter real AMP_OFFSET = 0.6715,     // VOUT - VC at balance
     parameter real AMP_TAU = 1.655e-07,
-    parameter real AMP_SLEW_UP = 7.332e+06,// V/s
+    parameter real AMP_SLEW_UP = 7.332e+06, // V/s
     parameter real AMP_SLEW_DOWN = 3.163e+06,
-    parameter real AMP_KICK_UP = -1.287,// share of a rising VOUT step felt at VC
-    parameter real AMP_KICK_DOWN = -0.5617,// share of a falling one
+    parameter real AMP_KICK_UP = -1.287,    // share of a rising VOUT step felt at VC
+    parameter real AMP_KICK_DOWN = -0.5617, // share of a falling one
     // slew sink
     parameter real CT1 = 2.089e-11,
     parameter real CS = 1.047e-12,
@@ -155,18 +155,18 @@ module flareg_model #(
     parameter real LIFT_MAX = 1.598,
     parameter real LIFT_TAU = 8e-09,
     // divider and trim
-    parameter real DIV_RATIO = 0.4999,  // VFB over VOUT at code 8
-    parameter real TRIM_STEP = 0.003934,// relative VOUT step a code
+    parameter real DIV_RATIO = 0.4999,      // VFB over VOUT at code 8
+    parameter real TRIM_STEP = 0.003934,    // relative VOUT step a code
     parameter real DIV_R = 1.175e+05,
     // start-up, supply and enable
     parameter real SOFT_START_TAU = 1.084e-06,
     parameter real BIAS_TAU = 8.575e-08,
-    parameter real BIAS_VIN = 0.949,    // VIN at which the bias starts
-    parameter real BIAS_WIDTH = 0.01,   // and the width of its start
-    parameter real DISABLE_TAU = 20e-9, // GATE and VC while disabled
-    parameter real I_CORE = 0.0001511,  // from VIN into the core beside the pass array, no load
-    parameter real R_DISCH = 171.2,     // discharge switch at low VOUT
-    parameter real V_DISCH = 0.4393        // VOUT at which the switch's current is half of VOUT / R_DISCH
+    parameter real BIAS_VIN = 0.949,        // VIN at which the bias starts
+    parameter real BIAS_WIDTH = 0.01,       // and the width of its start
+    parameter real DISABLE_TAU = 20e-9,     // GATE and VC while disabled
+    parameter real I_CORE = 0.0001511,      // from VIN into the core beside the pass array, no load
+    parameter real R_DISCH = 171.2,         // discharge switch at low VOUT
+    parameter real V_DISCH = 0.4393         // VOUT at which the switch's current is half of VOUT / R_DISCH
 ) (
     input  real vdd,                    // supply ahead of the feed
     input  real vref,
