@@ -116,16 +116,23 @@ set vsg_op [expr {[dict get $op vout0] - [dict get $op vc0]}]
 set m1_transistor [measure::interpolate $vsg_sweep $m1_sweep $vsg_op]
 set gate_op [measure::interpolate $vsg_sweep $gate_sweep $vsg_op]
 dict set params M1_IS [dict get $m1 scale]
-dict set params M1_VT [dict get $m1 vt]
 dict set params M1_N [dict get $m1 n]
 puts "m1_fit_error_pct = [format %.3g [expr {100 * [dict get $m1 rms]}]]"
+
+# M1's threshold is moved so that the curve passes through the operating point, where the DC
+# output is decided; the sweep sets its scale and slope. At ss_hot the plain fit was 29 mV off
+# there, which left the model's output 4 mV low.
+set root_x [expr {sqrt($m1_transistor / [dict get $m1 scale])}]
+set overdrive [expr {2.0 * [dict get $m1 n] * $fit::thermal * ($root_x > 40.0 ? $root_x : log(exp($root_x) - 1.0))}]
+dict set params M1_VT [expr {$vsg_op - $overdrive}]
+puts "m1_vt_shift_mv = [format %.3g [expr {1e3 * ([dict get $params M1_VT] - [dict get $m1 vt])}]]"
 
 # the release boost is what M1's own curve leaves unexplained above 0.85 V
 set v_boost {}
 set i_boost {}
 foreach t [times $fvf] v [column $fvf vsg1] i [column $fvf i(vout)] {
     if {$t > 1.2e-6 && $v > 0.85} {
-        set rest [expr {-$i - $draw - [fit::ekv [expr {$v - [dict get $m1 vt]}] [dict get $m1 scale] [dict get $m1 n]]}]
+        set rest [expr {-$i - $draw - [fit::ekv [expr {$v - [dict get $params M1_VT]}] [dict get $m1 scale] [dict get $m1 n]]}]
         lappend v_boost $v
         lappend i_boost [expr {max($rest, 1e-7)}]
     }

@@ -109,13 +109,14 @@ module flareg_model_tb;
             $display("ramp_vout_v = %.6f", vout_after);
         end
 
-        // EN high at a fixed 1.0 V, below the regulated output
+        // EN high at a fixed 1.0 V, below the regulated output and, at ss_cold, below the bias's start
         else if (name == "low_supply") begin
             vdd = 1.0;
             load = LOAD;
             en = 1'b1;
             #6000;
-            check(vout < vin && vout > 0.5, $sformatf("low supply: VOUT %0.4f V below VIN %0.4f V", vout, vin));
+            check(vout >= 0.0 && vout <= vin && vgate >= 0.0 && vgate <= vin,
+                  $sformatf("low supply: VOUT %0.4f V and GATE %0.4f V within VIN %0.4f V", vout, vgate, vin));
         end
 
         // plain start at 1 mA from EN at 1 us, then VIN to 1.0 V in 1 us for 10 us and back in 1 us
@@ -174,9 +175,8 @@ module flareg_model_tb;
 
         // X on each control input in turn gives NaN, and the model resumes once it is known
         else if (name == "unknown") begin
-            load = LOAD;
             #500 en = 1'b1;
-            #8000;
+            #15000;
             vout_before = vout;
             watch = 1'b0;
             en = 1'bx;

@@ -136,7 +136,8 @@ anything else is.
 for a bench or corner that does not exist. `make blocks` runs each block's own short bench,
 `make review` runs the design-review cases, `make mismatch` the 30-sample spreads and
 `make crossings` the crossings, and each keeps its output in doc/review. `make model` runs the
-model bench at tt, `make baseline` the plain-FVF baseline (doc/review/baseline.txt), and
+model bench at every corner, keeps each corner's fit in model/params (doc/review/model_corners.txt
+has the run), `make baseline` the plain-FVF baseline (doc/review/baseline.txt), and
 `make datasheet` writes the datasheet's table from the last sign-off runs. `make plots` draws
 doc/plots/*.png from runs with gnuplot (Debian's gnuplot-nox, installed when missing; the
 scripts are doc/plots/*.gp, with doc/plots/loop_table.tcl for the loop gain) and the layout
