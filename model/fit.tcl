@@ -120,12 +120,18 @@ dict set params M1_N [dict get $m1 n]
 puts "m1_fit_error_pct = [format %.3g [expr {100 * [dict get $m1 rms]}]]"
 
 # M1's threshold is moved so that the curve passes through the operating point, where the DC
-# output is decided; the sweep sets its scale and slope. At ss_hot the plain fit was 29 mV off
-# there, which left the model's output 4 mV low.
-set root_x [expr {sqrt($m1_transistor / [dict get $m1 scale])}]
-set overdrive [expr {2.0 * [dict get $m1 n] * $fit::thermal * ($root_x > 40.0 ? $root_x : log(exp($root_x) - 1.0))}]
-dict set params M1_VT [expr {$vsg_op - $overdrive}]
-puts "m1_vt_shift_mv = [format %.3g [expr {1e3 * ([dict get $params M1_VT] - [dict get $m1 vt])}]]"
+# output is decided; the sweep sets its scale and slope. It is placed again below, once the
+# boost's share there is known.
+proc m1_threshold {current} {
+    global m1 vsg_op
+    if {$current <= 0.0} {
+        fit::fail "M1 would carry [format %.3g $current] A at the operating point"
+    }
+    set root_x [expr {sqrt($current / [dict get $m1 scale])}]
+    set overdrive [expr {2.0 * [dict get $m1 n] * $fit::thermal * ($root_x > 40.0 ? $root_x : log(exp($root_x) - 1.0))}]
+    return [expr {$vsg_op - $overdrive}]
+}
+dict set params M1_VT [m1_threshold $m1_transistor]
 
 # the release boost is what M1's own curve leaves unexplained above 0.85 V
 set v_boost {}
@@ -141,6 +147,13 @@ set boost [fit::ekv_fit $v_boost $i_boost -floor 5e-6 -vt {0.5 1.5}]
 dict set params BOOST_IS [dict get $boost scale]
 dict set params BOOST_VT [dict get $boost vt]
 dict set params BOOST_N [dict get $boost n]
+
+# At ss_hot the boost's fit carries 22 uA at the operating point, which left the model's output
+# 4 mV low until M1 was placed with it.
+set boost_op [fit::ekv [expr {$vsg_op - [dict get $boost vt]}] [dict get $boost scale] [dict get $boost n]]
+dict set params M1_VT [m1_threshold [expr {$m1_transistor - $boost_op}]]
+puts "m1_vt_shift_mv = [format %.3g [expr {1e3 * ([dict get $params M1_VT] - [dict get $m1 vt])}]]"
+puts "boost_at_op_ua = [format %.3g [expr {1e6 * $boost_op}]]"
 
 # GATE drive against M1's current: the mirror above the pull-down's knee, the pull-down below
 set lines_im {}
