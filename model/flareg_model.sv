@@ -115,11 +115,11 @@ module flareg_model #(
     parameter real C_OUT = 5.253e-12,       // VOUT to ground, less the coupling capacitors
     // control stage
     parameter real M1_IS = 1.97e-06,        // M1, against VOUT - VC
-    parameter real M1_VT = 0.3981,
+    parameter real M1_VT = 0.407,
     parameter real M1_N = 1.067,
-    parameter real BOOST_IS = 2.962e-05,    // release boost beside M1
-    parameter real BOOST_VT = 0.8148,
-    parameter real BOOST_N = 1.233,
+    parameter real BOOST_IS = 2.623e-05,    // release boost beside M1
+    parameter real BOOST_VT = 0.8044,
+    parameter real BOOST_N = 1.2,
     parameter real MIRROR_K = 0.492,        // GATE pull-up over M1's current
     parameter real MIRROR_TAU = 1.026e-09,  // mirror delay
     parameter real SINK_BIAS = 9.712e-06,   // Ib and the standing sinks on GATE, less the slew sink
