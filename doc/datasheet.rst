@@ -247,32 +247,60 @@ model/flareg_model.sv is a SystemVerilog real-number model for chip simulation. 
 VOUT, GATE, VC, the mirrored M1 current with the mirrors' delay, the bias and soft start, and the
 slew sink's own three: the sink's source node on Ct1, the Ct2 mirror's diode and the sink's gate
 with its lag. It has the 1 ohm supply feed, the low-I1 pull-down, Ib, the kick from VOUT into
-the amplifier with its own share for each sense, the trim and the enable. Its parameters come from block simulations that the model bench
-runs on the extracted core at the same corner, and its default values are the fit at tt.
+the amplifier with its own share for each sense, the trim, the enable and both off states.
+Its parameters come from block simulations that the model bench runs on the extracted core at
+the same corner. ``make model`` runs the bench at the five corners and keeps each corner's fit
+in model/params/CORNER.svh, a macro of parameter overrides::
 
-.. list-table:: Load step at tt, model against the extracted core (signoff run, model bench)
+    `include "model/params/ss_hot.svh"
+    flareg_model #(`FLAREG_MODEL_PARAMS) regulator (.vdd, .vref, .iload, .en, .disch, .trim,
+                                                     .vin, .vout, .vgate, .vc, .iq, .ipass);
+
+The model's default values are the fit at tt. GATE and VC stay between VSS and VIN, and the
+bias falls to zero over about 10 mV of VIN below the beta multiplier's start (0.95 V at tt,
+1.37 V at ss_cold). While EN is low the divider, M1 and the replica draw nothing and the Miller
+capacitor is out of VOUT's equation. DISCH high adds the discharge switch (171 ohm at tt,
+saturating near 1.9 mA), and DISCH low leaves only the pass array's leakage on the output. An
+unknown or floating EN, DISCH or TRIM bit gives NaN on every output and holds the states until
+it is known again. The iq output is the core's own current, so the supply current is iq plus
+ipass.
+
+.. list-table:: Model against the extracted core at tt (model bench)
    :header-rows: 1
 
    * - Figure
      - Model
      - Transistors
-   * - Undershoot (mV)
-     - 101.4
-     - 110.9
-   * - Overshoot (mV)
-     - 174.1
-     - 150.1
+   * - Undershoot, 1 to 20 mA (mV)
+     - 100.3
+     - 104.0
+   * - Overshoot, 20 to 1 mA (mV)
+     - 190.6
+     - 133.3
    * - Recovery after the rising step (ns)
-     - 138.6
-     - 67.6
+     - 87.8
+     - 70.1
    * - Recovery after the falling step (ns)
-     - 258.1
-     - 103.8
+     - 250.6
+     - 108.6
+   * - VOUT at 1 mA, settled (V)
+     - 1.19773
+     - 1.19758
+   * - Supply current, no load (uA)
+     - 223.4
+     - 228.6
+   * - VOUT 10 us after a 10 us dip of VIN to 1.0 V (V)
+     - 1.197729
+     - 1.197726
 
-The undershoot agrees within 9.5 mV (row model_undershoot, 20 mV). The model's sink matches the
-transistors' within 9.6 % of its peak at the fitting ramps of 4 and 16 mV/ns and 7.6 % at the
-8 mV/ns check. Recovery in the model is about twice as slow, because its amplifier is first
-order; use it for deviation and timing of the order of 100 ns, not for settling within 12 mV.
+The undershoot agrees within 3.7 mV at tt and 19.0 mV at worst (fs_hot) over the five corners
+(row model_undershoot, 20 mV, at tt). The settled output agrees within 1.4 mV at every corner
+(row model_dc_error, 2 mV). The overshoot is 34 to 95 mV too large and the recovery after the
+falling step 1.4 to 2.3 times too long (ten times at fs_hot), because the amplifier is first
+order. Use the model for
+the deviation and timing of the rising step, DC, start-up and the off states, not for settling
+within 12 mV after a release. The supply current with no load is 2 to 11 % low (ss_cold), because
+the model keeps M1 at its 1 mA current while the transistors' rises with no load.
 
 Plain FVF baseline
 ------------------

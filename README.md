@@ -80,7 +80,7 @@ and ss_hot (1.62 V, 125 C, low R and C).
 | stretch: psr_1m (dB) | at least 20 | 10.3, missed | 7.4, missed | 14.3, missed | 6.6, missed | 16.2, missed | extracted |
 | stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 165 | 130 | 211 | 181 | 205 | extracted |
 | stretch: core_area (um2) | none | 95,859 | | | | | layout |
-| model_undershoot, model against transistors at tt (mV) | at most 20 | 9.5 | | | | | model |
+| model_undershoot, model against transistors at tt (mV) | at most 20 | 3.7 | | | | | model |
 | trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.15 to 2.08 | | | | | extracted |
 | powerdown_current, every pin, no load (uA) | at most 1 | 0.773 | | | | | extracted, controller from Liberty |
 | wakeup_time, release to READY at 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 | extracted |
@@ -100,6 +100,12 @@ held low for 1 us with the output charged, VOUT falls 18 to 291.5 mV below its v
 release (worst at ss_cold with 0.1 mA) against 20 mV. The Miller capacitor couples GATE's
 return from VIN onto the output before the pass array conducts, and three recorded attempts
 did not meet the row, so it stands in signoff/pending with its figure.
+
+The model bench's own rows hold at tt against the extracted core: the settled output at 1 mA
+agrees within 0.15 mV (model_dc_error, 2 mV), the output after a 10 us dip of VIN to 1.0 V
+within 0.003 mV (model_brownout, 30 mV), and the model's cases (supply ramp, low supply,
+brown-out, both off states, unknown inputs) give no failure and no NaN or infinite output.
+`make model` holds the same rows at the other four corners.
 
 The crossings beyond the five corners are in doc/crossings.rst (every binding row holds there),
 the mismatch spreads and the design review with its runs in doc/design_review.rst, and the
