@@ -183,7 +183,7 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | noise | vn_uvrms | 1 | 6.6 s |
 | psr | psr_10k_db psr_1m_db | 1 | 5.8 s |
 | bias | t_start_us ibias_ua iq_bias_ua | 1 | 3.0 s |
-| model | block fits, both load steps, the parameters | 1 | 99 s |
+| model | block fits, both load steps, DC, supply current, brown-out, the model's cases, the parameters | 1 | 255 s |
 | trim | residual_mv code untrimmed_mv step_mv | 30 samples | 174 s |
 | powerdown | each pin's current, analog_ua, ctrl_pd_ua, current_ua | 1 | 31 s |
 | wakeup | t_ready_us error_at_ready_mv t_near_us | 1 | 26 s |
