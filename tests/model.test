@@ -172,7 +172,7 @@ test probe-missing {a netlist without the core fails} -body {
 } -returnCodes error -match glob -result {subcircuit flareg_core not found}
 
 test bench-deck {a bench deck takes the configured netlist in place of its cells} -setup {
-    set folder [file join [tcltest::temporaryDirectory] decks]
+    set folder [file join $::root build tests decks]
     file mkdir $folder
     set deck [file join $folder brownout.sp]
     set channel [open $deck w]
@@ -184,7 +184,7 @@ test bench-deck {a bench deck takes the configured netlist in place of its cells
 } -cleanup {
     file delete -force $folder
 } -result [list {* title line} {.include /run/header.spice} {.include /run/cells.spice} \
-    {.include /run/top.spice} ".include [file join [file normalize [file join [tcltest::temporaryDirectory] decks]] supply.inc]" \
+    {.include /run/top.spice} ".include [file join $root build tests decks supply.inc]" \
     {XDUT VIN 0 flareg} {.end}]
 
 # FITTED PARAMETERS
@@ -241,7 +241,8 @@ foreach corner $corners {
 # The model's own testbench on the committed fit at tt, each case a run, as the model bench runs
 # it on a fresh fit at every corner. Together they take about a minute.
 
-set program [file join [tcltest::temporaryDirectory] model_cases.vvp]
+file mkdir [file join $root build tests]
+set program [file join $root build tests model_cases.vvp]
 set compiled [expr {![catch {exec iverilog -g2012 -Wno-timescale -o $program \
     [file join $root model params tt.svh] [file join $root model flareg_model.sv] \
     [file join $root model flareg_model_tb.sv] 2>@1} compile_output]}]
