@@ -90,7 +90,7 @@ and ss_hot (1.62 V, 125 C, low R and C).
 | stretch: psr_1m (dB) | at least 20 | 10.3, missed | 7.4, missed | 14.3, missed | 6.6, missed | 16.2, missed | extracted |
 | stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 165 | 130 | 211 | 181 | 205 | extracted |
 | stretch: core_area (um2) | none | 95,859 | | | | | layout |
-| model_undershoot, model against transistors at tt (mV) | at most 20 | 9.5 | | | | | model |
+| model_undershoot, model against transistors at tt (mV) | at most 20 | 3.7 | | | | | model |
 | trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.15 to 2.08 | | | | | extracted |
 | powerdown_current, every pin, no load (uA) | at most 1 | 0.773 | | | | | extracted, controller from Liberty |
 | wakeup_time, release to READY at 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 | extracted |
@@ -110,6 +110,12 @@ held low for 1 us with the output charged, VOUT falls 18 to 291.5 mV below its v
 release (worst at ss_cold with 0.1 mA) against 20 mV. The Miller capacitor couples GATE's
 return from VIN onto the output before the pass array conducts, and three recorded attempts
 did not meet the row, so it stands in signoff/pending with its figure.
+
+The model bench's own rows hold at tt against the extracted core: the settled output at 1 mA
+agrees within 0.15 mV (model_dc_error, 2 mV), the output after a 10 us dip of VIN to 1.0 V
+within 0.003 mV (model_brownout, 30 mV), and the model's cases (supply ramp, low supply,
+brown-out, both off states, unknown inputs) give no failure and no NaN or infinite output.
+`make model` holds the same rows at the other four corners.
 
 The crossings beyond the five corners are in doc/crossings.rst (every binding row holds there),
 the mismatch spreads and the design review with its runs in doc/design_review.rst, and the
@@ -146,7 +152,8 @@ anything else is.
 for a bench or corner that does not exist. `make blocks` runs each block's own short bench,
 `make review` runs the design-review cases, `make mismatch` the 30-sample spreads and
 `make crossings` the crossings, and each keeps its output in doc/review. `make model` runs the
-model bench at tt, `make baseline` the plain-FVF baseline (doc/review/baseline.txt), and
+model bench at every corner, keeps each corner's fit in model/params (doc/review/model_corners.txt
+has the run), `make baseline` the plain-FVF baseline (doc/review/baseline.txt), and
 `make datasheet` writes the datasheet's table from the last sign-off runs. `make plots` draws
 doc/plots/*.png from runs with gnuplot (Debian's gnuplot-nox, installed when missing; the
 scripts are doc/plots/*.gp, with doc/plots/loop_table.tcl for the loop gain) and the layout
@@ -186,7 +193,7 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | noise | vn_uvrms | 1 | 6.6 s |
 | psr | psr_10k_db psr_1m_db | 1 | 5.8 s |
 | bias | t_start_us ibias_ua iq_bias_ua | 1 | 3.0 s |
-| model | block fits, both load steps, the parameters | 1 | 99 s |
+| model | block fits, both load steps, DC, supply current, brown-out, the model's cases, the parameters | 1 | 255 s |
 | trim | residual_mv code untrimmed_mv step_mv | 30 samples | 174 s |
 | powerdown | each pin's current, analog_ua, ctrl_pd_ua, current_ua | 1 | 36 s |
 | disable | lift_mv discharge_us vout_20us_v vout_100us_v | 2 | 195 s |
