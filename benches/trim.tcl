@@ -180,7 +180,7 @@ proc trim::deck {root header netlist code} {
 VENS ENS 0 {vdd}
 REN ENS EN 1k
 
-XDUT VIN 0 VOUT VREF EN TRIM0 TRIM1 TRIM2 TRIM3 flareg
+XDUT VIN 0 VOUT VREF EN DISCH TRIM0 TRIM1 TRIM2 TRIM3 flareg
 
 * LOAD
 CLOAD VOUT 0 200p

@@ -8,7 +8,10 @@ main loop at 1 mA) run on the extracted core with the pass array and divider as 
 in the sign-off. The block benches run on the block schematics. ``make crossings`` makes the
 runs, and doc/review/crossings.txt, crossings_loop.txt and crossings_divider.txt keep their
 output. The corners are in review/crossings.toml, which CI does not run. Every figure below is
-from that run.
+from that run. That run predates the off state and the repair of the loop bench's gain-margin
+measure, so crossings_loop.txt shows gm_db=999 where the loop's phase never crosses -180 degrees;
+the loop bench now says that there is no phase crossing instead. ``make crossings`` was not run
+again after the off state was added.
 
 .. list-table::
    :header-rows: 1

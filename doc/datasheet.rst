@@ -7,8 +7,9 @@ a boost amplifier inside the FVF loop compares half the output with a 0.6 V refe
 drives the control transistor's gate, and a capacitively coupled slew boost pulls the pass gate
 down within a few nanoseconds of a rising load. A 29 pF Miller capacitor compensates the main
 loop at 0.1, 1 and 20 mA. A small controller holds a 4-bit output trim, powers the core down on
-request and raises READY once the output has settled after a release. The analog core is drawn
-(95,859 um2); the pass array and divider are schematics with estimated wire loads, and the
+request, chooses whether the output is discharged or held while the core is off (the DISCH
+pin), and raises READY once the output has settled after a release. The analog core is drawn
+(98,663 um2); the pass array and divider are schematics with estimated wire loads, and the
 controller is placed and routed with the kit's OpenROAD flow on sky130hd.
 
 Figures in this sheet come from ``signoff run signoff/flareg.toml`` and ``signoff run
@@ -41,7 +42,7 @@ Pins
    * - VREF
      - input
      - 0.6 V
-     - Into gates only, also while disabled (at most 1.7 nA).
+     - Into gates only, also while disabled (at most 2.0 nA).
    * - EN
      - input
      - VSS or VIN
@@ -108,27 +109,29 @@ and samples give their range.
 
 .. include:: datasheet_table.rst
 
-Every binding row is met at every corner. One project row is not: after EN is held low for
-1 us with the output charged, VOUT falls up to 291.5 mV (ss_cold, 0.1 mA) against 20 mV, because
-the Miller capacitor couples GATE's return from VIN onto VOUT before the pass array conducts.
-Three recorded attempts (doc/review/reenable_attempt_1..3.txt) did not meet it, and it stands
-in signoff/pending with that figure. The stretch rows for 120 mV of deviation and for 20 dB of
-supply rejection at 1 MHz are missed.
+Every binding row is met at every corner. Two project rows are not, both with DISCH low and no
+load at ff_hot and fs_hot, and both for one cause: the pass array's leakage charges a held output
+(see Off state). disable_lift_hold reaches 127.4 mV at ff_hot and 59.7 mV at fs_hot against
+20 mV, and reenable_drop 74.5 mV at ff_hot and 67.8 mV at fs_hot against 20 mV (signoff run,
+extracted core). Both are met with 0.1 mA of load at every corner. Three recorded attempts at the
+cause (doc/review, offstate_attempt_1.txt to offstate_attempt_3.txt, and the design review) did
+not meet them, and both stand in signoff/pending with their best figures. The stretch rows for
+120 mV of deviation and for 20 dB of supply rejection at 1 MHz are missed.
 
 Quiescent current
 -----------------
 
 The specification gives quiescent current at tt, 1.8 V, 27 C with no load: 228.6 uA against
-300 uA. Over 30 mismatch samples at tt it runs from 200.7 to 256.3 uA (row iq_mismatch). At the
+300 uA. Over 30 mismatch samples at tt it runs from 170.6 to 262.4 uA (row iq_mismatch). At the
 other corners (make review, iq_corners.txt, extracted core) it is 147.7 uA at ss_cold,
-395.5 uA at ff_hot, 247.2 uA at fs_hot and 328.9 uA at ss_hot. The bias is a beta multiplier on
+396.4 uA at ff_hot, 247.5 uA at fs_hot and 328.9 uA at ss_hot. The bias is a beta multiplier on
 res_high_po, so its current follows the resistor and the temperature.
 
 Output noise
 ------------
 
-Output noise from 10 Hz to 10 MHz at 20 mA is an estimate from ngspice's .noise: 164.6 uV rms
-at tt, and 129.8 to 210.8 uV rms over the five corners (noise row, extracted core). The
+Output noise from 10 Hz to 10 MHz at 20 mA is an estimate from ngspice's .noise: 165.0 uV rms
+at tt, and 130.2 to 211.0 uV rms over the five corners (noise row, signoff run, extracted core). The
 controller is not in the .noise run, and ngspice's devices make no noise in a transient, so
 noise coupled from the clock is not included.
 
@@ -151,13 +154,13 @@ Code 8 (the reset value) is the untrimmed ratio, and a higher code gives a highe
      - -36.1 to -37.1 mV at code 0, +33.5 to +34.5 mV at code 15
      - make review, pass_leak.txt (divider bench)
    * - Untrimmed error at 1 mA, 30 samples at tt
-     - -22.9 to +9.7 mV
+     - -20.1 to +18.6 mV
      - signoff run, trim bench
    * - Residual after the search, 30 samples at tt
-     - 0.15 to 2.08 mV (limit 5 mV), codes 6 to 13
+     - 0.022 to 2.287 mV (limit 5 mV), codes 4 to 12
      - signoff run, trim_residual
 
-Without mismatch the untrimmed output at 1 mA is 1.1955 to 1.1995 V over the five corners and
+Without mismatch the untrimmed output at 1 mA is 1.1953 to 1.1993 V over the five corners and
 both supplies (make review, dc_corners.txt), and mismatch spreads it with a sigma of about 9 mV
 at tt, so the trim range covers the systematic error and three sigma at every corner.
 
@@ -198,8 +201,8 @@ The pass array still leaks in power-down, into whatever the load allows:
      - 0.33 uA
 
 After a power-down release with 1 mA (1.2 kohm) and 200 pF, VOUT comes within 30 mV of 1.2 V
-3.0 to 5.3 us after the release, and READY rises 7.995 us after it at every corner, with VOUT
-0.6 to 5.6 mV from 1.2 V (rows wakeup_time and wakeup_error; the controller runs in Icarus
+3.1 to 5.6 us after the release, and READY rises 7.995 us after it at every corner, with VOUT
+0.9 to 5.4 mV from 1.2 V (rows wakeup_time and wakeup_error; the controller runs in Icarus
 through d_cosim and drives the core through kit buffers).
 
 Wake-up also runs from a held output: DISCH is written 0, PD is high for 5 us, and the 1 mA
@@ -504,11 +507,13 @@ ipass.
 The undershoot agrees within 3.7 mV at tt and 19.0 mV at worst (fs_hot) over the five corners
 (row model_undershoot, 20 mV, at tt). The settled output agrees within 1.4 mV at every corner
 (row model_dc_error, 2 mV). The overshoot is 34 to 95 mV too large and the recovery after the
-falling step 1.4 to 2.3 times too long (ten times at fs_hot), because the amplifier is first
-order. Use the model for
-the deviation and timing of the rising step, DC, start-up and the off states, not for settling
-within 12 mV after a release. The supply current with no load is 2 to 11 % low (ss_cold), because
-the model keeps M1 at its 1 mA current while the transistors' rises with no load.
+falling step 1.4 to 5.0 times too long (ten times at fs_hot), because the amplifier is first
+order. At fs_hot the recovery after the rising step is ten times too long as well (1733 against
+179 ns), and at the other corners it is 0.96 to 1.7 times the transistors' figure (make model,
+model_corners.txt). Use the model for the deviation of the rising step, DC, start-up and the off
+states, not for settling within 12 mV after a step. The supply current with no load is 2 to 11 %
+low (ss_cold), because the model keeps M1 at its 1 mA current while the transistors' rises with
+no load.
 
 Plain FVF baseline
 ------------------
@@ -552,10 +557,11 @@ corrects M1's Vsg at the other corners.
 Area
 ----
 
-The drawn core is 272 by 352 um (95,859 um2, layout), of which the MIM capacitors take about
-40,000 um2. The rest of the IP is estimated: the pass array about 2,500 um2 (240 fingers of
-5 um), the divider with its trim taps and switches about 2,400 um2, and the controller block
-2,500 um2 (routed). The whole IP is about 103,000 um2, before the wiring between the blocks.
+The drawn core is 272 by 363 um (98,663 um2, layout, row core_area), of which the 36 MIM units
+take about 41,000 um2. The rest of the IP is estimated: the pass array about 2,500 um2 (240
+fingers of 5 um), the divider with its trim taps and switches about 2,400 um2, and the controller
+block 2,500 um2 (routed). The whole IP is about 106,000 um2, before the wiring between the
+blocks.
 
 Curves
 ------

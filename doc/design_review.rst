@@ -38,7 +38,7 @@ Findings
      - The amplifier's load is a diode replica of M1 sourced from VOUT, so its balanced output
        is VOUT - Vsg1 at every corner. M1 and the pair were sized to keep the output device
        saturated at ff_hot.
-     - Row vout_dc (30 samples at tt, both supplies). make review: vout at -40, 27 and 125 C
+     - Row vout_dc (30 samples at each corner, both supplies). make review: vout at -40, 27 and 125 C
        (dc_temperature.txt) and at the five corners and both supplies (dc_corners.txt), without
        mismatch.
    * - 3
@@ -101,10 +101,11 @@ Findings
      - READY can stay high while the regulator is off (EN low, a short PD pulse, reset with
        PD low).
      - serious
-     - Not built yet. The controller's entry in signoff/pending carries the rule: the core
-       enable follows EN and PD, READY and its counter clear asynchronously while the enable
-       is low or reset is asserted, and count only from the release of both.
-     - None yet; the three cases are to be tested with the controller.
+     - The controller (rtl/flareg_ctrl.sv) follows the rule: the core enable follows EN and
+       PD, READY and its counter clear asynchronously while the enable is low or reset is
+       asserted, and count only from the release of both.
+     - Rows logic_bench and logic_reset (0 failures, signoff run). Faults
+       ctrl_ready_sync_clear, ctrl_ready_sync_clear_reset and ctrl_count_reset_only.
    * - 12
      - Amplifier out of headroom at fs, 1.62 V, 125 C, high passives: tail at 0.97 V, VC at
        0.80 V, 0.17 V on the output-side pair device. Boost gain 6.7 dB; overshoot 209 mV,
@@ -113,30 +114,31 @@ Findings
      - The pair runs into lvt NMOS diodes near 0.52 V, folded onto VC by an NMOS copy and a
        PMOS mirror from VOUT, with the pair's wells on the tail. The pair and the tail device
        keep 0.28 V at their worst corners (fs_hot and sf, -40 C).
-     - Every row at fs_hot: overshoot 192.5 mV, recovery_up 168.2 ns, recovery_down 146.4 ns,
-       psr_10k 47.3 dB, function 6.0 mV. make crossings: fs_hot_nominal.
+     - Every row at fs_hot: overshoot 163.1 mV, recovery_up 179.2 ns, recovery_down 164.9 ns,
+       psr_10k 47.7 dB, function 6.0 mV (signoff run). make crossings: fs_hot_nominal.
    * - 13
      - Main-loop margin at 1 mA at ss, 1.62 V, 125 C, low passives (40.4 degrees) and at sf,
        1.62 V, 125 C (41.9 and 44.1 degrees).
      - serious
      - 50 kohm and 1 pF from VC to VSS (9 degrees at the same Miller capacitor), a PMOS
        mirror of 20 um and an NMOS mirror of L = 0.35 um in the FVF stage, 16 Miller units.
-     - Rows phase_margin and core_phase_margin at ss_hot: 49.2 degrees extracted, 48.1 on the
-       schematic (loop_schematic.txt). make crossings: 50.3 degrees at sf_hot.
+     - Rows phase_margin and core_phase_margin at ss_hot: 62.3 degrees extracted (signoff run),
+       62.3 on the schematic (make review, loop_schematic.txt). make
+       crossings: 50.3 degrees at sf_hot.
    * - 14
      - recovery_up at ff, 1.62 V, 125 C with high and nominal passives (787 and 349 ns).
      - serious
      - The slew block's standing sink is cut for about 600 ns after a rising step. The low-I1
        pull-down's threshold is two thirds of the standing I1 (29 uA), so it stands in for the
        cut sink, at 5 times the shortfall.
-     - Row recovery_up (103.5 ns at ff_hot). make crossings: 158.8 ns at
+     - Row recovery_up (69.5 ns at ff_hot, signoff run). make crossings: 158.8 ns at
        ff_hot_1v62_passives_high.
    * - 15
      - psr_10k at sf, 1.62 V, -40 C (39.9 dB), with the tail device at 0.20 V.
      - moderate
      - The tail device keeps 0.28 V (case 12), and the folding mirror runs from VOUT: from
        VIN its drain-source change cost 13 to 17 dB.
-     - Row psr_10k (44.6 dB worst, ss_cold). make crossings: 42.9 dB at sf_cold.
+     - Row psr_10k (44.7 dB worst, ss_cold, signoff run). make crossings: 42.9 dB at sf_cold.
    * - 16
      - Mismatch at tt: iq 177 to 263 uA, margin at 1 mA 47.4 to 52.0 degrees, overshoot 149
        to 172 mV over 30 samples.
@@ -145,22 +147,25 @@ Findings
        vout_dc has its 30 samples in the specification's own row (its lower limit is 3.0
        sigma from the mean since the trim's switch tree was added). No other figure's spread
        comes within three sigma of its limit, so none has a short mismatch row.
-     - Row iq_mismatch (200.7 to 256.3 uA). make mismatch: spreads below.
+     - Row iq_mismatch (170.6 to 262.4 uA, signoff run). make mismatch: spreads below.
    * - 17
      - Re-enable after 1 us with a charged output drags VOUT from 1.22 to 0.81 V, because the
        soft start restarts from 0 V.
      - serious
      - While EN is low the ramp and VC follow VFB, and D2 is held at VSS so that M1 draws
-       nothing from VIN. The Miller capacitor still couples GATE's return from VIN onto VOUT
-       before the pass array conducts (doc/failures.rst, re-enable with a charged output).
-     - Project row reenable_drop, missed: 18 to 291.5 mV against 20 mV, worst at ss_cold with
-       0.1 mA. Out of reach after three recorded attempts, in signoff/pending.
+       nothing from VIN. In the hold state the Miller capacitor's GATE plate is cut, so
+       GATE's return to VIN no longer drags VOUT (case 26).
+     - Project row reenable_drop, with DISCH low: 1.3 to 1.9 mV with 0.1 mA at every corner,
+       4.8 to 15.7 mV with no load at tt, ss_cold and ss_hot, and missed with no load at
+       ff_hot (74.5 mV) and fs_hot (67.8 mV), where the pass array's leakage has lifted the
+       held output (signoff run). Out of reach after three recorded attempts (case 27), in
+       signoff/pending.
    * - 18
      - With EN low the soft-start switch shorted the amplifier's copy of VREF to VSS, so the
        VREF pin sank 3.4 uA.
      - moderate
      - A switch opens the string while EN is low, and the ramp follows VFB instead.
-     - Project row vref_disabled: at most 3.4 nA at every corner.
+     - Project row vref_disabled: at most 2.0 nA at every corner (signoff run).
    * - 19
      - MIM capacitors larger than the kit's generator draws (30 um a side), and netgen merges
        parallel MIMs only with equal sizes.
@@ -189,7 +194,7 @@ Findings
      - serious
      - VC is the most sensitive net (12 mV for its 97 fF), because the VFB and VC_AMP port
        columns ran side by side. They are now apart and the VC columns stop with their blocks.
-     - Row overshoot on the extracted core (192.5 mV at fs_hot).
+     - Row overshoot on the extracted core (163.1 mV at fs_hot, signoff run).
    * - 23
      - A free-running 50 MHz clock in power-down draws about 1 uA a flip-flop at 1.8 V by the
        kit's tt Liberty, about 17 uA for the controller, and a d_cosim model draws no supply
@@ -201,7 +206,8 @@ Findings
        Yosys netlist, clock running at its input): 0.737 uA, nearly all of it the gate's own
        clock pin. The clock pin's input capacitance is charged by whatever drives the clock,
        outside the IP, and is not counted.
-     - Row powerdown_current: 0.773 uA at tt (0.036 uA analog pins, 0.737 uA controller).
+     - Row powerdown_current: 0.840 uA at tt (0.103 uA analog pins, 0.737 uA controller,
+       signoff run).
        Bench ctrl_power prints both modes.
    * - 24
      - A model slew sink written as a function of the dip alone still gives about 1 mA at
@@ -215,7 +221,7 @@ Findings
        at 4 and 16 mV/ns and checked at 8 mV/ns (error 9.6 % of the peak at the fitting
        ramps, 7.6 % at the check). The low-I1 pull-down and the 1 ohm supply feed are in the
        model too.
-     - Row model_undershoot: 9.5 mV at tt on the extracted core (model bench).
+     - Row model_undershoot: 3.7 mV at tt on the extracted core (model bench, signoff run).
    * - 25
      - Power-down current measured at the VIN pin alone misses the reference, the enable,
        the trim pins and the output.
@@ -261,7 +267,59 @@ Findings
      - moderate
      - The row's samples now run at the five corners: 30 samples at each, at both supplies,
        300 runs. No design change was needed.
-     - Row vout_dc: VOUTDC_RANGE (signoff run).
+     - Row vout_dc: 1.1794 to 1.2205 V over the 300 runs, 9.4 mV inside the lower limit at tt and 9.5 mV
+       inside the upper at ss_cold (signoff run).
+   * - 29
+     - The model turned to NaN on a supply ramp: VIN from 0 to 1.8 V in 10 us with EN high
+       gave NaN from 1 us on, and a fixed 1.0 V gave NaN after 2.5 us. GATE was unbounded, the
+       supply's drop followed the pass current without limit and the bias rose at any VIN.
+     - serious
+     - GATE and VC are held between VSS and VIN and the slew block's nodes within half a
+       volt of the rails; the bias follows a logistic of VIN over the core's headroom and the
+       amplifier's slew scales with it; VIN moves half way to its target each step, which keeps
+       the supply feed stable, and never goes below VSS. benches/brownout.sp runs the transistors through a 10 us dip of VIN to
+       1.0 V in one plain deck, and the model runs the same dip.
+     - Rows model_nonfinite (no NaN or infinity in the ramp, the dip, a fixed 1.0 V or any
+       other case) and model_brownout (0.003 mV at tt, model bench); make model holds
+       both at the five corners (model_corners.txt).
+   * - 30
+     - The model counted its supply current twice: the no-load operating point's total already
+       held the current that feeds M1, the replica and the divider, and the model added the
+       pass current to it: 315.5 uA against the transistors' 228.6 uA at tt.
+     - serious
+     - I_CORE is the core's own supply current beside the pass array (the no-load total less
+       the pass array's share at the operating point), and the model adds its pass current
+       once.
+     - The model bench prints model_iq_ua beside the iq bench's own deck: 223.4 against 228.6 uA at tt;
+       132.2 against 147.7 uA at ss_cold and 368.9 against 396.4 uA at ff_hot (make model).
+   * - 31
+     - The model's slew sink was fitted while the slew block ran and then subtracted again, so
+       the settled model sat at 1.2035 V against 1.1979 V at tt, 1 mA, with M1 at 53.5 against
+       41.3 uA.
+     - serious
+     - The standing sink on GATE (Ib and the bias sinks, SINK_BIAS) is fitted with the slew
+       sink taken out, and M1's threshold is placed at the operating point.
+     - Row model_dc_error: 0.15 mV at tt (model bench); at most 1.4 mV at the five corners
+       (make model). The bench prints the model's VOUT and M1 current beside the operating
+       point's.
+   * - 32
+     - Lesser: X on EN or TRIM took one branch or code 0 silently; the model bench fitted at tt
+       while the README said each corner; LIFT_I0 sat on the edge of its search with
+       LIFT_RATIO fixed at 3.0; the datasheet's flareg column beside the plain FVF had no
+       source run; a controller check read READY 0.1 ns after PD rose, which could not fail,
+       and its PD pulse came after READY; the loop measure printed a 999 dB gain margin where
+       the phase never crosses -180 degrees.
+     - minor
+     - X on EN, DISCH or TRIM gives NaN at every output of the model until it is known
+       (model case); X on PD reaches it through the controller's core enable, EN and not PD.
+       make model runs the bench at the five corners and writes model/params. LIFT_I0 and
+       LIFT_RATIO come from a block run of the lift under a load and a fast step (9.71 uA and
+       2.97 at tt). make baseline makes the flareg column. The controller check now pulses PD
+       inside the 400-clock count and requires READY low until a whole count has passed. The
+       loop measure prints that there is no crossing and leaves the gain margin out.
+     - Model bench rows model_cases (0 misses); doc/review/model_corners.txt,
+       baseline_flareg.txt; fault ctrl_count_reset_only fails logic_bench; tests/plots.test
+       for the loop table.
 
 Main loop, hand against simulated
 ---------------------------------
@@ -308,9 +366,9 @@ optimistic at 1 mA. Simulated figures are from make review (doc/review/loop.txt)
      - 95
      - 91
 
-For the present circuit on the extracted core, make review gives 65.6, 56.6 and 93.1 degrees
-at tt and 84.2, 53.9 and 88.4 degrees at ff_hot (loop.txt), and the sign-off run gives 49.2
-degrees at ss_hot, 1 mA, the worst case. 1 mA is still the worst load, as the plan expected.
+For the present circuit on the extracted core, make review gives 70.8, 65.4 and 85.9 degrees
+at tt and 87.6, 62.1 and 79.0 degrees at ff_hot (loop.txt), and the sign-off run gives 62.1
+degrees at ff_hot, 1 mA, the worst case. 1 mA is still the worst load, as the plan expected.
 
 DC output over temperature
 --------------------------
@@ -324,24 +382,24 @@ make review, vout at tt without mismatch on the extracted core (doc/review/dc_te
      - VFB (V)
      - VC (V)
    * - -40 C
-     - 1.1971
-     - 0.5984
-     - 0.464
-   * - 27 C
-     - 1.1979
-     - 0.5988
-     - 0.546
-   * - 125 C
      - 1.1969
      - 0.5983
+     - 0.464
+   * - 27 C
+     - 1.1977
+     - 0.5987
+     - 0.546
+   * - 125 C
+     - 1.1966
+     - 0.5982
      - 0.679
 
 VC moves by 215 mV over the range, following Vsg1, while VOUT moves by 1 mV. Over the five
-corners and both supplies VOUT lies between 1.1955 and 1.1995 V (dc_corners.txt). The row
-vout_dc holds 1.177 to 1.210 V over 30 mismatch samples at tt and both supplies (signoff run).
+corners and both supplies VOUT lies between 1.1953 and 1.1993 V (dc_corners.txt). The row
+vout_dc holds 1.179 to 1.219 V over 30 mismatch samples at tt and both supplies (signoff run).
 That spread (sigma about 9 mV) is wider than the plan's offset budget (5 mV at VFB, three sigma),
 because the folded amplifier adds two NMOS copies and a PMOS mirror to the pair and its diodes.
-The trim takes it out: after the trim search the 30 samples lie within 2.1 mV of 1.2 V (row
+The trim takes it out: after the trim search the 30 samples lie within 2.3 mV of 1.2 V (row
 trim_residual).
 
 Slew boost and load step
@@ -349,9 +407,9 @@ Slew boost and load step
 - The slew block alone, with VOUT falling 59 mV in 5 ns and GATE held at 0.5 V, sinks 1045 uA at
   tt and 651 uA at ff_hot, reaching 500 uA 4.0 and 4.8 ns after the ramp starts
   (slew_block.txt, schematic).
-- In the regulator's load step the common-gate sink peaks at 1.35 mA at tt, 1.40 mA at
-  ss_cold, 1.33 mA at ff_hot, 1.88 mA at fs_hot and 1.31 mA at ss_hot, and the low-I1 pull-down
-  at 53, 37, 74, 54 and 76 uA. GATE falls from 1.065 to 0.744 V at tt and settles at 0.746 V
+- In the regulator's load step the common-gate sink peaks at 0.66 mA at tt, 0.77 mA at
+  ss_cold, 0.74 mA at ff_hot, 0.72 mA at fs_hot and 0.52 mA at ss_hot, and the low-I1 pull-down
+  at 53, 37, 74, 54 and 76 uA. GATE falls from 1.065 to 0.745 V at tt and settles at 0.746 V
   (loadstep_trace.txt, schematic, since it reads device currents by name).
 - On the release the common-gate sink turns off while VOUT rises, so it does not work against
   the pull-up.
@@ -359,9 +417,9 @@ Slew boost and load step
 Start-up
 --------
 No enable start-up at 1 mA, with no load, into 60 ohm or after EN is held low for 200 ns rises
-more than 0.005 mV above its final value. The settling takes 1.9 to 6.6 us, the longest at
-fs_hot and ss_cold (startup_corners.txt). VC departs from its own 200 ns average by less than
-8 mV through the soft start at every corner.
+more than 0.01 mV above its final value. The settling takes 3.8 to 6.6 us, the longest at
+ss_cold and fs_hot (startup_corners.txt). VC's peak through the start-up stays within 12 mV of
+its settled value at 1 mA (dc_corners.txt) at every corner.
 GATE peaks at VIN, where the disable switch holds it before the edge.
 
 Along the soft start the loops keep their margin at fixed points (make review, ramp_margins.txt,
@@ -374,27 +432,27 @@ VREF stepped from 0.3 to 0.55 V at tt and 1 mA):
      - Main loop (deg)
      - Boost loop (deg)
    * - 0.30
-     - 64.4
+     - 71.7
      - loop gain below one
    * - 0.40
-     - 62.1
+     - 69.8
      - loop gain below one
    * - 0.45
-     - 59.4
-     - 97.8
+     - 67.7
+     - 97.2
    * - 0.50
-     - 57.8
+     - 66.4
      - 85.9
    * - 0.55
-     - 56.9
-     - 83.5
+     - 65.7
+     - 83.6
 
 At 0.3 and 0.4 V the boost loop's gain stays below one at every frequency, so its measure
 reports no crossover and the run's exit status is 1.
 
 Divider
 -------
-At ss_cold, V(VFB)/V(VOUT) is -5.89 dB at 1 MHz and -3.91 dB at 40 MHz, with 5.2 degrees of lead
+At ss_cold, V(VFB)/V(VOUT) is -5.90 dB at 1 MHz and -3.95 dB at 40 MHz, with 5.2 degrees of lead
 at 10 MHz (divider_ac.txt), through the trim's switch tree. No pole is left in the loop's band.
 
 Mismatch
@@ -412,39 +470,39 @@ iq, which has its own row over 30 samples, and vout_dc, whose row holds 30 sampl
      - Sigma
      - Limit
    * - undershoot (mV)
-     - 110.9
-     - 108.2 to 113.6
-     - 1.5
+     - 104.0
+     - 100.4 to 110.4
+     - 1.9
      - 200
    * - overshoot (mV)
-     - 150.1
-     - 142.9 to 159.2
-     - 4.1
+     - 133.3
+     - 123.9 to 149.2
+     - 5.6
      - 200
    * - recovery_up (ns)
-     - 67.6
-     - 59.9 to 75.9
-     - 3.8
+     - 70.1
+     - 61.5 to 85.6
+     - 5.9
      - 300
    * - recovery_down (ns)
-     - 103.8
-     - 94.6 to 111.6
-     - 3.8
+     - 108.6
+     - 98.7 to 116.6
+     - 4.6
      - 300
    * - phase margin at 1 mA (deg)
-     - 56.6
-     - 53.8 to 58.8
-     - 1.4
+     - 65.4
+     - 56.3 to 67.0
+     - 2.0
      - 45
    * - psr_10k (dB)
-     - 49.5
-     - 47.7 to 54.8
-     - 1.5
+     - 49.6
+     - 47.8 to 55.3
+     - 1.6
      - 40
    * - iq (uA)
      - 228.6
-     - 200.7 to 256.3
-     - 15.3
+     - 170.6 to 262.4
+     - 20.6
      - 300
 
 The spread of iq is set by the beta multiplier. Over 30 samples of the schematic, its unit
@@ -472,44 +530,44 @@ the device's multiplier to 3 and 10 to see what more leakage would do.
      - 2.5
      - 38.2
      - -1.9
-     - -5.8
-     - 0.154, 0.101
+     - -5.7
+     - 0.151, 0.100
    * - ss_cold
      - 0.7
      - 25.8
      - -0.9
      - -3.1
-     - 0.155, 0.123
+     - 0.152, 0.121
    * - ff_hot
      - 12.1
      - 55.0
      - -4.9
-     - -12.0
-     - 0.214, 0.130
+     - -11.9
+     - 0.211, 0.129
    * - fs_hot
      - 3.7
      - 37.5
-     - -3.2
-     - -9.2
-     - 0.236, 0.170
+     - -3.1
+     - -9.0
+     - 0.233, 0.169
    * - ss_hot
      - 22.7
      - 42.0
-     - -6.2
-     - -13.2
-     - 0.120, 0.064
+     - -6.0
+     - -12.9
+     - 0.118, 0.063
    * - sf_hot
      - 23.8
      - 37.9
      - -6.4
-     - -13.5
-     - 0.122, 0.063
+     - -13.4
+     - 0.120, 0.063
    * - fs_cold
      - 0.07
      - 30.0
      - -0.1
      - -0.3
-     - 0.130, 0.125
+     - 0.128, 0.124
 
 The other crossings lie between these. The loop takes the leakage out of M1's share of I1, so
 VOUT falls by about 0.55 mV for each microampere added while the boost holds it. vout_dc would

@@ -235,12 +235,12 @@ Held output lifted by the pass array's leakage
 ----------------------------------------------
 With DISCH low and no load, the pass array's leakage at ff_hot and fs_hot (16.3 and 5.1 uA at
 1.2 V) charges the held output by about 62 and 20 mV/us, to 1.79 and 1.42 V after 20 us. The
-hold-state lift row reads 127.9 and 59.5 mV in its 2 us window, and after a 1 us hold the
-regulator returns the lifted output to 1.2 V, which the re-enable row counts as a 74.9 mV drop.
-A bleed that tracks the leakage met the lift but drew 47 uA from the held output and let it fall
-to 0.33 V, and a pass array at L = 0.18 um leaked 50 times less but left an edge lift of 32 to
-37 mV. Neither was kept, and both rows stand in signoff/pending with their attempts. A held
-output at a hot corner needs a load of at least the leakage to stay near 1.2 V.
+hold-state lift row read 127.9 and 59.5 mV on the schematic in its 2 us window, and after a 1 us
+hold the regulator returns the lifted output to 1.2 V, which the re-enable row counts as a 74.9 mV
+drop. A bleed that tracks the leakage met the lift but drew 47 uA from the held output and let it
+fall to 0.33 V, and a pass array at L = 0.18 um leaked 50 times less but left an edge lift of 32 to
+37 mV. Neither was kept, and both rows stand in signoff/pending with their attempts. A held output
+at a hot corner needs a load of at least the leakage to stay near 1.2 V.
 
 Extracted core slower on the release
 ------------------------------------
@@ -297,3 +297,36 @@ At 20 mA the pass array is near the linear region with 0.6 V across it, and a fa
 (1 + lambda Vsd) fitted over 1 to 30 mA came out at 1.0 per volt, which let the model's pass
 current grow too fast as VOUT fell. The model now uses the EKV forward current less the reverse
 current, fitted on sweeps at two output voltages.
+
+Model NaN on a supply ramp
+--------------------------
+With VIN ramped from 0 to 1.8 V in 10 us and EN high, every output of the model was NaN from
+1 us on, and at a fixed 1.0 V from 2.5 us. The bias rose whatever VIN was, GATE was not bounded,
+and the supply's drop followed the pass current without limit, so below dropout the loop drove
+GATE without end. GATE and VC are now held within VSS and VIN, the bias follows VIN over the
+core's headroom, and VIN moves half way to its target each step. The model bench runs the ramp,
+a fixed low supply and a 10 us dip to 1.0 V (against benches/brownout.sp on the transistors),
+and none gives a NaN at any corner (make model).
+
+Model supply current counted twice
+----------------------------------
+The model took its supply current from the no-load operating point's total, which already held
+the pass current that feeds M1, the replica and the divider, and added the pass current again:
+315.5 uA against the transistors' 228.6 uA at tt. I_CORE is now the core's own current beside
+the pass array, the transistors' no-load supply current less the pass array's share at the
+operating point, and the model bench prints its no-load total beside
+the iq bench's deck.
+
+Model slew sink subtracted twice
+--------------------------------
+The standing sink on GATE was fitted with the slew block running and the slew sink was then
+subtracted again, so the settled model sat 5.6 mV high at tt, 1 mA, with M1 at 53.5 against
+41.3 uA. The standing sink is now fitted with the slew block's share taken out, and M1's
+threshold is placed at the operating point; the model bench prints the settled VOUT and M1
+current beside the transistors' (row model_dc_error).
+
+Trim search without the DISCH pin
+---------------------------------
+benches/trim.tcl writes its own deck, and its instance of flareg kept the old pin list when DISCH
+was added, so every trim sample stopped with "too few parameters" and trim_residual had no value
+in the sign-off run. The deck now names DISCH, which benches/supply.inc drives at its reset value.

@@ -54,7 +54,8 @@ with no clock on that path. In power-down the pass gate goes to VIN, the bias, a
 soft-start string are off, the divider is cut at both ends, and the controller's clock is gated. READY rises on the 400th clock after the
 release, 8 us, when VOUT is within 30 mV of 1.2 V at every corner. model/flareg_model.sv is a
 real-number SystemVerilog model of the regulator whose parameters the model bench fits from
-block simulations of the extracted core at each corner.
+block simulations of the extracted core: at tt in the sign-off run, and at each of the five
+corners in `make model`, which keeps each corner's fit in model/params.
 
 ## Results
 
@@ -68,54 +69,79 @@ and ss_hot (1.62 V, 125 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | From |
 |---|---|---|---|---|---|---|---|
-| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 110.9 | 103.8 | 125.3 | 127.6 | 131.5 | extracted |
-| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 150.1 | 152.1 | 156.8 | 193.1 | 156.1 | extracted |
-| recovery_up, within 12 mV (ns) | at most 300 | 67.6 | 83.9 | 63.7 | 165.6 | 81.4 | extracted |
-| recovery_down, within 12 mV (ns) | at most 300 | 103.8 | 146.0 | 233.0 | 143.0 | 177.3 | extracted |
-| vout_dc at 1 mA, 1.62 and 1.98 V, no mismatch (V) | 1.17 to 1.23 | 1.1975, 1.1983 | 1.1985, 1.1995 | 1.1984, 1.1995 | 1.1986, 1.1995 | 1.1955, 1.1957 | extracted (make review) |
-| vout_dc, 30 mismatch samples at both supplies (V) | 1.17 to 1.23 | 1.177 to 1.210 | | | | | extracted |
-| load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.153 | 0.155 | 0.213 | 0.235 | 0.121 | extracted |
+| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 104.0 | 95.9 | 117.9 | 114.6 | 122.9 | extracted |
+| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 133.3 | 140.7 | 142.3 | 163.1 | 117.9 | extracted |
+| recovery_up, within 12 mV (ns) | at most 300 | 70.1 | 88.2 | 69.5 | 179.2 | 62.8 | extracted |
+| recovery_down, within 12 mV (ns) | at most 300 | 108.5 | 157.3 | 238.1 | 164.9 | 74.3 | extracted |
+| vout_dc, 30 mismatch samples at 1.62 and 1.98 V (V) | 1.17 to 1.23 | 1.1794 to 1.2189 | 1.1796 to 1.2205 | 1.1814 to 1.2192 | 1.1804 to 1.2200 | 1.1796 to 1.2153 | extracted |
+| vout_dc at 1 mA, 1.62 and 1.98 V, no mismatch (V) | 1.17 to 1.23 | 1.1973, 1.1981 | 1.1982, 1.1992 | 1.1982, 1.1993 | 1.1985, 1.1993 | 1.1953, 1.1955 | extracted (make review) |
+| load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.151 | 0.153 | 0.211 | 0.233 | 0.119 | extracted |
 | iq, no load (uA) | at most 300 | 228.6 | | | | | extracted |
-| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 65.6, 56.6, 93.1 | 61.1, 65.3, 93.7 | 84.2, 53.9, 88.4 | 70.7, 57.1, 97.5 | 60.9, 49.2, 92.0 | extracted |
-| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 66.5, 55.3, 91.2 | 62.2, 63.2, 93.3 | 85.2, 53.1, 82.5 | 71.8, 56.1, 95.9 | 61.8, 48.1, 87.0 | schematic (make review) |
-| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 65.6, 56.6, 93.1 | 61.1, 65.3, 93.7 | 84.2, 53.9, 88.4 | 70.7, 57.1, 97.5 | 60.9, 49.2, 92.0 | extracted |
-| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 70.0, 82.6, 84.7 | 86.4, 96.0, 96.6 | 68.1, 73.1, 76.3 | 75.5, 84.9, 88.2 | 59.5, 76.8, 80.4 | extracted |
-| psr_10k at 20 mA (dB) | at least 40 | 49.5 | 44.6 | 54.0 | 47.7 | 55.2 | extracted |
-| function_tt and function (mV) | at most 30 | 5.0 | 4.5 | 4.5 | 5.9 | 6.8 | extracted |
-| startup_time at 1 mA (us) | at most 10 | 4.80 | 6.08 | 3.98 | 6.57 | 3.86 | extracted |
+| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 70.8, 65.4, 85.9 | 68.4, 69.5, 89.8 | 87.6, 62.1, 79.0 | 74.7, 65.5, 83.1 | 67.4, 62.3, 79.8 | extracted |
+| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 71.8, 64.9, 83.2 | 69.7, 67.8, 88.7 | 88.5, 61.5, 75.1 | 75.9, 65.1, 79.9 | 68.7, 62.3, 75.4 | schematic (make review) |
+| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 70.8, 65.4, 85.9 | 68.4, 69.5, 89.8 | 87.6, 62.1, 79.0 | 74.7, 65.5, 83.1 | 67.4, 62.3, 79.8 | extracted |
+| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 70.3, 82.8, 83.6 | 87.3, 95.4, 95.2 | 67.4, 72.6, 75.7 | 75.3, 84.9, 88.1 | 61.0, 78.6, 80.2 | extracted |
+| psr_10k at 20 mA (dB) | at least 40 | 49.6 | 44.7 | 54.2 | 47.7 | 55.3 | extracted |
+| function_tt and function (mV) | at most 30 | 5.1 | 4.7 | 4.7 | 6.0 | 7.0 | extracted |
+| startup_time at 1 mA (us) | at most 10 | 4.89 | 6.58 | 3.85 | 6.42 | 3.94 | extracted |
 | startup_peak at 1 mA (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | extracted |
 | bias_startup (us) | at most 5 | 0.069 | 0.090 | 0.062 | 0.097 | 0.133 | schematic |
-| stretch: undershoot_120 (mV) | at most 120 | 110.9 | 103.8 | 125.3, missed | 127.6, missed | 131.5, missed | extracted |
-| stretch: overshoot_120 (mV) | at most 120 | missed at every corner | | | | | extracted |
-| stretch: psr_1m (dB) | at least 20 | 10.3, missed | 7.4, missed | 14.3, missed | 6.6, missed | 16.2, missed | extracted |
-| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 165 | 130 | 211 | 181 | 205 | extracted |
-| stretch: core_area (um2) | none | 95,859 | | | | | layout |
+| stretch: undershoot_120 (mV) | at most 120 | 104.0 | 95.9 | 117.9 | 114.6 | 122.9, missed | extracted |
+| stretch: overshoot_120 (mV) | at most 120 | 133.3, missed | 140.7, missed | 142.3, missed | 163.1, missed | 117.9 | extracted |
+| stretch: psr_1m (dB) | at least 20 | 10.2, missed | 7.3, missed | 14.2, missed | 6.6, missed | 16.1, missed | extracted |
+| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 165 | 130 | 211 | 180 | 205 | extracted |
+| stretch: core_area (um2) | none | 98,663 | | | | | layout |
 | model_undershoot, model against transistors at tt (mV) | at most 20 | 3.7 | | | | | model |
-| trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.15 to 2.08 | | | | | extracted |
-| powerdown_current, every pin, no load (uA) | at most 1 | 0.773 | | | | | extracted, controller from Liberty |
+| trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.022 to 2.287 | | | | | extracted |
+| powerdown_current, every pin, no load, DISCH at 1 (uA) | at most 1 | 0.840 | | | | | extracted, controller from Liberty |
 | wakeup_time, release to READY at 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 | extracted |
-| wakeup_error, VOUT at READY (mV) | at most 30 | 2.7 | 3.0 | 0.6 | 5.6 | 4.6 | extracted |
+| wakeup_error, VOUT at READY (mV) | at most 30 | 2.9 | 5.3 | 0.9 | 5.4 | 4.8 | extracted |
 | logic_bench and logic_reset, failures and unknown outputs | 0 | 0, 0 | | | | | RTL and model |
-| flow_setup and flow_hold at slow and fast with 5 % derate (ns), flow_violations | at least 0, 0 | 3.14, 0.16, 0 | | | | | routed controller |
+| flow_setup and flow_hold at slow and fast with 5 % derate (ns), flow_violations | at least 0, 0 | 3.01, 0.15, 0 | | | | | routed controller |
 
 The datasheet, doc/datasheet.rst, has every row at every corner (its table is generated from the
-last sign-off values by `make datasheet`), the pins, the trim, power-down and wake-up, the
-controller, the model against the transistors, the plain-FVF baseline, the area and the curves.
+last sign-off values by `make datasheet`), the pins, the trim, the off state in both modes,
+power-down and wake-up, the controller, the model against the transistors, the plain-FVF
+baseline, the area and the curves.
 
-The project adds rows of its own, all in the same run. Start-up with no load, into 60 ohm, and
-after EN is held low for 200 ns settles within 6.6 us at every corner and rises no more than
-0.005 mV above its final value. While EN is low the VREF pin draws at most 1.7 nA. The 30
-mismatch samples of iq at tt run from 200.7 to 256.3 uA. One project row is missed: after EN is
-held low for 1 us with the output charged, VOUT falls 18 to 291.5 mV below its value at the
-release (worst at ss_cold with 0.1 mA) against 20 mV. The Miller capacitor couples GATE's
-return from VIN onto the output before the pass array conducts, and three recorded attempts
-did not meet the row, so it stands in signoff/pending with its figure.
+The project adds rows of its own, all in the same run and all on the extracted core with no load
+unless a load is named:
+
+| Project row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot |
+|---|---|---|---|---|---|---|
+| startup_noload_time, startup_60ohm_time, restart_time at 1 mA (us) | at most 10 | 4.82, 5.03, 4.68 | 6.56, 6.63, 5.49 | 3.77, 3.94, 3.76 | 6.31, 6.56, 6.04 | 3.90, 4.03, 4.05 |
+| startup_noload_peak, startup_60ohm_peak, restart_peak (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| reenable_drop, DISCH low, no load and 0.1 mA (mV) | at most 20 | 4.8, 1.7 | 13.0, 1.9 | 74.5 missed, 1.3 | 67.8 missed, 1.5 | 15.7, 1.7 |
+| vref_disabled, VREF pin while EN is low (uA) | at most 0.1 | 0.0014 | 0.0005 | 0.0020 | 0.0013 | 0.0018 |
+| disable_lift_discharge (mV) | at most 20 | 0.8 | 1.0 | 0.6 | 0.8 | 0.8 |
+| disable_lift_hold (mV) | at most 20 | 4.8 | 13.7 | 127.4 missed | 59.7 missed | 4.3 |
+| discharge_time, below 0.1 V, 200 pF (us) | at most 2 | 0.23 | 0.27 | 0.33 | 0.42 | 0.36 |
+| discharge_hold, VOUT 20 us after the edge (V) | at most 0.1 | 0.00002 | 0.000002 | 0.032 | 0.009 | 0.0006 |
+| off_core_current, VOUT held at 1.2 V, 50 us after the edge (uA) | at most 1 | 0.013 | 0.0004 | 0.143 | 0.421 | 0.040 |
+| wakeup_hold_error, from a held output, at READY, 1 mA (mV) | at most 30 | 2.2 | 1.3 | 0.7 | 1.4 | 4.7 |
+| wakeup_hold_time, release to READY, 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 |
+| iq_mismatch, 30 samples (uA) | at most 300 | 170.6 to 262.4 | | | | |
+| model_dc_error, settled model at 1 mA (mV) | at most 2 | 0.15 | | | | |
+| model_brownout, 10 us after a 10 us dip to 1.0 V (mV) | at most 30 | 0.003 | | | | |
+| model_nonfinite and model_cases | 0 | 0, 0 | | | | |
+
+Two project rows are missed, both at ff_hot and fs_hot with no load and DISCH low, and both
+for one cause. The pass array leaks 16.3 uA into a held output at ff_hot and 5.1 uA at fs_hot
+(offcurrent bench), which charges 200 pF by about 62 and 20 mV/us once nothing in the core
+drains it. disable_lift_hold reads the highest VOUT in the 2 us after the disable edge, which at
+those corners is set by the leakage and not by the edge; reenable_drop reads how far VOUT falls
+below its value at the release while the regulator brings the lifted output back to 1.2 V. Both
+rows are met with 0.1 mA of load at every corner, and with no load at tt, ss_cold and ss_hot. A
+bleed the size of the leakage would meet them but breaks off_core_current, the row that keeps a
+held output from being drained; three recorded attempts at the cause (doc/review,
+offstate_attempt_1.txt to offstate_attempt_3.txt, and doc/design_review.rst) did not meet them,
+and both stand in signoff/pending with their best figures.
 
 The model bench's own rows hold at tt against the extracted core: the settled output at 1 mA
-agrees within 0.15 mV (model_dc_error, 2 mV), the output after a 10 us dip of VIN to 1.0 V
-within 0.003 mV (model_brownout, 30 mV), and the model's cases (supply ramp, low supply,
-brown-out, both off states, unknown inputs) give no failure and no NaN or infinite output.
-`make model` holds the same rows at the other four corners.
+agrees within 0.15 mV, the output after the dip within 0.003 mV, and the model's cases (supply
+ramp, low supply, brown-out, both off states, unknown inputs) give no failure and no NaN or
+infinite output. The model's no-load supply current is 223.4 uA against the iq bench's 228.6 uA.
+`make model` holds the same rows at the other four corners (doc/review/model_corners.txt).
 
 The crossings beyond the five corners are in doc/crossings.rst (every binding row holds there),
 the mismatch spreads and the design review with its runs in doc/design_review.rst, and the
@@ -164,8 +190,9 @@ installs the Debian packages it uses and calls `make test`.
 
 The project needs the sign-off command `signoff`, installed on the machine. It judges every row
 at every corner. Only a last line of SIGNOFF PASS is signed off. signoff/flareg_core.toml ends
-with SIGNOFF PASS. signoff/flareg.toml ends with SIGNOFF OPEN: the one row that fails, the re-enable drop,
-is on signoff/pending as out of reach after three recorded attempts, with its best figure.
+with SIGNOFF PASS. signoff/flareg.toml ends with SIGNOFF OPEN: the two rows that fail, the re-enable drop and
+the hold-state disable lift, both with no load at ff_hot and fs_hot, are on signoff/pending as
+out of reach after three recorded attempts, each with its best figure.
 
 ## Benches
 
@@ -194,7 +221,7 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | psr | psr_10k_db psr_1m_db | 1 | 5.8 s |
 | bias | t_start_us ibias_ua iq_bias_ua | 1 | 3.0 s |
 | model | block fits, both load steps, DC, supply current, brown-out, the model's cases, the parameters | 1 | 255 s |
-| trim | residual_mv code untrimmed_mv step_mv | 30 samples | 174 s |
+| trim | residual_mv code untrimmed_mv step_mv | 30 samples | 569 s |
 | powerdown | each pin's current, analog_ua, ctrl_pd_ua, current_ua | 1 | 36 s |
 | disable | lift_mv discharge_us vout_20us_v vout_100us_v | 2 | 195 s |
 | offcurrent | off_core_ua pass_into_vout_ua | 1 | 14 s |
@@ -203,9 +230,9 @@ extracted core, from `signoff sim` on this machine (one ngspice thread a run, in
 | ctrl_sim | unknown_outputs failures checks | 1 | 25 s |
 | ctrl_flow | setup_slack_ns hold_slack_ns violations | 1 | 54 s (timed as tclsh flow/run.tcl) |
 
-`make layout` takes 5.8 s. The whole CI run (.ci/run in a fresh clone with an empty HOME: the
+`make layout` takes 3.8 s. The whole CI run (.ci/run in a fresh clone with an empty HOME: the
 Debian packages, the layout and the controller's co-simulation image, `signoff run` on
 signoff/flareg_core.toml with DRC, LVS, extraction, the loop at five corners and three loads and
-its fault, `signoff run` on signoff/flareg.toml with 60 vout, 30 iq and 30 trim mismatch runs,
-the model bench, the controller's flow and five faults, and the unit tests) took 4 min 2 s on
-8 cores and 24.4 min of CPU.
+its fault, `signoff run` on signoff/flareg.toml with 300 vout, 30 iq and 30 trim mismatch runs,
+the model bench, the off-state benches in both modes, the controller's flow and seven faults,
+and the unit tests) took CITIME on 8 cores.
