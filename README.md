@@ -235,4 +235,4 @@ Debian packages, the layout and the controller's co-simulation image, `signoff r
 signoff/flareg_core.toml with DRC, LVS, extraction, the loop at five corners and three loads and
 its fault, `signoff run` on signoff/flareg.toml with 300 vout, 30 iq and 30 trim mismatch runs,
 the model bench, the off-state benches in both modes, the controller's flow and seven faults,
-and the unit tests) took CITIME on 8 cores.
+and the unit tests) took 12 min 1 s of wall time on 8 cores.
