@@ -299,16 +299,8 @@ module flareg_model #(
             v_out = v_out + STEP * dvout;
             if (v_out < 0.0)
                 v_out = 0.0;
-            v_gate = v_gate + STEP * dgate;
-            if (v_gate < 0.0)
-                v_gate = 0.0;
-            if (v_gate > v_in)
-                v_gate = v_in;
-            v_c = v_c + STEP * dvc;
-            if (v_c < 0.0)
-                v_c = 0.0;
-            if (v_c > v_in)
-                v_c = v_in;
+            v_gate = clamp(v_gate + STEP * dgate, 0.0, v_in);
+            v_c = clamp(v_c + STEP * dvc, 0.0, v_in);
             if (en)
                 sink.advance(dvout, STEP, v_in);
             else
