@@ -192,7 +192,10 @@ The project needs the sign-off command `signoff`, installed on the machine. It j
 at every corner. Only a last line of SIGNOFF PASS is signed off. signoff/flareg_core.toml ends
 with SIGNOFF PASS. signoff/flareg.toml ends with SIGNOFF OPEN: the two rows that fail, the re-enable drop and
 the hold-state disable lift, both with no load at ff_hot and fs_hot, are on signoff/pending as
-out of reach after three recorded attempts, each with its best figure.
+out of reach after three recorded attempts, each with its best figure. signoff/pending also
+lists the parts not built yet: the drawn pass array and divider, the assembled IP with its LEF,
+their rows on their locks and the pass array's planted layout fault. .ci/run prints the list
+before the runs.
 
 ## Benches
 
