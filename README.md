@@ -25,38 +25,6 @@ with only 200 pF on chip, from a 1.62 to 1.98 V input over -40 to 125 C.
                      DISCH_DATA, DISCH_WE ─► DISCH (reset 1);  READY after 400 clocks
 ```
 
-In steady state the mirrored M1 current K·I1 equals the GATE sink, so M1 runs at a fixed current
-and VOUT = VC + Vsg1. The boost amplifier compares VFB = VOUT/2 with VREF and moves VC, so the
-conductance that holds VOUT is gm1 (1 + A0/2). Its input pair runs into NMOS diodes, and the two
-halves are brought to VC by an NMOS copy and by a PMOS mirror that runs from VOUT, so the pair
-keeps its headroom at the skew corners and the supply stays out of the output. Its load is a
-diode replica of M1 sourced from VOUT, which puts the balanced output at VOUT - Vsg1 at every
-corner. A 29 pF Miller capacitor from VOUT to GATE compensates the main loop, with 50 kohm and
-1 pF from VC to VSS damping the boost loop. On a rising load the slew boost sinks about 1 mA
-from GATE within 4 ns, and a pull-down that acts while I1 is below three quarters of its
-standing value moves the rest of the gate charge. On a falling load VOUT kicks the amplifier through
-3.6 pF so that VC falls within a few ns, and a regular-threshold device beside M1, off at the
-operating point, adds up to 2 mA to the mirror so that GATE rises fast. A soft start on the
-amplifier's copy of VREF keeps the loop closed through start-up. For about 300 ns after EN rises
-the ramp follows VFB, so a re-enable starts from the present output.
-
-While the core is off, the DISCH pin (VSS or VIN, no clock) sets the output's state. With DISCH
-high a 150 ohm switch discharges VOUT and holds it near VSS. With DISCH low the output is held:
-the Miller capacitor's GATE plate is cut, so the pass gate's return to VIN neither lifts VOUT nor
-drags it at the next enable, M1's cascode, release boost and replica are cut, and the divider is
-open, so the core and divider draw at most 0.42 uA from a held output. The pass array's own
-leakage still charges a held output with no load, by up to 62 mV/us at ff, 1.98 V, 125 C.
-
-A controller (rtl/flareg_ctrl.sv, 50 MHz, asynchronous reset) holds a 4-bit trim code (reset
-value 8) that picks one of 16 divider taps through transmission gates, in steps of about 4.7 mV.
-A one-bit register (reset value 1) drives DISCH. The core runs while EN is high and PD is low,
-with no clock on that path. In power-down the pass gate goes to VIN, the bias, amplifier and
-soft-start string are off, the divider is cut at both ends, and the controller's clock is gated. READY rises on the 400th clock after the
-release, 8 us, when VOUT is within 30 mV of 1.2 V at every corner. model/flareg_model.sv is a
-real-number SystemVerilog model of the regulator whose parameters the model bench fits from
-block simulations of the extracted blocks: at tt in the sign-off run, and at each of the five
-corners in `make model`, which keeps each corner's fit in model/params.
-
 ## Results
 
 Figures from `signoff run signoff/flareg.toml` (the run named "signoff run" below), with the
@@ -150,6 +118,40 @@ infinite output. The model's no-load supply current is 223.4 uA against the iq b
 The crossings beyond the five corners are in doc/crossings.rst (every binding row holds there),
 the mismatch spreads and the design review with its runs in doc/design_review.rst, and the
 design failures met on the way in doc/failures.rst.
+
+## Design
+
+In steady state the mirrored M1 current K·I1 equals the GATE sink, so M1 runs at a fixed current
+and VOUT = VC + Vsg1. The boost amplifier compares VFB = VOUT/2 with VREF and moves VC, so the
+conductance that holds VOUT is gm1 (1 + A0/2). Its input pair runs into NMOS diodes, and the two
+halves are brought to VC by an NMOS copy and by a PMOS mirror that runs from VOUT, so the pair
+keeps its headroom at the skew corners and the supply stays out of the output. Its load is a
+diode replica of M1 sourced from VOUT, which puts the balanced output at VOUT - Vsg1 at every
+corner. A 29 pF Miller capacitor from VOUT to GATE compensates the main loop, with 50 kohm and
+1 pF from VC to VSS damping the boost loop. On a rising load the slew boost sinks about 1 mA
+from GATE within 4 ns, and a pull-down that acts while I1 is below three quarters of its
+standing value moves the rest of the gate charge. On a falling load VOUT kicks the amplifier through
+3.6 pF so that VC falls within a few ns, and a regular-threshold device beside M1, off at the
+operating point, adds up to 2 mA to the mirror so that GATE rises fast. A soft start on the
+amplifier's copy of VREF keeps the loop closed through start-up. For about 300 ns after EN rises
+the ramp follows VFB, so a re-enable starts from the present output.
+
+While the core is off, the DISCH pin (VSS or VIN, no clock) sets the output's state. With DISCH
+high a 150 ohm switch discharges VOUT and holds it near VSS. With DISCH low the output is held:
+the Miller capacitor's GATE plate is cut, so the pass gate's return to VIN neither lifts VOUT nor
+drags it at the next enable, M1's cascode, release boost and replica are cut, and the divider is
+open, so the core and divider draw at most 0.42 uA from a held output. The pass array's own
+leakage still charges a held output with no load, by up to 62 mV/us at ff, 1.98 V, 125 C.
+
+A controller (rtl/flareg_ctrl.sv, 50 MHz, asynchronous reset) holds a 4-bit trim code (reset
+value 8) that picks one of 16 divider taps through transmission gates, in steps of about 4.7 mV.
+A one-bit register (reset value 1) drives DISCH. The core runs while EN is high and PD is low,
+with no clock on that path. In power-down the pass gate goes to VIN, the bias, amplifier and
+soft-start string are off, the divider is cut at both ends, and the controller's clock is gated. READY rises on the 400th clock after the
+release, 8 us, when VOUT is within 30 mV of 1.2 V at every corner. model/flareg_model.sv is a
+real-number SystemVerilog model of the regulator whose parameters the model bench fits from
+block simulations of the extracted blocks: at tt in the sign-off run, and at each of the five
+corners in `make model`, which keeps each corner's fit in model/params.
 
 ## Layout
 
