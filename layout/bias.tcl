@@ -104,4 +104,4 @@ rect m4 [expr {$plate_x - 0.2}] [expr {$dly_y - 0.2}] [expr {$plate_x + 0.2}] $c
 far_track VSS $columns(VSS) $bar_x $vss_y
 rect m4 [expr {$bar_x - 0.26}] [expr {$vss_y - 0.2}] [expr {$bar_x + 0.26}] $cap_y
 
-block_end {VIN VSS EN ENB VBN VBP DISCH TRACK HOLD HOLDB DOFF} 0 $rows_top
+block_end {VIN VSS EN ENB VBN VBP DISCH TRACK HOLD HOLDB DOFF} $bias_port_floor $rows_top

@@ -9,6 +9,7 @@ units internal
 snap internal
 
 source [file join $root layout draw.tcl]
+source [file join $root layout inbuf.tcl]
 
 # ROUTING MODEL
 # Each device row has a channel of m3 tracks below it for drains and sources and one above
@@ -471,6 +472,12 @@ set mim_x0 [expr {108.0 + 15.93}]
 set fvf_rows_y0 73.8
 set band_offset 1.0
 
+# The logic input buffers stand in the bias block's band, their tracks from 0.4 to 4.4 um
+# above buffer_floor. The bias block's port columns start above the tracks, so that the foot
+# of the DISCH column is free for the raw pin.
+set buffer_floor 4.8
+set bias_port_floor [expr {$buffer_floor + 1.8 - $band_offset}]
+
 foreach part {bias slew fvf amp} {
     set script [file join $root layout $part.tcl]
     if {[file exists $script]} {source $script}
@@ -514,15 +521,66 @@ if {[cellname list exists flareg_amp] ne "0"} {
     identify XAMP
 }
 
+# LOGIC INPUT BUFFERS
+# Both buffers stand in the bias block's guard ring, right of its resistor row. Their pins
+# meet m3 tracks that run left to the port columns. The EN and DISCH columns carry the
+# buffered levels to every block, so the raw pins reach the buffers on their own: EN on m4
+# up from the core's bottom edge at the VC_AMP column's x, which is free below the
+# amplifier, and DISCH on the foot of its own column, where the whole IP joins it.
+set buffer_y [expr {$slew_height + $buffer_floor}]
+set buffer_x(EN) 55.0
+set buffer_x(DISCH) [expr {$buffer_x(EN) + $inbuf_width}]
+foreach net {EN DISCH} {
+    box values 0 0 0 0
+    getcell flareg_inbuf child 0 0 parent [snapped $buffer_x($net)]um [snapped $buffer_y]um
+    identify XBUF$net
+}
+
+set raw_x(EN) $columns(VC_AMP)
+set raw_x(DISCH) $columns(DISCH)
+set raw_bottom(EN) 0
+set raw_bottom(DISCH) $slew_height
+
+# {net y left_x buffer_pins}, each as {buffer pin}
+set buffer_tracks [list \
+    [list EN_RAW [expr {$buffer_y + 0.4}] $raw_x(EN) {{EN IN}}] \
+    [list DISCH_RAW [expr {$buffer_y + 1.2}] $raw_x(DISCH) {{DISCH IN}}] \
+    [list DISCH_BUF [expr {$buffer_y + 2.0}] $columns(DISCH) {{DISCH OUT}}] \
+    [list EN_BUF [expr {$buffer_y + 2.8}] $columns(EN) {{EN OUT}}] \
+    [list VIN [expr {$buffer_y + 3.6}] $columns(VIN) {{EN VIN} {DISCH VIN}}] \
+    [list VSS [expr {$buffer_y + 4.4}] $columns(VSS) {{EN VSS} {DISCH VSS}}]]
+foreach entry $buffer_tracks {
+    lassign $entry net y left_x buffer_pins
+    set buffer_track($net) $y
+    set xs [list $left_x]
+    via via3 $left_x $y x
+    foreach buffer_pin $buffer_pins {
+        lassign $buffer_pin buffer name
+        set x [expr {$buffer_x($buffer) + $inbuf_pin($name)}]
+        via via2 $x $y
+        lappend xs $x
+    }
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.2}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.2}]
+}
+
+foreach net {EN DISCH} {
+    set hw [expr {$column_width / 2.0}]
+    rect m4 [expr {$raw_x($net) - $hw}] $raw_bottom($net) [expr {$raw_x($net) + $hw}] [expr {$buffer_track(${net}_RAW) + 0.2}]
+    label_net $net m4 $raw_x($net) [expr {$raw_bottom($net) + 1.0}]
+}
+
 # The columns run the full height of the core and into the first micrometre of the
 # amplifier's slot, where its own columns start. VC_M1 starts at the fvf block and VC_AMP
 # is only a stub below the amplifier, because every femtofarad on VC slows the release.
-# The off-state nets start at the fvf block, and HOLDB and DOFF end with it.
-set ports {VIN VSS VOUT VFB VREF EN DISCH GATE VC_AMP VC_M1}
+# The off-state nets start at the fvf block, and HOLDB and DOFF end with it. The DISCH
+# column starts above the buffers, where it carries the buffered level.
+set ports {VIN VSS VOUT VFB VREF GATE VC_AMP VC_M1}
 set column_bottom(VC_AMP) [expr {$amp_y - 2.0}]
-foreach net {VC_M1 DISCH TRACK HOLD HOLDB DOFF} {
+foreach net {VC_M1 TRACK HOLD HOLDB DOFF} {
     set column_bottom($net) $slew_height
 }
+set column_bottom(DISCH) [expr {$buffer_track(DISCH_BUF) - 0.2}]
 foreach net {HOLDB DOFF} {
     set column_top($net) [expr {$amp_y - 0.5}]
 }
