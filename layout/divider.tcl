@@ -9,6 +9,7 @@ units internal
 snap internal
 
 source [file join $root layout draw.tcl]
+source [file join $root layout inbuf.tcl]
 
 load flareg_divider
 
@@ -423,8 +424,8 @@ proc tgate {band_name name x kind level left right} {
         set facing_n inner
         set facing_p outer
     }
-    set n_gate [expr {$facing_n eq "outer" ? "TB$level" : "TRIM$level"}]
-    set p_gate [expr {$facing_p eq "outer" ? "TB$level" : "TRIM$level"}]
+    set n_gate [expr {$facing_n eq "outer" ? "TB$level" : "TRIM${level}_BUF"}]
+    set p_gate [expr {$facing_p eq "outer" ? "TB$level" : "TRIM${level}_BUF"}]
     set y_n [unit $band_name n ${name}N nfet_01v8 1 $x $facing_n $n_gate]
     set y_p [unit $band_name p ${name}P pfet_01v8 1 $x $facing_p $p_gate]
     foreach net [list $left $right] sx [list [expr {$x - 0.22}] [expr {$x + 0.22}]] {
@@ -469,7 +470,7 @@ for {set k 0} {$k <= 15} {incr k} {
 
 foreach band_name {A B} {
     gate_line $band_name outer_n TB0 $leaf_x0 $leaf_x1
-    gate_line $band_name inner TRIM0 $leaf_x0 $leaf_x1
+    gate_line $band_name inner TRIM0_BUF $leaf_x0 $leaf_x1
     gate_line $band_name outer_p TB0 $leaf_x0 $leaf_x1
 }
 
@@ -583,11 +584,11 @@ proc inverter {name x input output} {
 }
 
 set inverters {
-    {XI0 0.6 TRIM0 TB0}
-    {XI1 11.4 TRIM1 TB1}
-    {XI2 18.0 TRIM2 TB2}
-    {XI3 22.6 TRIM3 TB3}
-    {XIE 28.6 EN ENB}
+    {XI0 0.6 TRIM0_BUF TB0}
+    {XI1 11.4 TRIM1_BUF TB1}
+    {XI2 18.0 TRIM2_BUF TB2}
+    {XI3 22.6 TRIM3_BUF TB3}
+    {XIE 28.6 EN_BUF ENB}
 }
 foreach entry $inverters {
     lassign $entry name x input output
@@ -605,10 +606,10 @@ foreach entry $middle_lines {
     lassign $entry level outer_from outer_to inner_from inner_to
     gate_line M outer_n TB$level [rel $outer_from] [rel $outer_to]
     if {$level > 0} {gate_line M outer_p TB$level [rel $outer_from] [rel $outer_to]}
-    gate_line M inner TRIM$level [rel $inner_from] [rel $inner_to]
+    gate_line M inner TRIM${level}_BUF [rel $inner_from] [rel $inner_to]
 }
 gate_line M outer_n ENB [rel 27.0] [rel 28.5]
-gate_line M inner EN [rel 28.2] [rel 29.7]
+gate_line M inner EN_BUF [rel 28.2] [rel 29.7]
 foreach x {0.38 11.18 17.78 22.38 28.38} net {TB0 TB1 TB2 TB3 ENB} {
     wire m1 $net [rel [expr {$x - 0.115}]] [line_y M outer_n] [rel [expr {$x + 0.115}]] $middle_n
 }
@@ -721,23 +722,21 @@ foreach y [list [line_y A outer_p] [line_y B outer_p] [line_y M outer_n]] {
 }
 column TB0 $tb0_x [line_y B outer_p] [line_y A outer_p]
 foreach y [list [line_y A inner] [line_y B inner] [line_y M inner]] {
-    climb TRIM0 m1 m4 $trim0_x $y
+    climb TRIM0_BUF m1 m4 $trim0_x $y
 }
 
-# CODE AND ENABLE INPUTS
-# TRIM0 to TRIM3 rise from the bottom edge, TRIM0 through to band A; EN drops from the top.
+# CODE AND ENABLE LINES
+# The buffered code bits and enable rise to m3 tracks along the top edge, which bring them
+# from the input buffers at the right.
 set trim_x(TRIM0) $trim0_x
 set trim_x(TRIM1) [rel 12.2]
 set trim_x(TRIM2) [rel 18.8]
 set trim_x(TRIM3) [rel 23.4]
-column TRIM0 $trim0_x 0.2 [line_y A inner]
 foreach net {TRIM1 TRIM2 TRIM3} {
-    climb $net m1 m4 $trim_x($net) [line_y M inner]
-    column $net $trim_x($net) 0.2 [line_y M inner]
+    climb ${net}_BUF m1 m4 $trim_x($net) [line_y M inner]
 }
 set en_x [rel 29.4]
-climb EN m1 m4 $en_x [line_y M inner]
-column EN $en_x 13.285 [expr {$cell_top - 0.2}]
+climb EN_BUF m1 m4 $en_x [line_y M inner]
 
 # LOWER SWITCH
 # XCB as five 4 um fingers, whose gate contacts alternate top and bottom; both rows of
@@ -760,13 +759,13 @@ for {set k 0} {$k <= 5} {incr k} {
 set lower_gate_x [expr {$lower_x - 1.65}]
 foreach side {1 -1} {
     set y [expr {$switch_y + $side * 2.275}]
-    wire m1 EN [expr {$lower_gate_x - 0.15}] [expr {$y - 0.115}] [expr {$lower_x + 1.1}] [expr {$y + 0.115}]
+    wire m1 EN_BUF [expr {$lower_gate_x - 0.15}] [expr {$y - 0.115}] [expr {$lower_x + 1.1}] [expr {$y + 0.115}]
 }
-vwire m1 EN $lower_gate_x [expr {$switch_y - 2.275}] [expr {$switch_y + 2.275}] 0.3
+vwire m1 EN_BUF $lower_gate_x [expr {$switch_y - 2.275}] [expr {$switch_y + 2.275}] 0.3
 set en_low [expr {$switch_y - 2.275}]
-cut via3 EN $en_x $en_low
-track EN $en_x $lower_gate_x $en_low
-climb EN m1 m3 $lower_gate_x $en_low
+cut via3 EN_BUF $en_x $en_low
+track EN_BUF $en_x $lower_gate_x $en_low
+climb EN_BUF m1 m3 $lower_gate_x $en_low
 
 # UPPER SWITCH
 # XCT in a VOUT well of its own: twenty 5 um fingers with their gate contacts on top, VOUT
@@ -869,11 +868,75 @@ climb VSS li m4 $vss_x $ring_y2
 column VOUT $vout_x $vout_y [expr {$cell_top - 0.2}]
 column VFB $vfb_bar_x 26.9 [expr {$cell_top - 0.2}]
 column VSS $vss_x $ring_y2 [expr {$cell_top - 0.2}]
-foreach net {VOUT VFB VSS VIN EN} x [list $vout_x $vfb_bar_x $vss_x $vin_x $en_x] {
-    label_net $net m4 $x [expr {$cell_top - 0.2}]
+
+# INPUT BUFFERS
+# Five buffers side by side right of the upper switch, TRIM0 to TRIM3 and EN from the left,
+# under m3 tracks that run along the top edge over the chain's upper row. The raw code bits
+# rise from the bottom edge on m4 to the buffers' inputs below the tracks, and the raw EN
+# drops from the top edge to its input above them. The lowest track clears P8's pad.
+set bank_x0 [rel 49.435]
+set bank_y0 24.4
+set bank_nets {TRIM0 TRIM1 TRIM2 TRIM3 EN}
+set index 0
+foreach net $bank_nets {
+    set bank_x($net) [expr {$bank_x0 + $index * $inbuf_width}]
+    box values 0 0 0 0
+    getcell flareg_inbuf child 0 0 parent [snapped $bank_x($net)]um [snapped $bank_y0]um
+    identify XBUF$net
+    foreach pin [array names inbuf_pin] {
+        set x [expr {$bank_x($net) + $inbuf_pin($pin)}]
+        set pin_net [dict get [list VSS VSS VIN VIN IN $net OUT ${net}_BUF] $pin]
+        owned m2 $pin_net [expr {$x - 0.14}] $bank_y0 [expr {$x + 0.14}] [expr {$bank_y0 + $inbuf_height}]
+    }
+    incr index
+}
+
+# {net y left_x pins}
+set bank_tracks [list \
+    [list TRIM3_BUF 25.7 $trim_x(TRIM3) OUT] \
+    [list TRIM2_BUF 26.34 $trim_x(TRIM2) OUT] \
+    [list TRIM1_BUF 26.98 $trim_x(TRIM1) OUT] \
+    [list TRIM0_BUF 27.62 $trim_x(TRIM0) OUT] \
+    [list VSS 28.26 $vss_x VSS] \
+    [list VIN 28.9 $vin_x VIN] \
+    [list EN_BUF 29.54 $en_x OUT]]
+foreach entry $bank_tracks {
+    lassign $entry net y left_x pin
+    cut via3 $net $left_x $y
+    set xs [list $left_x]
+    foreach input $bank_nets {
+        if {$pin eq "OUT" && "${input}_BUF" ne $net} continue
+        set x [expr {$bank_x($input) + $inbuf_pin($pin)}]
+        cut via2 $net $x $y
+        lappend xs $x
+    }
+    track $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+    set bank_track($net) $y
+}
+
+# Columns from the code and enable lines up to their tracks.
+column TRIM0_BUF $trim0_x [line_y B inner] $bank_track(TRIM0_BUF)
+foreach net {TRIM1 TRIM2 TRIM3} {
+    column ${net}_BUF $trim_x($net) [line_y M inner] $bank_track(${net}_BUF)
+}
+column EN_BUF $en_x $en_low $bank_track(EN_BUF)
+
+# Raw inputs: the code bits from the bottom edge, EN from the top edge.
+proc raw_input {net x y end} {
+    cut via3 $net $x $y
+    cut via2 $net $x $y
+    wire m3 $net [expr {$x - 0.36}] [expr {$y - 0.17}] [expr {$x + 0.36}] [expr {$y + 0.17}]
+    column $net $x $y $end
+    label_net $net m4 $x $end
 }
 foreach net {TRIM0 TRIM1 TRIM2 TRIM3} {
-    label_net $net m4 $trim_x($net) 0.2
+    raw_input $net [expr {$bank_x($net) + $inbuf_pin(IN)}] [expr {$bank_y0 + 0.35}] 0.2
+}
+raw_input EN [expr {$bank_x(EN) + $inbuf_pin(IN)}] [expr {$bank_y0 + $inbuf_height - 0.3}] \
+    [expr {$cell_top - 0.2}]
+
+foreach net {VOUT VFB VSS VIN} x [list $vout_x $vfb_bar_x $vss_x $vin_x] {
+    label_net $net m4 $x [expr {$cell_top - 0.2}]
 }
 
 clash_check
