@@ -59,7 +59,7 @@ unit: tools
 
 # BLOCK BENCHES
 blocks: tools extract
-	signoff sim $(CONFIG) pass divider amp fvf slew bias --corner $(CORNER)
+	signoff sim $(CONFIG) pass divider amp fvf slew bias inbuf --corner $(CORNER)
 
 # DESIGN-REVIEW RUNS
 # Each run's output is kept in doc/review, with its exit status, whether it passed or not.
@@ -86,6 +86,7 @@ review: tools extract
 	signoff sim $(CONFIG) powerdown disable --corner $(CORNER_LIST) --at disch=0,1 --out build/review/offstate \
 	  $(call RECORD,offstate_corners)
 	signoff sim $(CONFIG) auxloop --corner ff_hot --out build/review/auxloop $(call RECORD,auxloop_ff_hot)
+	signoff sim $(CONFIG) inbuf --corner $(CORNER_LIST) --out build/review/inbuf $(call RECORD,logic_inputs)
 	signoff sim $(CONFIG) release --corner $(CORNER_LIST) --schematic --out build/review/release $(call RECORD,release_corners)
 	signoff sim review/crossings.toml release --corner $(CROSSINGS) --schematic \
 	  --out build/review/release_crossings $(call RECORD,release_crossings)
@@ -118,7 +119,7 @@ mismatch: tools extract
 # temperatures.
 crossings: tools extract
 	mkdir -p $(REVIEW)
-	signoff sim review/crossings.toml pass amp fvf slew bias vout loadstep psr startup \
+	signoff sim review/crossings.toml pass amp fvf slew bias inbuf vout loadstep psr startup \
 	  --corner $(CROSSINGS) --samples 0 --out build/crossings/main $(call RECORD,crossings)
 	signoff sim review/crossings.toml loop --corner $(CROSSINGS) --at iload=1e-3 --samples 0 \
 	  --out build/crossings/loop $(call RECORD,crossings_loop)

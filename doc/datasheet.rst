@@ -81,8 +81,81 @@ Pins
      - Rises on the 400th CLK edge after the release of EN, PD and RST_N (8.0 us).
 
 The analog macro (cells/flareg.spice) has the pins VIN, VSS, VOUT, VREF, EN (the core enable),
-DISCH (the off state, VSS or VIN, no clock) and TRIM0 to TRIM3. The controller
-(rtl/flareg_ctrl.sv) drives its EN, DISCH and TRIM pins through kit standard cells.
+DISCH (the off state, no clock) and TRIM0 to TRIM3. EN, DISCH and TRIM0 to TRIM3 take VSS or a
+logic high of 1.62 to 1.98 V from a rail of their own, whatever VIN is within its range, and
+drive gates only. The controller (rtl/flareg_ctrl.sv) drives them through kit standard cells,
+whose rail need not be VIN.
+
+Logic inputs
+------------
+
+Each logic input of the analog macro enters through a buffer on VIN (cells/flareg_inbuf.spice),
+and no switch inside the macro sees the pin itself. The buffer's first stage has a
+high-threshold PMOS of 1 um length, which stays off with the input at a 1.62 V logic high and
+VIN at 1.98 V, against an NMOS of a quarter of its W/L, which puts the threshold between the
+rails of the logic range at both supply extremes. A restoring inverter then drives the block's
+enable or code net. EN and DISCH have their buffers in the core's bias band, and TRIM0 to TRIM3
+and a second EN buffer sit beside the divider's upper switch.
+
+The buffer's figures below come from doc/review/logic_inputs.txt (make review, the buffer's
+schematic, bench benches/inbuf.sp). VIL and VIH are the first stage's two points of unity gain,
+the lower of the two supplies' VIL and the higher of their VIH. The current is what VIN supplies
+with the input at a 1.62 V logic high and VIN at 1.98 V, the delay that of a 1.62 V edge through
+1 kohm into the core's enable net (0.25 pF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot
+     - ss_hot
+   * - VIL, VIN 1.62 and 1.98 V (V)
+     - 0.568
+     - 0.544
+     - 0.594
+     - 0.648
+     - 0.601
+   * - VIH, VIN 1.62 and 1.98 V (V)
+     - 0.839
+     - 0.779
+     - 0.934
+     - 0.984
+     - 0.924
+   * - Threshold at VIN 1.62 and 1.98 V (V)
+     - 0.598, 0.776
+     - 0.568, 0.741
+     - 0.646, 0.830
+     - 0.697, 0.884
+     - 0.647, 0.834
+   * - Current from VIN, input at 1.62 V, VIN 1.98 V (nA)
+     - 0.005
+     - 0.004
+     - 0.249
+     - 0.074
+     - 0.042
+   * - Delay, rising and falling (ns)
+     - 1.47, 1.46
+     - 1.85, 2.14
+     - 1.38, 1.17
+     - 1.64, 1.85
+     - 1.93, 2.12
+
+Over the five corners and both supplies an input reads low below 0.54 V and high above 0.99 V.
+A logic high of 1.62 V clears VIH by 0.63 V, and a logic low within 0.54 V of VSS is read as
+low. The inputs are gates, so a logic high applied before VIN draws only gate leakage.
+
+Three project rows of signoff/flareg.toml hold the regulator to this with the three blocks
+extracted (section Electrical characteristics):
+
+- logic_vout_dc runs the whole macro with its logic high at 3.6 V less VIN (1.62 V at VIN 1.98 V,
+  and the reverse), no load and 20 mA, and holds vout_dc within 1.17 to 1.23 V. Its bench,
+  benches/logic.sp, also prints the supply current that the logic rail's offset adds against a
+  logic high at VIN (added_ua).
+- poweron_peak and poweron_time ramp VIN from 0 in 1 and 10 us with EN, DISCH and TRIM3 already
+  high at 1.8 V, as when the controller's rail comes up first, with no load and 1 mA.
 
 Operating conditions
 --------------------

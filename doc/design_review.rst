@@ -365,6 +365,17 @@ Findings
        between the blocks; its bench prints the undershoot and both recoveries beside
        ip_overshoot.
      - divider_phase_margin, phase_margin and core_phase_margin; ip_overshoot
+   * - 38
+     - EN drove PMOS switch gates whose sources sit at VIN, so a logic high at 1.62 V from a
+       controller on its own rail, with VIN at 1.98 V, left them partly on: VOUT settled at
+       1.331 V with no load at ff_hot. DISCH or TRIM high at 1.62 V added 6 to 11 uA.
+     - serious
+     - Every logic input enters through a buffer on VIN whose first stage has a high-threshold
+       PMOS of 1 um length, and the blocks take the buffered levels only. VIL 0.54 V and VIH
+       0.99 V over the five corners and both supplies; a 1.62 V high with VIN at 1.98 V draws
+       at most 0.25 nA from VIN.
+     - Project rows logic_vout_dc, poweron_peak and poweron_time; fault en_unbuffered fails
+       logic_vout_dc; make review: inbuf at five corners (logic_inputs.txt).
        (signoff/flareg_ip.toml).
 
 Main loop, hand against simulated

@@ -383,3 +383,12 @@ sign-off run was still in its spec stage after 20 minutes on six cores, which wi
 configurations would pass CI's half hour. The fingers share all four nets, so make extract
 writes them back as one device of 240 fingers with the extracted capacitance, which signoff
 matches against the schematic; the load step at tt moved by 0.004 mV.
+
+Enable with no input threshold
+------------------------------
+EN drove the PMOS switches that tie GATE and the PMOS mirror to VIN. With EN high at 1.62 V from
+a controller on its own logic rail and VIN at 1.98 V those switches stayed partly on, and VOUT
+settled at 1.331 V with no load at ff_hot. DISCH and TRIM high at 1.62 V kept VOUT right but
+added 6 to 11 uA of supply current. Every logic input now enters through a buffer on VIN whose
+first stage has a high-threshold PMOS of 1 um length, off at a 1.62 V high with VIN at 1.98 V,
+and the blocks see only the buffered levels (section Logic inputs of the datasheet).
