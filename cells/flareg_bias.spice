@@ -34,7 +34,11 @@ XMS4 VBP KICK TAIL VSS sky130_fd_pr__nfet_01v8 W=0.42 L=8 nf=1 ad=0.1218 as=0.12
 XMS5 TAIL EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ short enable switch
 
 * OFF-STATE LOGIC
-* HOLD is high while disabled with DISCH low, DOFF while disabled with DISCH high.
+* HOLD is high while disabled with DISCH low. With DISCH high, DOFF rises with the disable and
+* stays high through the TRACK window after the enable, because GATE falls from VIN through the
+* Miller capacitor before the pass array conducts and would drag a released output below VSS.
+* EN still raises it, since TRACK rises some ns after the disable and GATE's return to VIN would
+* lift the output in that time.
 XMJ1 DISCHB DISCH VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMJ2 DISCHB DISCH VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMH1 HS1 EN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ NOR pull-ups stacked, twice as wide
@@ -44,14 +48,16 @@ XMH4 HOLD DISCH VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.
 XMK1 HOLDB HOLD VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ drives the Miller switch's NMOS
 XMK2 HOLDB HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMD3 DS1 EN VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMD7 DS1 TRACKB VIN VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ same as XMD3
 XMD4 DOFF DISCHB DS1 VIN sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMD5 DOFF EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD5 DOFF EN DS2 VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMD8 DS2 TRACKB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58   $ stacked at XMD5's width, the release at TRACK's fall need not be fast
 XMD6 DOFF DISCHB VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * TRACKING DELAY
-* TRACK stays high for about 300 ns after EN rises, so that the soft-start ramp and VC follow
-* the reconnected divider before they are released. While disabled the string is open and VFB
-* drifts, so a ramp released at the enable edge started from a stale VFB.
+* TRACK stays high for 0.55 to 1.04 us after EN rises (0.70 us at tt), so that the soft-start
+* ramp and VC follow the reconnected divider before they are released. While disabled the string
+* is open and VFB drifts, so a ramp released at the enable edge started from a stale VFB.
 XMT1 DLY EN VIN VIN sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ recharges DLY at once on a disable
 XMT2 DLR EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRT1 DLY DLR1 VSS sky130_fd_pr__res_high_po W=0.35 L=40   $ eight give about 290 kohm

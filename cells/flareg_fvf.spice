@@ -90,7 +90,9 @@ XMGP VC_M1 ENB VCB VOUT sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0
 XMGU VCB EN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT DISCHARGE
-* about 150 ohm at 1.62 V: 200 pF below 0.1 V within 0.2 us, and 25 mV against the pass array's
-* 160 uA of leakage at ff, 125 C
-XDIS VOUT DOFF VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+* DOFF holds the switch on through the TRACK window after an enable from the discharged state.
+* While GATE falls to the pass array's threshold the Miller capacitor's current flows through it,
+* and its drop is how far VOUT dips below VSS. The pass array then drives a few mA into it until
+* TRACK ends.
+XDIS VOUT DOFF VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32   $ about 50 ohm, three times the width that a 150 ohm discharge needs, for a dip within 7 mV
 .ends flareg_fvf

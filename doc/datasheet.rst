@@ -236,8 +236,9 @@ value is 1.
      - What the core does while off
    * - 1
      - Discharge
-     - An NMOS switch of about 150 ohm ties VOUT to VSS. It takes 200 pF below 0.1 V well
-       within 1 us and holds the output near VSS against the pass array's leakage.
+     - An NMOS switch of about 50 ohm ties VOUT to VSS. It takes 200 pF below 0.1 V well
+       within 1 us and holds the output near VSS against the pass array's leakage. After the
+       enable it stays on until the soft-start ramp's tracking window ends.
    * - 0
      - Hold
      - The Miller capacitor's GATE plate is cut, M1's cascode gate goes to VIN, the release

@@ -466,7 +466,10 @@ No enable start-up at 1 mA, with no load, into 60 ohm or after EN is held low fo
 more than 0.01 mV above its final value. The settling takes 3.8 to 6.6 us, the longest at
 ss_cold and fs_hot (startup_corners.txt). VC's peak through the start-up stays within 12 mV of
 its settled value at 1 mA (dc_corners.txt) at every corner.
-GATE peaks at VIN, where the disable switch holds it before the edge.
+GATE peaks at VIN, where the disable switch holds it before the edge. From a discharged output
+the discharge switch stays on until TRACK falls, so GATE's fall through the Miller capacitor
+does not take VOUT below VSS. Row startup_lowest gives -6.0 mV at worst (ss_hot, 0.1 mA),
+against -92 mV at ss_cold before (signoff sim on the extracted blocks, startup_dip.txt).
 
 Along the soft start the loops keep their margin at fixed points (make review, ramp_margins.txt,
 VREF stepped from 0.3 to 0.55 V at tt and 1 mA):

@@ -383,3 +383,17 @@ sign-off run was still in its spec stage after 20 minutes on six cores, which wi
 configurations would pass CI's half hour. The fingers share all four nets, so make extract
 writes them back as one device of 240 fingers with the extracted capacitance, which signoff
 matches against the schematic; the load step at tt moved by 0.004 mV.
+
+Discharged output dragged below VSS at the enable
+-------------------------------------------------
+With DISCH high the Miller capacitor stays on GATE while the core is off, so it holds VIN with
+VOUT at VSS. DOFF fell with EN, and GATE then fell about one threshold through 29 pF before the
+pass array conducted, with nothing holding the output. VOUT went to -43 mV at tt and -92 mV at
+ss_cold before it rose (signoff sim, extracted blocks). DOFF now rises with the disable as
+before and falls with TRACK, 0.55 to 1.04 us after the enable, and the discharge switch was
+widened from 4 to 12 um (about 50 ohm), because the Miller current through it sets the dip.
+The lowest VOUT is now -6.0 mV (ss_hot, same runs). The pass array drives 3.5 to 7.0 mA into
+the switch until TRACK falls, and a restart after 200 ns off now starts from VSS, which adds up
+to 0.23 us to restart_time. A first version took DOFF from TRACK alone, which rises some ns
+after the disable, and the disable lift grew from 1.5 to 8.8 mV at ss_cold. The runs are kept
+in the design-review record startup_dip.

@@ -26,14 +26,17 @@ set y [row bias_n n VSS $x0 $y {
     {XMH3 nfet_01v8 0.5 0.15 1 HOLD EN VSS}
     {XMH4 nfet_01v8 0.5 0.15 1 HOLD DISCH VSS}
     {XMK2 nfet_01v8 1 0.15 1 HOLDB HOLD VSS}
-    {XMD5 nfet_01v8 0.5 0.15 1 DOFF EN VSS}
+    {XMD8 nfet_01v8 0.5 0.15 1 DS2 TRACKB VSS}
+    {XMD5 nfet_01v8 0.5 0.15 1 DOFF EN DS2}
     {XMD6 nfet_01v8 0.5 0.15 1 DOFF DISCHB VSS}
     {XMT2 nfet_01v8 1 0.15 1 DLR EN VSS}
     {XMT4 nfet_01v8 1 1 1 TRACKB DLY VSS}
     {XMT6 nfet_01v8 1 0.15 1 TRACK TRACKB VSS}
-}]
+} {} {DS2}]
 
 # PMOS
+# HS1 and STACK join their strips at the row and take no track, which leaves the channel
+# room for DS1 below the fvf rows.
 set y [row bias_p p VIN $x0 [expr {$y + 1.0}] {
     {XMI1 pfet_01v8 2 0.15 1 ENB EN VIN}
     {XMD2 pfet_01v8 1 0.15 1 VBP EN VIN}
@@ -46,11 +49,12 @@ set y [row bias_p p VIN $x0 [expr {$y + 1.0}] {
     {XMH2 pfet_01v8 2 0.15 1 HOLD DISCH HS1}
     {XMK1 pfet_01v8 2 0.15 1 HOLDB HOLD VIN}
     {XMD3 pfet_01v8 2 0.15 1 DS1 EN VIN}
+    {XMD7 pfet_01v8 2 0.15 1 DS1 TRACKB VIN}
     {XMD4 pfet_01v8 2 0.15 1 DOFF DISCHB DS1}
     {XMT1 pfet_01v8 1 0.15 1 DLY EN VIN}
     {XMT3 pfet_01v8 1 1 1 TRACKB DLY VIN}
     {XMT5 pfet_01v8 2 0.15 1 TRACK TRACKB VIN}
-} {} {HS1 DS1}]
+} {} {HS1 STACK}]
 
 # GUARD RING
 guard_ring [expr {$x0 - 1.6}] 0.7 [expr {$block_right + 1.0}] $y

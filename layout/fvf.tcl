@@ -5,7 +5,8 @@ set y $fvf_rows_y0
 # NMOS
 # The 2:1 mirror in 5 um units, XMN2 between pairs of XMN1, then its 0.3 copy, the sinks,
 # the Miller switch's NMOS and the boost gate's pass device. The output discharge switch
-# ends the row. It sinks about 8 mA for a few ns, so VOUT and VSS run on straps here.
+# ends the row in six units. It sinks about 6 mA for a few ns at a disable and from the pass
+# array through the tracking window after an enable, so VOUT and VSS run on straps here.
 set mirror {}
 foreach {name index} {XMN1 1 XMN2 1 XMN1 2 XMN1 3 XMN2 2 XMN1 4} {
     set drain [expr {$name eq "XMN1" ? "D2" : "D3"}]
@@ -20,7 +21,7 @@ set y [row fvf_n n VSS $x0 $y [concat $mirror {
     {XSN nfet_01v8 2 0.15 1 D2 ENB VSS}
 } [units XMWN 4 nfet_01v8_lvt 5 0.15 CMP HOLDB GATE] {
     {XMGN nfet_01v8_lvt 2 0.15 1 VC_M1 EN VCB}
-} [units XDIS 2 nfet_01v8 2 0.15 VOUT DOFF VSS]] {VSS VOUT}]
+} [units XDIS 6 nfet_01v8 2 0.15 VOUT DOFF VSS]] {VSS VOUT}]
 
 # PMOS ON VIN
 set y [row fvf_p p VIN $x0 [expr {$y + 0.6}] {

@@ -18,7 +18,7 @@ with only 200 pF on chip, from a 1.62 to 1.98 V input over -40 to 125 C.
        │                 M1 replica as load, release kick from VOUT, RC damping on VC
        │   flareg_bias:  beta multiplier on res_high_po, start-up, EN inverter ─► VBN, VBP, ENB,
        │                 off-state logic from EN and DISCH ─► HOLD, DOFF, ramp tracking delay ─► TRACK
-       │   off state:    DOFF ─► 150 ohm switch VOUT to VSS;  HOLD ─► Miller plate cut, M1 paths cut
+       │   off state:    DOFF ─► 50 ohm switch VOUT to VSS;  HOLD ─► Miller plate cut, M1 paths cut
        └── flareg_divider: VOUT ─ 6 x 10 kohm (0.4 pF across) ─ 16 trim taps ─ 6 x 10 kohm ─ VSS,
                            the taps selected into VFB, both ends cut in power-down
  flareg_ctrl (rtl/): EN, PD ─► core enable;  TRIM_DATA, TRIM_WE ─► trim[3:0];
@@ -37,11 +37,14 @@ from GATE within 4 ns, and a pull-down that acts while I1 is below three quarter
 standing value moves the rest of the gate charge. On a falling load VOUT kicks the amplifier through
 3.6 pF so that VC falls within a few ns, and a regular-threshold device beside M1, off at the
 operating point, adds up to 2 mA to the mirror so that GATE rises fast. A soft start on the
-amplifier's copy of VREF keeps the loop closed through start-up. For about 300 ns after EN rises
-the ramp follows VFB, so a re-enable starts from the present output.
+amplifier's copy of VREF keeps the loop closed through start-up. For 0.55 to 1.04 us after EN
+rises (TRACK, from the startup bench on the extracted blocks) the ramp follows VFB, so a
+re-enable starts from the present output.
 
 While the core is off, the DISCH pin (VSS or VIN, no clock) sets the output's state. With DISCH
-high a 150 ohm switch discharges VOUT and holds it near VSS. With DISCH low the output is held:
+high a 50 ohm switch discharges VOUT and holds it near VSS, and after the enable it stays on
+until the ramp's tracking window ends, so GATE's fall through the Miller capacitor cannot drag
+the output below VSS. With DISCH low the output is held:
 the Miller capacitor's GATE plate is cut, so the pass gate's return to VIN neither lifts VOUT nor
 drags it at the next enable, M1's cascode, release boost and replica are cut, and the divider is
 open, so the core and divider draw at most 0.42 uA from a held output. The pass array's own
@@ -244,7 +247,7 @@ below the table.
 
 | Bench | What it prints | Runs at tt | CPU at tt |
 |---|---|---|---|
-| startup | t_start_us peak_mv vc_peak_v gate_peak_v | 3 | 34.3 s |
+| startup | t_start_us peak_mv vc_peak_v gate_peak_v vmin_mv doff_release_us vin_peak_ma | 3 | 34.3 s |
 | reenable | drop_mv vref_off_ua vin_off_ua | 2 | 32.3 s |
 | function | error_mv | 1 | 25.9 s |
 | loadstep | undershoot_mv overshoot_mv recovery_up_ns recovery_down_ns | 1 | 25.3 s |
