@@ -129,8 +129,8 @@ crossings: tools extract
 # doc/plots/*.png are made from the review runs by gnuplot (Debian package gnuplot-nox).
 plots: extract cosim
 	@command -v gnuplot >/dev/null || { apt-get update -qq && apt-get install -y -qq gnuplot-nox >/dev/null; }
-	gnuplot -e "trace='build/review/trace/spec/loadstep_trace/tt/loadstep_trace.dat'; \
-	  startup='build/review/restart/spec/startup/tt/startup.dat'" doc/plots/plots.gp
+	gnuplot -e "trace='build/review/trace/spec/loadstep_trace/tt/loadstep_trace.dat'" doc/plots/plots.gp
+	gnuplot -e "startup='build/review/restart/spec/startup/tt/startup.dat'" doc/plots/startup.gp
 	$${PYTHON_EXE:-python3} doc/plots/layout.py build/layout/flareg_core.gds doc/plots/layout.png
 	$${PYTHON_EXE:-python3} doc/plots/layout.py build/layout/flareg.gds doc/plots/layout_ip.png
 	signoff sim $(CONFIG) wakeup --corner tt --out build/review/wakeup

@@ -1,5 +1,5 @@
 # Plots for the README and the design review, from the runs of make review.
-# Usage: gnuplot -e "trace='...'; startup='...'" doc/plots/plots.gp (make plots does this)
+# Usage: gnuplot -e "trace='...'" doc/plots/plots.gp (make plots does this)
 
 set terminal pngcairo size 800,520 font ",10"
 set grid
@@ -19,17 +19,4 @@ set ylabel "sink (mA)"
 set xlabel "time (us)"
 plot trace using ($1*1e6):($4*1e3) with lines lw 2 lc rgb "#008000" title "slew sink", \
      trace using ($1*1e6):($5*1e3) with lines lw 2 lc rgb "#800080" title "low-I1 pull-down"
-unset multiplot
-
-# START-UP
-set output "doc/plots/startup_tt.png"
-set multiplot layout 2,1 title "Enable start-up at 1 mA, tt (extracted core, make review)"
-set xrange [0.5:14]
-unset xlabel
-set ylabel "VOUT (V)"
-plot startup using ($1*1e6):2 with lines lw 2 title "VOUT"
-set ylabel "V"
-set xlabel "time (us)"
-plot startup using ($1*1e6):3 with lines lw 2 lc rgb "#0060c0" title "VC", \
-     startup using ($1*1e6):4 with lines lw 2 lc rgb "#c04000" title "GATE"
 unset multiplot
