@@ -236,7 +236,7 @@ value is 1.
      - What the core does while off
    * - 1
      - Discharge
-     - An NMOS switch of about 50 ohm ties VOUT to VSS. It takes 200 pF below 0.1 V well
+     - An NMOS switch of about 60 ohm ties VOUT to VSS. It takes 200 pF below 0.1 V well
        within 1 us and holds the output near VSS against the pass array's leakage. After the
        enable it stays on until the soft-start ramp's tracking window ends.
    * - 0
@@ -479,8 +479,8 @@ in model/params/CORNER.svh, a macro of parameter overrides::
 The model's default values are the fit at tt. GATE and VC stay between VSS and VIN, and the
 bias falls to zero over about 10 mV of VIN below the beta multiplier's start (0.95 V at tt,
 1.37 V at ss_cold). While EN is low the divider, M1 and the replica draw nothing and the Miller
-capacitor is out of VOUT's equation. DISCH high adds the discharge switch (171 ohm at tt,
-saturating near 1.9 mA), and DISCH low leaves only the pass array's leakage on the output. An
+capacitor is out of VOUT's equation. DISCH high adds the discharge switch (57 ohm at tt,
+5.6 mA at 1.2 V), and DISCH low leaves only the pass array's leakage on the output. An
 unknown or floating EN, DISCH or TRIM bit gives NaN on every output and holds the states until
 it is known again. The iq output is the core's own current, so the supply current is iq plus
 ipass.

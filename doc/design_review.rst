@@ -238,7 +238,7 @@ Findings
        at VFB, drained it at up to 46 uA (ff_hot), so 20 us later VOUT was anywhere from 0.68
        to 1.10 V. The power-down bench read its currents after 0.9 ms and counted none of it.
      - serious
-     - A DISCH pin chooses the off state. Discharge: a 150 ohm NMOS switch from VOUT to VSS.
+     - A DISCH pin chooses the off state. Discharge: an NMOS switch from VOUT to VSS, 57 ohm at tt.
        Hold: a transmission gate cuts the Miller capacitor's GATE plate, M1's cascode gate
        goes to VIN, the release boost's gate to VOUT, the replica is cut and the divider is
        open. The controller drives DISCH from a register that resets to 1, and the power-down

@@ -391,7 +391,7 @@ VOUT at VSS. DOFF fell with EN, and GATE then fell about one threshold through 2
 pass array conducted, with nothing holding the output. VOUT went to -43 mV at tt and -92 mV at
 ss_cold before it rose (signoff sim, extracted blocks). DOFF now rises with the disable as
 before and falls with TRACK, 0.55 to 1.04 us after the enable, and the discharge switch was
-widened from 4 to 12 um (about 50 ohm), because the Miller current through it sets the dip.
+widened from 4 to 12 um (57 ohm at tt against 171 ohm), because the Miller current through it sets the dip.
 The lowest VOUT is now -6.0 mV (ss_hot, same runs). The pass array drives 3.5 to 7.0 mA into
 the switch until TRACK falls, and a restart after 200 ns off now starts from VSS, which adds up
 to 0.23 us to restart_time. A first version took DOFF from TRACK alone, which rises some ns

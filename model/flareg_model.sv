@@ -165,8 +165,8 @@ module flareg_model #(
     parameter real BIAS_WIDTH = 0.01,       // and the width of its start
     parameter real DISABLE_TAU = 20e-9,     // GATE and VC while disabled
     parameter real I_CORE = 0.0001511,      // from VIN into the core beside the pass array, no load
-    parameter real R_DISCH = 171.2,         // discharge switch at low VOUT
-    parameter real V_DISCH = 0.4393         // VOUT at which the switch's current is half of VOUT / R_DISCH
+    parameter real R_DISCH = 56.81,         // discharge switch at low VOUT
+    parameter real V_DISCH = 0.4287         // VOUT at which the switch's current is half of VOUT / R_DISCH
 ) (
     input  real vdd,                    // supply ahead of the feed
     input  real vref,

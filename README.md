@@ -18,7 +18,7 @@ with only 200 pF on chip, from a 1.62 to 1.98 V input over -40 to 125 C.
        │                 M1 replica as load, release kick from VOUT, RC damping on VC
        │   flareg_bias:  beta multiplier on res_high_po, start-up, EN inverter ─► VBN, VBP, ENB,
        │                 off-state logic from EN and DISCH ─► HOLD, DOFF, ramp tracking delay ─► TRACK
-       │   off state:    DOFF ─► 50 ohm switch VOUT to VSS;  HOLD ─► Miller plate cut, M1 paths cut
+       │   off state:    DOFF ─► 60 ohm switch VOUT to VSS;  HOLD ─► Miller plate cut, M1 paths cut
        └── flareg_divider: VOUT ─ 6 x 10 kohm (0.4 pF across) ─ 16 trim taps ─ 6 x 10 kohm ─ VSS,
                            the taps selected into VFB, both ends cut in power-down
  flareg_ctrl (rtl/): EN, PD ─► core enable;  TRIM_DATA, TRIM_WE ─► trim[3:0];
@@ -42,7 +42,7 @@ rises (TRACK, from the startup bench on the extracted blocks) the ramp follows V
 re-enable starts from the present output.
 
 While the core is off, the DISCH pin (VSS or VIN, no clock) sets the output's state. With DISCH
-high a 50 ohm switch discharges VOUT and holds it near VSS, and after the enable it stays on
+high a 60 ohm switch discharges VOUT and holds it near VSS, and after the enable it stays on
 until the ramp's tracking window ends, so GATE's fall through the Miller capacitor cannot drag
 the output below VSS. With DISCH low the output is held:
 the Miller capacitor's GATE plate is cut, so the pass gate's return to VIN neither lifts VOUT nor
