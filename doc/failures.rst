@@ -392,3 +392,17 @@ settled at 1.331 V with no load at ff_hot. DISCH and TRIM high at 1.62 V kept VO
 added 6 to 11 uA of supply current. Every logic input now enters through a buffer on VIN whose
 first stage has a high-threshold PMOS of 1 um length, off at a 1.62 V high with VIN at 1.98 V,
 and the blocks see only the buffered levels (section Logic inputs of the datasheet).
+
+Discharged output dragged below VSS at the enable
+-------------------------------------------------
+With DISCH high the Miller capacitor stays on GATE while the core is off, so it holds VIN with
+VOUT at VSS. DOFF fell with EN, and GATE then fell about one threshold through 29 pF before the
+pass array conducted, with nothing holding the output. VOUT went to -43 mV at tt and -92 mV at
+ss_cold before it rose (signoff sim, extracted blocks). DOFF now rises with the disable as
+before and falls with TRACK, 0.55 to 1.04 us after the enable, and the discharge switch was
+widened from 4 to 12 um (57 ohm at tt against 171 ohm), because the Miller current through it sets the dip.
+The lowest VOUT is now -6.0 mV (ss_hot, same runs). The pass array drives 3.5 to 7.0 mA into
+the switch until TRACK falls, and a restart after 200 ns off now starts from VSS, which adds up
+to 0.23 us to restart_time. A first version took DOFF from TRACK alone, which rises some ns
+after the disable, and the disable lift grew from 1.5 to 8.8 mV at ss_cold. The runs are kept
+in the design-review record startup_dip.
