@@ -365,6 +365,7 @@ Findings
        between the blocks; its bench prints the undershoot and both recoveries beside
        ip_overshoot.
      - divider_phase_margin, phase_margin and core_phase_margin; ip_overshoot
+       (signoff/flareg_ip.toml).
    * - 38
      - EN drove PMOS switch gates whose sources sit at VIN, so a logic high at 1.62 V from a
        controller on its own rail, with VIN at 1.98 V, left them partly on: VOUT settled at
@@ -376,7 +377,16 @@ Findings
        at most 0.25 nA from VIN.
      - Project rows logic_vout_dc, poweron_peak and poweron_time; fault en_unbuffered fails
        logic_vout_dc; make review: inbuf at five corners (logic_inputs.txt).
-       (signoff/flareg_ip.toml).
+   * - 39
+     - Enabled from a discharged output, VOUT fell to -43 mV at tt and -92 mV at ss_cold before
+       it rose. GATE fell from VIN through the 29 pF Miller capacitor while the discharge switch
+       had already let go of VOUT.
+     - serious
+     - The discharge switch stays on after the enable until TRACK falls (0.55 to 1.04 us), and
+       it is 12 um wide (57 ohm at tt), because the Miller current through it sets the dip.
+       Lowest VOUT -6.0 mV at worst (ss_hot, 0.1 mA). Cutting the Miller plate was not taken,
+       because the plate would keep VIN against VOUT at VSS and give the same charge at the join.
+     - Project row startup_lowest at every corner; doc/review/startup_dip.txt.
 
 Main loop, hand against simulated
 ---------------------------------
