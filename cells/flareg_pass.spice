@@ -1,16 +1,22 @@
 .subckt flareg_pass VIN GATE VOUT
-* 12 units of 100 um, 5 um fingers, L minimum for the least gate charge
-* 1.2 mm carries 20 mA at ss, -40 C, VIN 1.60 V with GATE near 0.3 V
-XP01 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP02 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP03 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP04 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP05 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP06 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP07 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP08 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP09 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP10 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP11 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-XP12 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=100 L=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+* 12 units of 115 um, 5.75 um fingers
+* 1.38 mm carries 20 mA at ss, -40 C, VIN 1.62 V with GATE at 0.36 V
+* L 0.18 rather than the minimum, because the leakage into a held output at 1.2 V sets its
+* drift: 0.32 uA at ff, 125 C against 16.3 uA at L 0.15. The cost is about a third more gate
+* charge (1.33 against 1.02 pC from VIN to 20 mA at tt), and the worst phase margins fall from
+* 62.3 to 58.6 degrees (main loop) and from 60.7 to 55.3 (boost loop). The load step moves by
+* at most 6.3 mV and the supply rejection at 10 kHz gains up to 2.5 dB. The kit's generator
+* spaces L 0.15 fingers as for 0.185 um, so the drawn array keeps its size.
+XP01 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP02 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP03 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP04 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP05 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP06 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP07 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP08 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP09 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP10 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP11 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
+XP12 VOUT GATE VIN VIN sky130_fd_pr__pfet_01v8 W=115 L=0.18 nf=20 ad=16.675 as=18.3425 pd=120.8 ps=132.88
 .ends flareg_pass

@@ -62,7 +62,7 @@ set track_width 0.4
 #   the Miller and slew capacitors' current on a load step (about 0.6 mA; with their 60 pF
 #   a time constant of 0.4 ns).
 # - VIN, 2 slots (1.1 um), 267 um: 11 ohm, 2.6 mV at the core's 0.23 mA.
-# - GATE, 2 slots, 204 um: 8.7 ohm into the pass array's 3.6 pF, 31 ps.
+# - GATE, 2 slots, 204 um: 8.7 ohm into the pass array's 4.7 pF, 41 ps.
 # - VSS takes the discharge current over only the 2.6 um from the core's column to the pin.
 set channel {VSS 1 VREF 1 DISCH 1 EN 1 VFB 1 VIN 2 VOUT 3 GATE 2}
 set y [expr {$strip_height + 0.6}]

@@ -26,7 +26,7 @@ if {[llength $names] == 0 || [llength [lsort -unique $sizes]] != 1} {
 }
 lassign [lindex $sizes 0] total_width length fingers
 if {$fingers % 2} {fail "an odd finger count would put a drain at the end of a unit"}
-set width [expr {$total_width / $fingers}]
+set width [expr {double($total_width) / $fingers}]
 set count [llength $names]
 
 # The generator stretches the finger pitch to an effective length of 0.185 um and below
@@ -199,7 +199,7 @@ foreach x $unit_x {stack li m3 $x $ring_bottom}
 
 # STRAPS
 # Extraction is capacitance only, so the straps' resistance is worked out here by hand for
-# 12 units of 100 um at L = 0.15 um. A strap is 121 um long, of which the units take 115 um,
+# 12 units of 115 um at L = 0.18 um. A strap is 121 um long, of which the units take 115 um,
 # and met3 and met4 have 0.047 ohm/sq each (the technology LEF above, RESISTANCE RPERSQ),
 # 0.0235 ohm/sq together. The farthest unit sees the lead-in from the pin (3.5 um, 0.29 sq)
 # and half the array (57.6 um, 4.8 sq) at the full 20 mA. The 8,428 via3 cuts that join
@@ -208,8 +208,8 @@ foreach x $unit_x {stack li m3 $x $ring_bottom}
 # VIN strap: met3 + met4, 12 um wide. Rule 1.9 mA/um at 125 C, 20 mA, so margin 1.15 on met4
 # alone at the pin and 2.3 with met3 along the array. End to end 10.1 sq, 0.24 ohm, and
 # 0.0235 x 5.1 sq x 20 mA = 2.4 mV to the farthest unit. Each of the 121 source strips
-# joins it through 4 via2 cuts (0.85 ohm) and 15 via1 cuts (0.30 ohm) at about 0.17 mA, so
-# 0.14 and 0.05 mV more, and 0.04 mA a via2 cut against 0.135.
+# joins it through 5 via2 cuts (0.68 ohm) and 17 via1 cuts (0.26 ohm) at about 0.17 mA, so
+# 0.12 and 0.04 mV more, and 0.03 mA a via2 cut against 0.135.
 rect m3 0 0 $right $strap_width
 rect m4 0 0 $right $strap_width
 rect via3 0.3 0.3 [expr {$right - 0.3}] [expr {$strap_width - 0.3}]
@@ -217,8 +217,8 @@ label_net VIN m4 [expr {$right - 0.5}] [expr {$strap_width / 2.0}]
 
 # VOUT strap: met3 + met4, 12 um wide. Rule 1.9 mA/um at 125 C, 20 mA, so margin 1.15 on met4
 # alone at the pin and 2.3 with met3 along the array. End to end 10.1 sq, 0.24 ohm, and
-# 2.4 mV to the farthest unit. Each of the 120 drain strips joins it through 4 via2 cuts
-# (0.85 ohm) and 15 via1 cuts (0.30 ohm) at about 0.17 mA, so 0.14 and 0.05 mV more.
+# 2.4 mV to the farthest unit. Each of the 120 drain strips joins it through 5 via2 cuts
+# (0.68 ohm) and 17 via1 cuts (0.26 ohm) at about 0.17 mA, so 0.12 and 0.04 mV more.
 rect m3 0 $vout_bottom $right $vout_top
 rect m4 0 $vout_bottom $right $vout_top
 rect via3 0.3 [expr {$vout_bottom + 0.3}] [expr {$right - 0.3}] [expr {$vout_top - 0.3}]
