@@ -65,6 +65,10 @@ blocks: tools extract
 # Each run's output is kept in doc/review, with its exit status, whether it passed or not.
 REVIEW := doc/review
 RECORD  = > $(REVIEW)/$(1).txt 2>&1; echo "exit status $$?" >> $(REVIEW)/$(1).txt
+# The trace benches print more figures than signoff's summary line holds, so every printed
+# figure of each run is added to the record.
+FIGURES = for run in build/review/$(1)/spec/$(1)/*; do echo "$$(basename $$run):"; \
+	  grep -E '^[a-z0-9_]+_(ns|pc|mv|ua|v) = ' $$run/run.log || exit 1; done >> $(REVIEW)/$(1).txt
 
 review: tools extract
 	mkdir -p $(REVIEW)
@@ -82,10 +86,17 @@ review: tools extract
 	signoff sim $(CONFIG) startup restart reenable --corner $(CORNER_LIST) --out build/review/restart $(call RECORD,startup_corners)
 	signoff sim $(CONFIG) divider_ac --corner ss_cold --out build/review/divider $(call RECORD,divider_ac)
 	signoff sim $(CONFIG) divider pass_leak --corner $(CORNER_LIST) --out build/review/pass_leak $(call RECORD,pass_leak)
+	signoff sim $(CONFIG) pass pass_charge --corner $(CORNER_LIST) --out build/review/pass_charge $(call RECORD,pass_charge)
 	signoff sim $(CONFIG) iq --corner $(CORNER_LIST) --samples 0 --out build/review/iq $(call RECORD,iq_corners)
 	signoff sim $(CONFIG) powerdown disable --corner $(CORNER_LIST) --at disch=0,1 --out build/review/offstate \
 	  $(call RECORD,offstate_corners)
 	signoff sim $(CONFIG) auxloop --corner ff_hot --out build/review/auxloop $(call RECORD,auxloop_ff_hot)
+	signoff sim $(CONFIG) disable_trace --corner ff_hot,fs_hot --out build/review/disable_trace \
+	  $(call RECORD,disable_trace)
+	$(call FIGURES,disable_trace)
+	signoff sim $(CONFIG) disable_blocks --corner ff_hot,fs_hot --schematic --out build/review/disable_blocks \
+	  $(call RECORD,disable_blocks)
+	$(call FIGURES,disable_blocks)
 	signoff sim $(CONFIG) release --corner $(CORNER_LIST) --schematic --out build/review/release $(call RECORD,release_corners)
 	signoff sim review/crossings.toml release --corner $(CROSSINGS) --schematic \
 	  --out build/review/release_crossings $(call RECORD,release_crossings)

@@ -1,6 +1,6 @@
 .subckt flareg_pass VIN GATE VOUT
 * 12 units of 115 um, 5.75 um fingers
-* 1.38 mm carries 20 mA at ss, -40 C, VIN 1.62 V with GATE at 0.36 V
+* 1.38 mm carries 20 mA at ss, -40 C, VIN 1.60 V with GATE at 0.33 V
 * L 0.18 rather than the minimum, because the leakage into a held output at 1.2 V sets its
 * drift: 0.32 uA at ff, 125 C against 16.3 uA at L 0.15. The cost is about a third more gate
 * charge (1.33 against 1.02 pC from VIN to 20 mA at tt), and the worst phase margins fall from
