@@ -117,12 +117,13 @@ and samples give their range.
 .. include:: datasheet_table.rst
 
 Every binding row is met at every corner. Two project rows are not, both with DISCH low and no
-load at ff_hot and fs_hot, and both for one cause: the pass array's leakage charges a held output
-(see Off state). disable_lift_hold reaches 127.2 mV at ff_hot and 59.5 mV at fs_hot against
-20 mV, and reenable_drop 74.5 mV at ff_hot and 67.7 mV at fs_hot against 20 mV (signoff run,
-blocks extracted). Both are met with 0.1 mA of load at every corner. Three recorded attempts at the
-cause (doc/review, offstate_attempt_1.txt to offstate_attempt_3.txt, and the design review) did
-not meet them, and both stand in signoff/pending with their best figures. The stretch rows for
+load, and both for one cause: the Miller capacitor's cut GATE plate drifts towards VIN while the
+output is held (see Off state). disable_lift_hold reaches 32.5 mV at ff_hot and 38.2 mV at
+fs_hot against 20 mV, and reenable_drop 66.0 mV at ff_hot, 83.3 mV at fs_hot and 20.8 mV at
+ss_hot against 20 mV (blocks extracted; doc/review/offstate_attempt_4.txt names the runs).
+reenable_drop is met with 0.1 mA of load at every corner. Four recorded attempts at the cause
+(doc/review, offstate_attempt_1.txt to offstate_attempt_4.txt, and the design review) did not
+meet them, and both stand in signoff/pending with their best figures. The stretch rows for
 120 mV of deviation and for 20 dB of supply rejection at 1 MHz are missed.
 
 Quiescent current
@@ -295,17 +296,18 @@ in the 2 us after the edge less its value before it.
      - 1.240
      - 1.349
 
-A held output with no load does not stay at 1.2 V at the hot corners. The pass array leaks
-16.3 uA into it at ff_hot and 5.1 uA at fs_hot, which charges 200 pF by about 62 and 20 mV/us,
-so within 100 us it rises to 1.83 V at ff_hot, 1.44 V at fs_hot and 1.35 V at ss_hot, while it
-stays within 15 mV of its value at tt and ss_cold. The hold state has no bleed, by choice. A
-bleed from VOUT that tracks the leakage must draw up to 16 uA from the output, where the hold
-state allows 1 uA (row off_core_current), and the one we tried, a scaled copy of a pass finger,
-drew three times the array's leakage because its drain sits higher, and pulled the held output
-down to 0.33 V at fs_hot (doc/review/offstate_attempt_2.txt). Hold is meant for a rail whose
-load draws more than the leakage while it is off, or for a short hold before a re-enable. Where
-neither applies, DISCH = 1 gives a defined output. For the same reason the rows disable_lift_hold
-and reenable_drop are missed with no load at ff_hot and fs_hot and stand in signoff/pending.
+A held output with no load drifts at the hot corners for two reasons. The pass array leaks
+0.32 uA into it at ff_hot and 0.25 uA at fs_hot (L = 0.18 um), which charges 200 pF by about
+1.6 and 1.3 mV/us. The Miller capacitor's GATE plate, cut at GATE's operating level, leaks
+towards VIN through its open switch and returns about 7 pC into the output within 2 us, which
+sets the lift in the table. The hold state has no bleed, by choice. A bleed from VOUT that tracks
+the leakage must draw it from the output, where the hold state allows 1 uA (row
+off_core_current), and the one we tried, a scaled copy of a pass finger, drew three times the
+array's leakage because its drain sits higher, and pulled the held output down to 0.33 V at
+fs_hot (doc/review/offstate_attempt_2.txt). Hold is meant for a rail whose load draws more than
+the leakage while it is off, or for a short hold before a re-enable. Where neither applies,
+DISCH = 1 gives a defined output. For the same reason the rows disable_lift_hold and
+reenable_drop are missed with no load at the hot corners and stand in signoff/pending.
 
 The current into each pin while off, with no load, is below, settled 1 ms after the disable
 edge (make review, offstate_corners.txt, extracted core; magnitudes). The controller's share is

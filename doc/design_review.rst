@@ -254,14 +254,18 @@ Findings
      - The re-enable record named three attempts, of which the second was the unchanged
        circuit and the third was dropped with no reason given.
      - moderate
-     - Three attempts, each aimed at the cause and recorded with its runs, figures and why it
+     - Four attempts, each aimed at the cause and recorded with its runs, figures and why it
        was kept or dropped: the defined hold state (kept, meets the row with 0.1 mA at every
        corner and with no load at tt, ss_cold and ss_hot), a bleed that tracks the pass
-       array's leakage (dropped, it drew 47 uA from the held output) and a longer pass
-       channel (dropped, the lift stayed above 30 mV and the re-enable got worse at fs_hot).
-       What is left is the leakage lift at ff_hot and fs_hot with no load.
-     - Row reenable_drop, pending with its best figure. doc/review/offstate_attempt_1.txt to
-       offstate_attempt_3.txt.
+       array's leakage (dropped, it drew 47 uA from the held output), a longer pass
+       channel (dropped, the lift stayed above 30 mV and the re-enable got worse at fs_hot)
+       and the same channel after a trace of the disable edge (kept, the leakage falls 50
+       times). The trace put what is left on the Miller capacitor's cut GATE plate, which
+       leaks towards VIN through its open switch and returns about 7 pC into a held output
+       within 2 us, and is joined to the falling GATE at the next enable.
+     - Rows reenable_drop and disable_lift_hold, pending with their figures.
+       doc/review/offstate_attempt_1.txt to offstate_attempt_4.txt, disable_trace.txt and
+       disable_blocks.txt.
    * - 28
      - vout_dc ran its mismatch samples at tt alone, so mismatch and the other corners never
        met. Run together they gave 1.1760 to 1.2118 V, 6 mV above the lower limit at ss_hot.

@@ -234,13 +234,37 @@ held output at ff_hot and 2.4 uA at fs_hot through VC's switch and the VFB hold 
 Held output lifted by the pass array's leakage
 ----------------------------------------------
 With DISCH low and no load, the pass array's leakage at ff_hot and fs_hot (16.3 and 5.1 uA at
-1.2 V) charges the held output by about 62 and 20 mV/us, to 1.79 and 1.42 V after 20 us. The
+1.2 V) charged the held output by about 62 and 20 mV/us, to 1.79 and 1.42 V after 20 us. The
 hold-state lift row read 127.9 and 59.5 mV on the schematic in its 2 us window, and after a 1 us
-hold the regulator returns the lifted output to 1.2 V, which the re-enable row counts as a 74.9 mV
-drop. A bleed that tracks the leakage met the lift but drew 47 uA from the held output and let it
-fall to 0.33 V, and a pass array at L = 0.18 um leaked 50 times less but left an edge lift of 32 to
-37 mV. Neither was kept, and both rows stand in signoff/pending with their attempts. A held output
-at a hot corner needs a load of at least the leakage to stay near 1.2 V.
+hold the regulator returned the lifted output to 1.2 V, which the re-enable row counted as a
+74.9 mV drop. A bleed that tracks the leakage met the lift but drew 47 uA from the held output
+and let it fall to 0.33 V, and was dropped. The pass array now has L = 0.18 um and leaks 0.32 uA
+at ff_hot, so the held output drifts by about 2 mV/us there. What is left of both rows is the
+Miller plate below.
+
+Miller plate drifting to VIN in the hold state
+----------------------------------------------
+With the pass array at L = 0.18 um the lift in the hold state stayed at 32.5 mV (ff_hot) and
+38.2 mV (fs_hot) with no load. A trace of the disable edge (doc/review, disable_trace.txt and
+disable_blocks.txt) showed that the edge itself adds at most 4.6 mV within 200 ns and that the
+rest comes later from the Miller capacitor. Its GATE plate is cut 1.5 to 2.1 ns after the EN pin
+falls, at GATE's operating level (1.60 V at ff_hot, 1.27 V at fs_hot), and the open lvt switch
+then leaks it towards GATE, which stands at VIN. In 2 us the plate rises to 1.95 and 1.62 V and
+returns 7.6 and 7.2 pC into the held output. At the enable the plate, now near VIN, is joined to
+GATE again as GATE falls to its operating level, and VOUT follows through 29 pF, which is the
+re-enable drop (83.3 mV at fs_hot). The longer pass channel made it worse because it puts GATE's
+operating level further below VIN (Vsg 0.38 V against 0.19 V at ff_hot with no load). With the
+switch drawn as regular-threshold devices of L = 0.5 um in a scratch copy of the schematic, the
+lift fell to 0.05 mV and the re-enable drop to 8.6 mV at ff_hot and fs_hot, but that switch must
+still close at ss_cold, where GATE idles near 0.8 V, so the fix belongs to the Miller switch's
+own design. The switch is left as it is, and both rows stay in signoff/pending.
+
+Pass unit width truncated to whole microns
+------------------------------------------
+layout/pass.tcl took a finger's width as the unit's W over its finger count in Tcl's integer
+arithmetic. At 100 um and 20 fingers that was exact, but at 115 um it drew 5 um fingers, and
+signoff's LVS caught 1200 um in the layout against 1380 um in the schematic. The division is now
+done in floating point.
 
 Extracted core slower on the release
 ------------------------------------

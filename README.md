@@ -8,7 +8,7 @@ with only 200 pF on chip, from a 1.62 to 1.98 V input over -40 to 125 C.
 ```
  VIN ──┬──────────────────────────────┬──────────────┬──────────────────┐
        │   PMOS mirror 1:1 ──► GATE ◄─┤ Ib sink      │            flareg_pass
-       │                       ▲ ▲ ▲  │              │      12 x 100 um pfet_01v8
+       │                       ▲ ▲ ▲  │              │      12 x 115 um pfet_01v8
        │     low-I1 pull-down ─┘ │ └── 29 pF Miller from VOUT           │
        │     common-gate sink ───┘ ◄── Ct1 ◄── VOUT ◄───────────────────┘──► load, 200 pF
        │   flareg_slew:  Ct2 ─► PMOS mirror ─► 15 kohm ─► common-gate sink's gate
@@ -44,8 +44,10 @@ While the core is off, the DISCH pin (VSS or VIN, no clock) sets the output's st
 high a 150 ohm switch discharges VOUT and holds it near VSS. With DISCH low the output is held:
 the Miller capacitor's GATE plate is cut, so the pass gate's return to VIN neither lifts VOUT nor
 drags it at the next enable, M1's cascode, release boost and replica are cut, and the divider is
-open, so the core and divider draw at most 0.42 uA from a held output. The pass array's own
-leakage still charges a held output with no load, by up to 62 mV/us at ff, 1.98 V, 125 C.
+open, so the core and divider draw at most 0.42 uA from a held output. The pass array, at
+L = 0.18 um for this, leaks at most 0.32 uA into a held output (ff, 1.98 V, 125 C), but the cut
+Miller plate drifts towards VIN, so a held output with no load still rises by up to 38 mV within
+2 us at the hot corners.
 
 A controller (rtl/flareg_ctrl.sv, 50 MHz, asynchronous reset) holds a 4-bit trim code (reset
 value 8) that picks one of 16 divider taps through transmission gates, in steps of about 4.7 mV.
@@ -129,17 +131,18 @@ unless a load is named:
 | model_brownout, 10 us after a 10 us dip to 1.0 V (mV) | at most 30 | 0.003 | | | | |
 | model_nonfinite and model_cases | 0 | 0, 0 | | | | |
 
-Two project rows are missed, both at ff_hot and fs_hot with no load and DISCH low, and both
-for one cause. The pass array leaks 16.6 uA into a held output at ff_hot and 5.6 uA at fs_hot
-(offcurrent bench), which charges 200 pF by about 62 and 20 mV/us once nothing in the core
-drains it. disable_lift_hold reads the highest VOUT in the 2 us after the disable edge, which at
-those corners is set by the leakage and not by the edge; reenable_drop reads how far VOUT falls
-below its value at the release while the regulator brings the lifted output back to 1.2 V. Both
-rows are met with 0.1 mA of load at every corner, and with no load at tt, ss_cold and ss_hot. A
-bleed the size of the leakage would meet them but breaks off_core_current, the row that keeps a
-held output from being drained; three recorded attempts at the cause (doc/review,
-offstate_attempt_1.txt to offstate_attempt_3.txt, and doc/design_review.rst) did not meet them,
-and both stand in signoff/pending with their best figures.
+Two project rows are missed, both with no load and DISCH low, and both for one cause. When
+the output is held, the Miller capacitor's GATE plate is cut at GATE's operating level, and the
+open lvt switch then leaks it towards GATE, which stands at VIN. Within the 2 us that
+disable_lift_hold reads, the plate returns about 7 pC into the held output at ff_hot and fs_hot,
+and at the next enable the plate, now near VIN, is joined to GATE as GATE falls, which
+reenable_drop reads as a fall of VOUT. The edge itself adds at most 4.6 mV, and the pass array's
+leakage at L = 0.18 um about 1.6 mV/us (doc/review, disable_trace.txt and disable_blocks.txt).
+Both rows are met with 0.1 mA of load at every corner. Four recorded attempts at the cause
+(doc/review, offstate_attempt_1.txt to offstate_attempt_4.txt, and doc/design_review.rst) did
+not meet them, and both stand in signoff/pending with their best figures. A Miller switch that
+holds the plate met both at ff_hot and fs_hot in a scratch run on the schematic, but it must
+still close at ss_cold (doc/failures.rst).
 
 The model bench's own rows hold at tt against the extracted blocks: the settled output at 1 mA
 agrees within 0.15 mV, the output after the dip within 0.003 mV, and the model's cases (supply
@@ -182,8 +185,8 @@ by the whole IP's load step only, since no Tian probe fits inside the flat IP.
 The core's 36 MIM units of 30 um (16 Miller, 11 Ct1, 3 Ct2, 3 soft start, 2 release kick and the
 ramp tracking delay, about 67 pF with the damping capacitor) form its right-hand side and set its
 area; its devices stand in a band on the left, with the port columns on metal 4 at the left edge.
-The pass array is one row of 12 units of 100 um with two dummy fingers at each end, its gate fed
-by an equal-length tree, and VIN and VOUT on 12 um straps of metal 3 and metal 4 sized for 20 mA
+The pass array is one row of 12 units of 115 um at L = 0.18 um with two dummy fingers at each
+end, its gate fed by an equal-length tree, and VIN and VOUT on 12 um straps of metal 3 and metal 4 sized for 20 mA
 at 125 C. The divider's two strings lie in fourteen rows of 1.41 um segments, top (A) and bottom (B)
 strings in the order A B B A A B B A A B B A with a dummy at each end, so both centroids fall on
 the middle row; the tap chain, the transmission-gate tree, the switches and the feedforward MIM
