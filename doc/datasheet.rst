@@ -157,10 +157,10 @@ Code 8 (the reset value) is the untrimmed ratio, and a higher code gives a highe
      - Value
      - Run
    * - Step at VOUT
-     - 4.64 to 4.77 mV over the five corners
+     - 4.64 to 4.76 mV over the five corners
      - make review, pass_leak.txt (divider bench)
    * - Range from code 8
-     - -36.1 to -37.1 mV at code 0, +33.5 to +34.5 mV at code 15
+     - -36.1 to -37.0 mV at code 0, +33.5 to +34.4 mV at code 15
      - make review, pass_leak.txt (divider bench)
    * - Untrimmed error at 1 mA, 30 samples at tt
      - -20.1 to +18.6 mV
@@ -178,9 +178,8 @@ Power-down and wake-up
 
 In power-down the pass gate goes to VIN, the bias, amplifier, slew boost and soft-start string
 are off, and the divider is cut at both ends. The current into every pin of the IP at tt with no
-load and DISCH at its reset value is 0.840 uA against 1 uA: 0.103 uA into the analog pins,
-settled 1 ms after the enable falls, nearly all of it the pass array's leakage into the discharge
-switch, and 0.737 uA for the controller from the kit's tt Liberty with the 50 MHz clock running
+load and DISCH at its reset value is 0.741 uA against 1 uA: 0.004 uA into the analog pins,
+settled 1 ms after the enable falls, and 0.737 uA for the controller from the kit's tt Liberty with the 50 MHz clock running
 at its input (OpenSTA on the synthesised netlist). Nearly all of the controller's share is its
 clock gate's own clock pin. The clock input's capacitance is charged by the clock's driver and is
 not counted.
@@ -197,17 +196,17 @@ The pass array still leaks in power-down, into whatever the load allows:
      - fs_hot
      - ss_hot
    * - 0 V
-     - 0.10 uA
-     - 0.06 nA
-     - 160 uA
-     - 29 uA
-     - 1.8 uA
+     - 0.31 nA
+     - 0.02 nA
+     - 1.2 uA
+     - 0.74 uA
+     - 51 nA
    * - 1.2 V
-     - 3.8 nA
-     - below 0.01 nA
-     - 16.3 uA
-     - 5.1 uA
-     - 0.33 uA
+     - 0.04 nA
+     - 0.01 nA
+     - 0.32 uA
+     - 0.25 uA
+     - 20 nA
 
 After a power-down release with 1 mA (1.2 kohm) and 200 pF, VOUT comes within 30 mV of 1.2 V
 3.1 to 5.6 us after the release, and READY rises 7.995 us after it at every corner, with VOUT
@@ -261,40 +260,40 @@ in the 2 us after the edge less its value before it.
      - VOUT at 20 us, hold (V)
      - VOUT at 100 us, hold (V)
    * - tt
-     - 0.8
+     - 1.3
      - 0.23
      - 0.000
-     - 4.8
-     - 1.206
-     - 1.212
+     - 5.2
+     - 1.205
+     - 1.210
    * - ss_cold
-     - 1.0
+     - 1.5
      - 0.27
      - 0.000
-     - 13.7
+     - 14.3
      - 1.213
      - 1.213
    * - ff_hot
-     - 0.6
-     - 0.33
-     - 0.032
-     - 127.4
-     - 1.786
-     - 1.831
+     - 1.2
+     - 0.21
+     - 0.000
+     - 32.5
+     - 1.247
+     - 1.294
    * - fs_hot
-     - 0.8
-     - 0.42
-     - 0.009
-     - 59.7
-     - 1.416
-     - 1.437
-   * - ss_hot
-     - 0.8
+     - 1.5
      - 0.36
-     - 0.001
-     - 4.3
-     - 1.240
-     - 1.349
+     - 0.000
+     - 38.2
+     - 1.222
+     - 1.171
+   * - ss_hot
+     - 1.3
+     - 0.35
+     - 0.000
+     - 2.0
+     - 1.215
+     - 1.251
 
 A held output with no load drifts at the hot corners for two reasons. The pass array leaks
 0.32 uA into it at ff_hot and 0.25 uA at fs_hot (L = 0.18 um), which charges 200 pF by about
@@ -311,9 +310,9 @@ reenable_drop are missed with no load at the hot corners and stand in signoff/pe
 
 The current into each pin while off, with no load, is below, settled 1 ms after the disable
 edge (make review, offstate_corners.txt, extracted core; magnitudes). The controller's share is
-0.737 uA at every corner, from the kit's tt Liberty, and is added in the last column. In the
-discharge state the VIN current at the hot corners is the pass array's leakage into the
-discharge switch.
+0.737 uA at every corner, from the kit's tt Liberty, and is added in the last column. At the hot
+corners most of the VIN current is the core's own leakage. The pass array adds 1.2 uA into the
+discharge switch at ff_hot.
 
 .. list-table:: Pin currents while off, hold state (DISCH = 0)
    :header-rows: 1
@@ -327,45 +326,45 @@ discharge switch.
      - VOUT (uA)
      - With the controller (uA)
    * - tt
-     - 0.011
+     - 0.012
      - 1.16
-     - 1.33
      - 0.09
-     - 0.24
-     - 0.008
-     - 0.757
+     - 0.01
+     - 0.00
+     - 0.007
+     - 0.756
    * - ss_cold
      - 0.000
-     - 1.25
-     - 1.07
-     - 0.07
-     - 0.22
+     - 1.23
+     - 0.44
+     - 0.01
+     - 0.01
      - 0.000
      - 0.737
    * - ff_hot
-     - 5.30
-     - 13.8
-     - 0.16
-     - 0.01
-     - 0.01
-     - 0.000
-     - 6.04
-   * - fs_hot
-     - 4.07
-     - 13.8
-     - 0.07
-     - 0.01
+     - 3.76
+     - 13.2
+     - 1.15
+     - 0.00
      - 0.05
-     - 0.000
-     - 4.81
+     - 0.023
+     - 4.52
+   * - fs_hot
+     - 1.58
+     - 14.0
+     - 0.19
+     - 0.00
+     - 0.04
+     - 0.023
+     - 2.34
    * - ss_hot
-     - 0.222
-     - 13.8
-     - 0.37
+     - 0.088
+     - 13.5
+     - 0.40
+     - 0.00
      - 0.02
-     - 0.13
-     - 0.000
-     - 0.958
+     - 0.008
+     - 0.832
 
 .. list-table:: Pin currents while off, discharge state (DISCH = 1)
    :header-rows: 1
@@ -379,48 +378,49 @@ discharge switch.
      - VOUT (uA)
      - With the controller (uA)
    * - tt
-     - 0.103
-     - 1.09
-     - 0.76
+     - 0.004
+     - 1.10
      - 0.10
-     - 0.19
+     - 0.00
+     - 0.01
      - 0.000
-     - 0.840
+     - 0.741
    * - ss_cold
      - 0.000
-     - 1.22
      - 1.23
-     - 0.12
-     - 0.24
+     - 0.01
+     - 0.00
+     - 0.00
      - 0.000
      - 0.737
    * - ff_hot
-     - 151.2
-     - 38.3
-     - 0.05
+     - 4.23
+     - 67.5
+     - 1.21
      - 0.00
      - 0.00
      - 0.000
-     - 152.0
+     - 4.96
    * - fs_hot
-     - 29.4
-     - 16.6
-     - 0.34
+     - 1.91
+     - 17.3
+     - 0.17
      - 0.00
-     - 0.01
+     - 0.00
      - 0.000
-     - 30.15
+     - 2.65
    * - ss_hot
-     - 1.85
-     - 15.9
-     - 0.49
+     - 0.114
+     - 16.0
+     - 0.43
      - 0.00
-     - 0.01
+     - 0.00
      - 0.000
-     - 2.59
+     - 0.851
 
-In the hold state at ff_hot and fs_hot the output has risen towards VIN after 1 ms (1.83 and
-1.44 V), which is why the VIN current there is below the 16.3 and 5.1 uA of leakage at 1.2 V.
+After 1 ms in the hold state the output stands at 1.55 V at ff_hot and 0.96 V at fs_hot, which
+sets the pass array's share of the VIN current there. At fs_hot the held output falls, because
+its junctions and the core's switches leak more from it than the pass array puts in.
 
 Controller
 ----------
