@@ -120,7 +120,7 @@ Every binding row is met at every corner. Two project rows are not, both with DI
 load, and both for one cause: the Miller capacitor's cut GATE plate drifts towards VIN while the
 output is held (see Off state). disable_lift_hold reaches 32.5 mV at ff_hot and 38.2 mV at
 fs_hot against 20 mV, and reenable_drop 66.0 mV at ff_hot, 83.3 mV at fs_hot and 20.8 mV at
-ss_hot against 20 mV (blocks extracted; doc/review/offstate_attempt_4.txt names the runs).
+ss_hot against 20 mV (signoff run, blocks extracted).
 reenable_drop is met with 0.1 mA of load at every corner. Four recorded attempts at the cause
 (doc/review, offstate_attempt_1.txt to offstate_attempt_4.txt, and the design review) did not
 meet them, and both stand in signoff/pending with their best figures. The stretch rows for
@@ -129,8 +129,8 @@ meet them, and both stand in signoff/pending with their best figures. The stretc
 Quiescent current
 -----------------
 
-The specification gives quiescent current at tt, 1.8 V, 27 C with no load: 228.6 uA against
-300 uA. Over 30 mismatch samples at tt it runs from 170.6 to 262.4 uA (row iq_mismatch). At the
+The specification gives quiescent current at tt, 1.8 V, 27 C with no load: 224.8 uA against
+300 uA. Over 30 mismatch samples at tt it runs from 185.3 to 256.4 uA (row iq_mismatch). At the
 other corners (make review, iq_corners.txt, extracted core) it is 147.7 uA at ss_cold,
 396.4 uA at ff_hot, 247.5 uA at fs_hot and 328.9 uA at ss_hot. The bias is a beta multiplier on
 res_high_po, so its current follows the resistor and the temperature.
@@ -493,30 +493,31 @@ ipass.
      - Model
      - Transistors
    * - Undershoot, 1 to 20 mA (mV)
-     - 100.1
-     - 103.8
+     - 90.9
+     - 103.0
    * - Overshoot, 20 to 1 mA (mV)
-     - 190.3
-     - 133.6
+     - 186.5
+     - 137.0
    * - Recovery after the rising step (ns)
-     - 87.8
-     - 70.1
+     - 84.9
+     - 66.6
    * - Recovery after the falling step (ns)
-     - 250.9
-     - 109.4
+     - 248.4
+     - 97.3
    * - VOUT at 1 mA, settled (V)
-     - 1.19775
-     - 1.19760
+     - 1.19683
+     - 1.19665
    * - Supply current, no load (uA)
-     - 223.4
-     - 228.6
+     - 219.9
+     - 224.8
    * - VOUT 10 us after a 10 us dip of VIN to 1.0 V (V)
-     - 1.197748
-     - 1.197745
+     - 1.196831
+     - 1.196825
 
-The undershoot agrees within 3.7 mV at tt (signoff run) and within 19.0 mV at worst (fs_hot) over
-the five corners (row model_undershoot, 20 mV, at tt; make model, run before the pass array and
-divider were drawn). The settled output agrees within 1.4 mV at every corner
+The undershoot agrees within 12.1 mV at tt (signoff run, pass array at L = 0.18 um; 3.7 mV at
+L = 0.15 um) and was within 19.0 mV at worst (fs_hot) over the five corners (row
+model_undershoot, 20 mV, at tt; make model, run before the pass array and divider were drawn and
+not run again at L = 0.18 um). The settled output agrees within 1.4 mV at every corner
 (row model_dc_error, 2 mV). The overshoot is 34 to 95 mV too large and the recovery after the
 falling step 1.4 to 5.0 times too long (ten times at fs_hot), because the amplifier is first
 order. At fs_hot the recovery after the rising step is ten times too long as well (1733 against

@@ -148,7 +148,7 @@ Findings
        vout_dc has its 30 samples in the specification's own row (its lower limit is 3.0
        sigma from the mean since the trim's switch tree was added). No other figure's spread
        comes within three sigma of its limit, so none has a short mismatch row.
-     - Row iq_mismatch (170.6 to 262.4 uA, signoff run). make mismatch: spreads below.
+     - Row iq_mismatch (185.3 to 256.4 uA, signoff run). make mismatch: spreads below.
    * - 17
      - Re-enable after 1 us with a charged output drags VOUT from 1.22 to 0.81 V, because the
        soft start restarts from 0 V.
@@ -156,11 +156,11 @@ Findings
      - While EN is low the ramp and VC follow VFB, and D2 is held at VSS so that M1 draws
        nothing from VIN. In the hold state the Miller capacitor's GATE plate is cut, so
        GATE's return to VIN no longer drags VOUT (case 26).
-     - Project row reenable_drop, with DISCH low: 1.3 to 1.9 mV with 0.1 mA at every corner,
-       4.8 to 15.7 mV with no load at tt, ss_cold and ss_hot, and missed with no load at
-       ff_hot (74.5 mV) and fs_hot (67.8 mV), where the pass array's leakage has lifted the
-       held output (signoff run). Out of reach after three recorded attempts (case 27), in
-       signoff/pending.
+     - Project row reenable_drop, with DISCH low: met with 0.1 mA at every corner and with
+       no load at tt and ss_cold, and missed with no load at ff_hot (66.0 mV), fs_hot
+       (83.3 mV) and ss_hot (20.8 mV), where the Miller capacitor's cut plate has drifted
+       towards VIN during the hold (signoff run). Out of reach after four recorded attempts
+       (case 27), in signoff/pending.
    * - 18
      - With EN low the soft-start switch shorted the amplifier's copy of VREF to VSS, so the
        VREF pin sank 3.4 uA.
@@ -222,7 +222,7 @@ Findings
        at 4 and 16 mV/ns and checked at 8 mV/ns (error 9.6 % of the peak at the fitting
        ramps, 7.6 % at the check). The low-I1 pull-down and the 1 ohm supply feed are in the
        model too.
-     - Row model_undershoot: 3.7 mV at tt on the extracted core (model bench, signoff run).
+     - Row model_undershoot: 12.1 mV at tt on the extracted blocks (model bench, signoff run).
    * - 25
      - Power-down current measured at the VIN pin alone misses the reference, the enable,
        the trim pins and the output.
@@ -242,9 +242,10 @@ Findings
        Hold: a transmission gate cuts the Miller capacitor's GATE plate, M1's cascode gate
        goes to VIN, the release boost's gate to VOUT, the replica is cut and the divider is
        open. The controller drives DISCH from a register that resets to 1, and the power-down
-       bench counts the DISCH pin and runs in both states in make review. The pass array's
-       leakage still charges a held output with no load at ff_hot and fs_hot, and the hold
-       state has no bleed (datasheet, Off state).
+       bench counts the DISCH pin and runs in both states in make review. A held output with
+       no load still rises at ff_hot and fs_hot, now through the drift of the Miller
+       capacitor's cut plate (case 27), and the hold state has no bleed (datasheet, Off
+       state).
      - Rows disable_lift_discharge (at most 1.0 mV), discharge_time (0.23 to 0.42 us),
        discharge_hold, off_core_current (at most 0.42 uA, at fs_hot), wakeup_hold_error
        and wakeup_hold_time; disable_lift_hold met at tt, ss_cold and ss_hot and pending at

@@ -72,36 +72,36 @@ fs_hot (1.62 V, 125 C, high R and C) and ss_hot (1.62 V, 125 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | From |
 |---|---|---|---|---|---|---|---|
-| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 103.8 | 95.8 | 117.7 | 114.4 | 122.6 | blocks |
-| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 133.6 | 140.4 | 142.7 | 162.9 | 117.6 | blocks |
-| recovery_up, within 12 mV (ns) | at most 300 | 70.1 | 88.2 | 69.4 | 174.2 | 62.7 | blocks |
-| recovery_down, within 12 mV (ns) | at most 300 | 109.4 | 156.5 | 244.5 | 165.2 | 74.6 | blocks |
-| pass_undershoot, signoff/flareg_pass.toml (mV) | at most 200 | 96.2 | 89.8 | 108.0 | 106.6 | 112.9 | pass array |
-| ip_overshoot, signoff/flareg_ip.toml (mV) | at most 200 | 133.8 | 140.6 | 143.1 | 163.5 | 118.1 | whole IP |
-| undershoot beside ip_overshoot (mV) | at most 200 | 103.9 | 95.8 | 117.8 | 114.5 | 122.7 | whole IP |
-| recovery_up and recovery_down beside ip_overshoot (ns) | at most 300 | 70.2, 109.5 | 88.3, 156.6 | 69.5, 245.9 | 173.7, 165.9 | 62.8, 74.6 | whole IP |
-| vout_dc, 30 mismatch samples at 1.62 and 1.98 V (V) | 1.17 to 1.23 | 1.1770 to 1.2196 | 1.1773 to 1.2212 | 1.1793 to 1.2200 | 1.1782 to 1.2208 | 1.1773 to 1.2160 | blocks |
-| load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.151 | 0.153 | 0.211 | 0.233 | 0.119 | blocks |
-| iq, no load (uA) | at most 300 | 228.6 | | | | | blocks |
-| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 71.0, 65.7, 86.1 | 68.6, 69.6, 90.0 | 87.8, 62.3, 79.3 | 74.9, 65.6, 83.5 | 67.6, 62.5, 80.0 | blocks |
-| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 70.6, 65.6, 86.2 | 68.3, 69.6, 90.0 | 87.3, 62.1, 79.5 | 74.5, 65.6, 83.8 | 67.3, 62.4, 80.3 | core |
-| divider_phase_margin, signoff/flareg_divider.toml (deg) | at least 45 | 72.0, 65.3, 83.5 | 69.8, 68.0, 88.9 | 88.6, 61.8, 75.6 | 75.9, 65.4, 80.6 | 69.0, 62.7, 76.0 | divider |
-| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 69.8, 82.2, 83.0 | 87.1, 95.1, 94.9 | 66.9, 71.9, 75.0 | 74.9, 84.5, 87.7 | 60.8, 78.3, 79.9 | blocks |
-| psr_10k at 20 mA (dB) | at least 40 | 49.8 | 44.8 | 54.5 | 48.0 | 55.7 | blocks |
-| function_tt and function (mV) | at most 30 | 5.1 | 4.7 | 4.6 | 6.0 | 6.9 | blocks |
-| startup_time at 1 mA (us) | at most 10 | 4.89 | 6.57 | 3.85 | 6.42 | 3.94 | blocks |
+| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 103.0 | 96.1 | 113.0 | 113.3 | 122.5 | blocks |
+| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 137.0 | 142.6 | 136.6 | 159.0 | 121.0 | blocks |
+| recovery_up, within 12 mV (ns) | at most 300 | 66.6 | 85.9 | 60.1 | 155.3 | 59.9 | blocks |
+| recovery_down, within 12 mV (ns) | at most 300 | 97.3 | 144.3 | 198.9 | 150.4 | 69.2 | blocks |
+| pass_undershoot, signoff/flareg_pass.toml (mV) | at most 200 | 95.5 | 90.1 | 103.6 | 105.0 | 112.9 | pass array |
+| ip_overshoot, signoff/flareg_ip.toml (mV) | at most 200 | 137.3 | 142.9 | 136.9 | 159.3 | 121.5 | whole IP |
+| undershoot beside ip_overshoot (mV) | at most 200 | 103.1 | 96.1 | 113.0 | 113.2 | 122.6 | whole IP |
+| recovery_up and recovery_down beside ip_overshoot (ns) | at most 300 | 66.7, 97.4 | 86.0, 144.5 | 60.2, 200.0 | 154.7, 150.9 | 59.9, 69.3 | whole IP |
+| vout_dc, 30 mismatch samples at 1.62 and 1.98 V (V) | 1.17 to 1.23 | 1.1813 to 1.2114 | 1.1823 to 1.2128 | 1.1818 to 1.2113 | 1.1819 to 1.2111 | 1.1793 to 1.2103 | blocks |
+| load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.138 | 0.146 | 0.149 | 0.199 | 0.111 | blocks |
+| iq, no load (uA) | at most 300 | 224.8 | | | | | blocks |
+| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 69.0, 61.5, 82.7 | 64.6, 67.0, 87.0 | 73.6, 58.6, 76.8 | 69.8, 63.6, 81.4 | 66.6, 61.1, 78.4 | blocks |
+| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 68.6, 61.4, 82.8 | 64.3, 67.0, 87.1 | 73.0, 58.4, 77.0 | 69.4, 63.5, 81.7 | 66.3, 61.0, 78.7 | core |
+| divider_phase_margin, signoff/flareg_divider.toml (deg) | at least 45 | 70.1, 61.0, 80.4 | 65.8, 65.3, 86.1 | 74.4, 58.3, 73.5 | 70.9, 63.6, 79.1 | 68.1, 61.4, 74.6 | divider |
+| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 67.9, 81.2, 82.7 | 85.0, 94.5, 94.7 | 55.3, 70.6, 74.6 | 71.6, 84.5, 87.7 | 60.1, 78.2, 79.6 | blocks |
+| psr_10k at 20 mA (dB) | at least 40 | 50.7 | 44.8 | 55.3 | 48.3 | 54.5 | blocks |
+| function_tt and function (mV) | at most 30 | 5.8 | 5.0 | 5.8 | 6.9 | 7.3 | blocks |
+| startup_time at 1 mA (us) | at most 10 | 5.03 | 6.59 | 3.95 | 6.54 | 4.01 | blocks |
 | startup_peak at 1 mA (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | blocks |
 | bias_startup (us) | at most 5 | 0.069 | 0.090 | 0.062 | 0.097 | 0.133 | schematic |
-| stretch: undershoot_120 (mV) | at most 120 | 103.8 | 95.8 | 117.7 | 114.4 | 122.6, missed | blocks |
-| stretch: overshoot_120 (mV) | at most 120 | 133.6, missed | 140.4, missed | 142.7, missed | 162.9, missed | 117.6 | blocks |
-| stretch: psr_1m (dB) | at least 20 | 10.3, missed | 7.3, missed | 14.4, missed | 6.6, missed | 16.4, missed | blocks |
-| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 166 | 131 | 213 | 181 | 205 | blocks |
+| stretch: undershoot_120 (mV) | at most 120 | 103.0 | 96.1 | 113.0 | 113.3 | 122.5, missed | blocks |
+| stretch: overshoot_120 (mV) | at most 120 | 137.0, missed | 142.6, missed | 136.6, missed | 159.0, missed | 121.0, missed | blocks |
+| stretch: psr_1m (dB) | at least 20 | 10.8, missed | 7.6, missed | 15.0, missed | 7.4, missed | 16.7, missed | blocks |
+| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 168 | 131 | 216 | 184 | 207 | blocks |
 | stretch: core_area (um2) | none | 98,663 | | | | | layout |
-| model_undershoot, model against transistors at tt (mV) | at most 20 | 3.7 | | | | | model |
-| trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.090 to 2.376 | | | | | blocks |
-| powerdown_current, every pin, no load, DISCH at 1 (uA) | at most 1 | 0.840 | | | | | blocks, controller from Liberty |
+| model_undershoot, model against transistors at tt (mV) | at most 20 | 12.1 | | | | | model |
+| trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.120 to 1.918 | | | | | blocks |
+| powerdown_current, every pin, no load, DISCH at 1 (uA) | at most 1 | 0.741 | | | | | blocks, controller from Liberty |
 | wakeup_time, release to READY at 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 | blocks |
-| wakeup_error, VOUT at READY (mV) | at most 30 | 2.9 | 5.3 | 0.7 | 5.4 | 4.8 | blocks |
+| wakeup_error, VOUT at READY (mV) | at most 30 | 3.9 | 5.9 | 3.2 | 7.3 | 5.3 | blocks |
 | logic_bench and logic_reset, failures and unknown outputs | 0 | 0, 0 | | | | | RTL and model |
 | flow_setup and flow_hold at slow and fast with 5 % derate (ns), flow_violations | at least 0, 0 | 3.01, 0.15, 0 | | | | | routed controller |
 
@@ -115,20 +115,20 @@ unless a load is named:
 
 | Project row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot |
 |---|---|---|---|---|---|---|
-| startup_noload_time, startup_60ohm_time, restart_time at 1 mA (us) | at most 10 | 4.82, 5.03, 4.68 | 6.55, 6.62, 5.49 | 3.77, 3.94, 3.75 | 6.32, 6.56, 6.04 | 3.90, 4.03, 4.05 |
+| startup_noload_time, startup_60ohm_time, restart_time at 1 mA (us) | at most 10 | 4.96, 5.14, 4.81 | 6.58, 6.63, 5.59 | 3.90, 4.03, 3.90 | 6.44, 6.67, 6.25 | 3.97, 4.09, 4.11 |
 | startup_noload_peak, startup_60ohm_peak, restart_peak (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| reenable_drop, DISCH low, no load and 0.1 mA (mV) | at most 20 | 4.9, 1.7 | 13.1, 2.0 | 74.5 missed, 1.4 | 67.7 missed, 1.6 | 15.4, 1.8 |
-| vref_disabled, VREF pin while EN is low (uA) | at most 0.1 | 0.0014 | 0.0005 | 0.0021 | 0.0013 | 0.0018 |
-| disable_lift_discharge (mV) | at most 20 | 0.8 | 1.0 | 0.6 | 0.8 | 0.8 |
-| disable_lift_hold (mV) | at most 20 | 5.0 | 13.9 | 127.2 missed | 59.5 missed | 4.4 |
-| discharge_time, below 0.1 V, 200 pF (us) | at most 2 | 0.23 | 0.27 | 0.33 | 0.42 | 0.36 |
-| discharge_hold, VOUT 20 us after the edge (V) | at most 0.1 | 0.00002 | 0.000002 | 0.032 | 0.009 | 0.0006 |
+| reenable_drop, DISCH low, no load and 0.1 mA (mV) | at most 20 | 5.0, 2.4 | 13.5, 2.8 | 66.0 missed, 2.3 | 83.3 missed, 2.5 | 20.8 missed, 2.8 |
+| vref_disabled, VREF pin while EN is low (uA) | at most 0.1 | 0.0014 | 0.0005 | 0.0022 | 0.0014 | 0.0018 |
+| disable_lift_discharge (mV) | at most 20 | 1.3 | 1.5 | 1.2 | 1.5 | 1.3 |
+| disable_lift_hold (mV) | at most 20 | 5.2 | 14.3 | 32.5 missed | 38.2 missed | 2.0 |
+| discharge_time, below 0.1 V, 200 pF (us) | at most 2 | 0.23 | 0.27 | 0.21 | 0.36 | 0.35 |
+| discharge_hold, VOUT 20 us after the edge (V) | at most 0.1 | 0.000003 | 0.000002 | 0.0003 | 0.0002 | 0.00002 |
 | off_core_current, VOUT held at 1.2 V, 50 us after the edge (uA) | at most 1 | 0.013 | 0.0004 | 0.143 | 0.430 | 0.041 |
-| wakeup_hold_error, from a held output, at READY, 1 mA (mV) | at most 30 | 2.2 | 1.3 | 0.6 | 1.4 | 4.7 |
+| wakeup_hold_error, from a held output, at READY, 1 mA (mV) | at most 30 | 3.1 | 1.8 | 3.1 | 3.5 | 5.2 |
 | wakeup_hold_time, release to READY, 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 |
-| iq_mismatch, 30 samples (uA) | at most 300 | 170.6 to 262.4 | | | | |
-| model_dc_error, settled model at 1 mA (mV) | at most 2 | 0.15 | | | | |
-| model_brownout, 10 us after a 10 us dip to 1.0 V (mV) | at most 30 | 0.003 | | | | |
+| iq_mismatch, 30 samples (uA) | at most 300 | 185.3 to 256.4 | | | | |
+| model_dc_error, settled model at 1 mA (mV) | at most 2 | 0.18 | | | | |
+| model_brownout, 10 us after a 10 us dip to 1.0 V (mV) | at most 30 | 0.006 | | | | |
 | model_nonfinite and model_cases | 0 | 0, 0 | | | | |
 
 Two project rows are missed, both with no load and DISCH low, and both for one cause. When
@@ -145,9 +145,9 @@ holds the plate met both at ff_hot and fs_hot in a scratch run on the schematic,
 still close at ss_cold (doc/failures.rst).
 
 The model bench's own rows hold at tt against the extracted blocks: the settled output at 1 mA
-agrees within 0.15 mV, the output after the dip within 0.003 mV, and the model's cases (supply
+agrees within 0.18 mV, the output after the dip within 0.006 mV, and the model's cases (supply
 ramp, low supply, brown-out, both off states, unknown inputs) give no failure and no NaN or
-infinite output. The model's no-load supply current is 223.4 uA against the iq bench's 228.6 uA.
+infinite output. The model's no-load supply current is 219.9 uA against the iq bench's 224.8 uA.
 `make model` holds the same rows at the other four corners (doc/review/model_corners.txt).
 
 The crossings beyond the five corners are in doc/crossings.rst (every binding row holds there),
