@@ -515,9 +515,10 @@ ipass.
      - 1.196825
 
 The undershoot agrees within 12.1 mV at tt (signoff run, pass array at L = 0.18 um; 3.7 mV at
-L = 0.15 um) and was within 19.0 mV at worst (fs_hot) over the five corners (row
-model_undershoot, 20 mV, at tt; make model, run before the pass array and divider were drawn and
-not run again at L = 0.18 um). The settled output agrees within 1.4 mV at every corner
+L = 0.15 um) and within 16.0 mV at worst (fs_hot) over the five corners (row model_undershoot,
+20 mV, at tt; make model, doc/review/model_corners.txt). In that run the model's own case of
+inputs known again fails at ss_hot (VOUT 1.274 V 1 us after, against 1.182 V before), so
+model/params still holds the fits made at L = 0.15 um. The settled output agrees within 1.4 mV at every corner
 (row model_dc_error, 2 mV). The overshoot is 34 to 95 mV too large and the recovery after the
 falling step 1.4 to 5.0 times too long (ten times at fs_hot), because the amplifier is first
 order. At fs_hot the recovery after the rising step is ten times too long as well (1733 against

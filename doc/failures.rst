@@ -259,6 +259,14 @@ lift fell to 0.05 mV and the re-enable drop to 8.6 mV at ff_hot and fs_hot, but 
 still close at ss_cold, where GATE idles near 0.8 V, so the fix belongs to the Miller switch's
 own design. The switch is left as it is, and both rows stay in signoff/pending.
 
+Model case at ss_hot after the pass array change
+------------------------------------------------
+With the pass array at L = 0.18 um, make model's fit at ss_hot fails the model's own check that
+the output comes back within 10 mV of its earlier value 1 us after unknown inputs are known again
+(1.274 V against 1.182 V). The other corners and every model row pass. The cause is not traced,
+so model/params keeps the fits made at L = 0.15 um and doc/review/model_corners.txt shows the
+failure.
+
 Pass unit width truncated to whole microns
 ------------------------------------------
 layout/pass.tcl took a finger's width as the unit's W over its finger count in Tcl's integer
