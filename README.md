@@ -148,7 +148,9 @@ The model bench's own rows hold at tt against the extracted blocks: the settled 
 agrees within 0.18 mV, the output after the dip within 0.006 mV, and the model's cases (supply
 ramp, low supply, brown-out, both off states, unknown inputs) give no failure and no NaN or
 infinite output. The model's no-load supply current is 219.9 uA against the iq bench's 224.8 uA.
-`make model` holds the same rows at the other four corners (doc/review/model_corners.txt).
+`make model` holds the same rows at the other four corners, except that the model's own case of
+inputs known again fails at ss_hot since the pass array moved to L = 0.18 um
+(doc/review/model_corners.txt, doc/failures.rst).
 
 The crossings beyond the five corners are in doc/crossings.rst (every binding row holds there),
 the mismatch spreads and the design review with its runs in doc/design_review.rst, and the
