@@ -148,7 +148,7 @@ Findings
        vout_dc has its 30 samples in the specification's own row (its lower limit is 3.0
        sigma from the mean since the trim's switch tree was added). No other figure's spread
        comes within three sigma of its limit, so none has a short mismatch row.
-     - Row iq_mismatch (170.6 to 262.4 uA, signoff run). make mismatch: spreads below.
+     - Row iq_mismatch (185.3 to 256.4 uA, signoff run). make mismatch: spreads below.
    * - 17
      - Re-enable after 1 us with a charged output drags VOUT from 1.22 to 0.81 V, because the
        soft start restarts from 0 V.
@@ -156,11 +156,11 @@ Findings
      - While EN is low the ramp and VC follow VFB, and D2 is held at VSS so that M1 draws
        nothing from VIN. In the hold state the Miller capacitor's GATE plate is cut, so
        GATE's return to VIN no longer drags VOUT (case 26).
-     - Project row reenable_drop, with DISCH low: 1.3 to 1.9 mV with 0.1 mA at every corner,
-       4.8 to 15.7 mV with no load at tt, ss_cold and ss_hot, and missed with no load at
-       ff_hot (74.5 mV) and fs_hot (67.8 mV), where the pass array's leakage has lifted the
-       held output (signoff run). Out of reach after three recorded attempts (case 27), in
-       signoff/pending.
+     - Project row reenable_drop, with DISCH low: met with 0.1 mA at every corner and with
+       no load at tt and ss_cold, and missed with no load at ff_hot (66.0 mV), fs_hot
+       (83.3 mV) and ss_hot (20.8 mV), where the Miller capacitor's cut plate has drifted
+       towards VIN during the hold (signoff run). Out of reach after four recorded attempts
+       (case 27), in signoff/pending.
    * - 18
      - With EN low the soft-start switch shorted the amplifier's copy of VREF to VSS, so the
        VREF pin sank 3.4 uA.
@@ -222,7 +222,7 @@ Findings
        at 4 and 16 mV/ns and checked at 8 mV/ns (error 9.6 % of the peak at the fitting
        ramps, 7.6 % at the check). The low-I1 pull-down and the 1 ohm supply feed are in the
        model too.
-     - Row model_undershoot: 3.7 mV at tt on the extracted core (model bench, signoff run).
+     - Row model_undershoot: 12.1 mV at tt on the extracted blocks (model bench, signoff run).
    * - 25
      - Power-down current measured at the VIN pin alone misses the reference, the enable,
        the trim pins and the output.
@@ -242,9 +242,10 @@ Findings
        Hold: a transmission gate cuts the Miller capacitor's GATE plate, M1's cascode gate
        goes to VIN, the release boost's gate to VOUT, the replica is cut and the divider is
        open. The controller drives DISCH from a register that resets to 1, and the power-down
-       bench counts the DISCH pin and runs in both states in make review. The pass array's
-       leakage still charges a held output with no load at ff_hot and fs_hot, and the hold
-       state has no bleed (datasheet, Off state).
+       bench counts the DISCH pin and runs in both states in make review. A held output with
+       no load still rises at ff_hot and fs_hot, now through the drift of the Miller
+       capacitor's cut plate (case 27), and the hold state has no bleed (datasheet, Off
+       state).
      - Rows disable_lift_discharge (at most 1.0 mV), discharge_time (0.23 to 0.42 us),
        discharge_hold, off_core_current (at most 0.42 uA, at fs_hot), wakeup_hold_error
        and wakeup_hold_time; disable_lift_hold met at tt, ss_cold and ss_hot and pending at
@@ -254,14 +255,18 @@ Findings
      - The re-enable record named three attempts, of which the second was the unchanged
        circuit and the third was dropped with no reason given.
      - moderate
-     - Three attempts, each aimed at the cause and recorded with its runs, figures and why it
+     - Four attempts, each aimed at the cause and recorded with its runs, figures and why it
        was kept or dropped: the defined hold state (kept, meets the row with 0.1 mA at every
        corner and with no load at tt, ss_cold and ss_hot), a bleed that tracks the pass
-       array's leakage (dropped, it drew 47 uA from the held output) and a longer pass
-       channel (dropped, the lift stayed above 30 mV and the re-enable got worse at fs_hot).
-       What is left is the leakage lift at ff_hot and fs_hot with no load.
-     - Row reenable_drop, pending with its best figure. doc/review/offstate_attempt_1.txt to
-       offstate_attempt_3.txt.
+       array's leakage (dropped, it drew 47 uA from the held output), a longer pass
+       channel (dropped, the lift stayed above 30 mV and the re-enable got worse at fs_hot)
+       and the same channel after a trace of the disable edge (kept, the leakage falls 50
+       times). The trace put what is left on the Miller capacitor's cut GATE plate, which
+       leaks towards VIN through its open switch and returns about 7 pC into a held output
+       within 2 us, and is joined to the falling GATE at the next enable.
+     - Rows reenable_drop and disable_lift_hold, pending with their figures.
+       doc/review/offstate_attempt_1.txt to offstate_attempt_4.txt, disable_trace.txt and
+       disable_blocks.txt.
    * - 28
      - vout_dc ran its mismatch samples at tt alone, so mismatch and the other corners never
        met. Run together they gave 1.1760 to 1.2118 V, 6 mV above the lower limit at ss_hot.
