@@ -78,9 +78,11 @@ XSN D2 ENB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 * MILLER SWITCH
 * The Miller capacitor's GATE plate is cut in the hold state and keeps its charge, so GATE's
 * return to VIN does not lift a held output and its fall at the enable does not drag it down.
-* lvt on both sides, because at ss, -40 C GATE idles near 0.8 V, where regular devices leave a gap.
+* The NMOS is lvt, because at ss, -40 C GATE idles near 0.8 V, where a regular pair leaves a gap.
+* The PMOS is regular-Vt: in the hold state it sits at Vsg = 0 with GATE at VIN, and an lvt one
+* leaked the cut plate up to VIN within about 1 us at 125 C, which lifted a held output.
 XMWN CMP HOLDB GATE VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74   $ about 100 ohm with the PMOS, zero near 50 MHz
-XMWP CMP HOLD GATE VIN sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=5.8 as=8.7 pd=42.32 ps=63.48
+XMWP CMP HOLD GATE VIN sky130_fd_pr__pfet_01v8 W=160 L=0.35 nf=16 ad=23.2 as=24.65 pd=169.28 ps=179.86   $ conducts where GATE is high and the NMOS is weak
 
 * RELEASE BOOST GATE
 * The release boost follows VC_M1 while enabled. While disabled its gate goes to VOUT, because

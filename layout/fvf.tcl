@@ -37,7 +37,7 @@ set y [row fvf_p p VIN $x0 [expr {$y + 0.6}] {
     {XMTH pfet_01v8_lvt 7 1 1 Y VBP VIN}
     {XSG pfet_01v8 2 0.15 1 GATE EN VIN}
     {XSD pfet_01v8 1 0.15 1 D3 EN VIN}
-    {XMWP pfet_01v8_lvt 10 0.35 4 CMP HOLD GATE}
+    {XMWP pfet_01v8 10 0.35 16 CMP HOLD GATE}
 }]
 
 # CONTROL TRANSISTOR
