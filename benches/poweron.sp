@@ -39,7 +39,8 @@ let vmin_mv = vout_low_v * 1000
 print peak_mv vmin_mv
 
 * SETTLING
-* From VIN at 90 % of its final value on its ramp to VOUT last entering 30 mV of its final value
+* From VIN at 90 % of its final value on its ramp to VOUT last entering 30 mV of its final value,
+* taken as 0 where VOUT has settled first
 meas tran vin_end_v avg v(vin) from=38u to=40u
 let vin_90 = 0.9 * vin_end_v
 meas tran t_supply when v(vin)=vin_90 rise=1

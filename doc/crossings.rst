@@ -4,14 +4,13 @@ Crossings
 The sign-off runs five corners. The specification's ranges allow more combinations, so we run
 each block's short bench and the short regulator benches once more at the crossings below. The
 regulator benches (vout without mismatch, the load step, supply rejection, start-up and the
-main loop at 1 mA) run on the extracted core with the pass array and divider as schematics, as
-in the sign-off. The block benches run on the block schematics. ``make crossings`` makes the
-runs, and doc/review/crossings.txt, crossings_loop.txt and crossings_divider.txt keep their
-output. The corners are in review/crossings.toml, which CI does not run. Every figure below is
-from that run. That run predates the off state and the repair of the loop bench's gain-margin
-measure, so crossings_loop.txt shows gm_db=999 where the loop's phase never crosses -180 degrees;
-the loop bench now says that there is no phase crossing instead. ``make crossings`` was not run
-again after the off state was added.
+main loop at 1 mA) run with the core, the pass array and the divider drawn and extracted
+(capacitance only), as in the sign-off. The block benches, the logic input buffer's among them,
+run on the block schematics. ``make crossings`` makes the runs, and doc/review/crossings.txt,
+crossings_loop.txt and crossings_divider.txt keep their output. The corners are in
+review/crossings.toml, which CI does not run. Every figure below is from that run, made on the
+present circuit (pass array at L = 0.18 um, the Miller switch's regular-threshold PMOS, the
+input buffers and the held discharge switch).
 
 .. list-table::
    :header-rows: 1
@@ -67,9 +66,11 @@ crossings of the first circuit and are now sign-off corners (fs_hot and ss_hot).
 
 Regulator
 ---------
-Every binding row holds at every crossing. The tightest are the margin at 1 mA at sf_hot
-(50.3 degrees, against 45), the supply rejection at sf_cold (42.9 dB, against 40) and the
-overshoot with fast transistors, hot, at the low supply (185.2 mV, against 200).
+Every binding row holds at every crossing, and so do the start-up rows. The tightest are the
+margin at 1 mA at ff, 1.98 V, 125 C with high passives (56.8 degrees, against 45), the supply
+rejection at sf_cold (43.3 dB, against 40) and the overshoot at the same ff crossing
+(162.0 mV, against 200). The lowest VOUT after an enable from a discharged output is -6.9 mV
+(sf_hot, against the project row's -10 mV).
 
 .. list-table::
    :header-rows: 1
@@ -83,85 +84,95 @@ overshoot with fast transistors, hot, at the low supply (185.2 mV, against 200).
      - PSR at 10 kHz (dB)
      - VOUT at 1 mA (V)
      - Start-up (us)
+     - Lowest VOUT at the enable (mV)
    * - sf_cold
-     - 103.0
-     - 144.1
-     - 84
-     - 132
-     - 64.3
-     - 42.9
-     - 1.1995
-     - 4.83
+     - 98.2
+     - 140.0
+     - 83
+     - 126
+     - 64.1
+     - 43.3
+     - 1.1986
+     - 5.36
+     - -4.2
    * - fs_cold
-     - 102.1
-     - 153.9
-     - 69
-     - 117
-     - 61.4
-     - 48.3
-     - 1.1946
-     - 4.78
+     - 95.4
+     - 143.1
+     - 68
+     - 130
+     - 65.5
+     - 49.6
+     - 1.1939
+     - 5.22
+     - -5.3
    * - tt_cold
-     - 102.3
-     - 146.7
+     - 96.7
+     - 140.6
      - 75
-     - 119
-     - 62.5
-     - 46.0
-     - 1.1966
-     - 4.78
+     - 116
+     - 63.9
+     - 46.7
+     - 1.1958
+     - 5.28
+     - -4.9
    * - sf_hot
-     - 130.9
-     - 150.8
-     - 90
-     - 174
-     - 50.3
+     - 123.2
+     - 122.8
+     - 86
+     - 70
+     - 62.2
      - 53.5
-     - 1.1944
-     - 3.93
+     - 1.1935
+     - 4.10
+     - -6.9
    * - fs_hot_nominal
-     - 130.1
-     - 183.9
-     - 137
-     - 262
-     - 55.3
-     - 49.0
-     - 1.1997
-     - 5.23
+     - 112.5
+     - 126.3
+     - 130
+     - 128
+     - 62.9
+     - 49.1
+     - 1.1981
+     - 5.28
+     - -5.8
    * - ff_hot_1v62_passives_high
-     - 127.2
-     - 185.2
-     - 151
-     - 142
-     - 58.7
-     - 48.1
-     - 1.1964
-     - 6.65
+     - 114.0
+     - 148.0
+     - 124
+     - 156
+     - 64.6
+     - 49.3
+     - 1.1945
+     - 6.77
+     - -4.4
    * - ff_hot_1v98_passives_high
-     - 122.1
-     - 178.7
-     - 139
-     - 138
-     - 55.9
-     - 50.5
-     - 1.1976
-     - 6.54
+     - 108.8
+     - 162.0
+     - 94
+     - 115
+     - 56.8
+     - 52.0
+     - 1.1950
+     - 6.58
+     - -4.9
    * - ss_cold_1v98_passives_low
-     - 96.3
-     - 127.0
-     - 51
-     - 88
-     - 54.3
-     - 49.2
-     - 1.2014
-     - 3.14
+     - 92.4
+     - 117.9
+     - 52
+     - 85
+     - 60.0
+     - 50.1
+     - 1.2004
+     - 3.76
+     - -6.8
 
 Blocks
 ------
-Every block works at every crossing. The amplifier's balanced output moves from 0.33 to 0.81 V
-and its gain stays between 9.9 and 14. The slew boost's peak sink is lowest hot (621 uA at
+Every block works at every crossing. The amplifier's balanced output moves from 0.32 to 0.80 V
+and its gain stays between 10.1 and 14.2. The slew boost's peak sink is lowest hot (621 uA at
 sf_hot), and the pass array's leakage with its gate at VIN is largest at ff, 1.98 V, 125 C
-(16.3 uA). The FVF block bench holds VC at its value at tt, so its VOUT shows the spread of Vsg1
+(0.32 uA). The logic input buffer reads low below 0.50 V and high above 0.98 V at every
+crossing. The FVF block bench holds VC at its value at tt, so its VOUT shows the spread of Vsg1
 and is not a regulation error.
 
 .. list-table::
@@ -176,82 +187,91 @@ and is not a regulation error.
      - Bias start-up (ns)
      - Pass Vsg at 20 mA (V)
      - Pass leakage (uA)
+     - Input VIL, VIH (V)
    * - sf_cold
-     - 9.9
-     - 0.326
+     - 10.1
+     - 0.324
      - 1388
      - 9.3
      - 7.54
      - 77
-     - 1.247
+     - 1.287
      - 0.000
+     - 0.50, 0.74
    * - fs_cold
-     - 12.5
-     - 0.582
+     - 12.7
+     - 0.581
      - 1360
      - 9.3
      - 8.14
      - 72
-     - 1.101
+     - 1.151
      - 0.000
+     - 0.60, 0.84
    * - tt_cold
-     - 11.3
-     - 0.454
+     - 11.4
+     - 0.453
      - 1374
      - 9.3
      - 7.85
      - 74
-     - 1.173
+     - 1.218
      - 0.000
+     - 0.55, 0.78
    * - sf_hot
-     - 14.0
-     - 0.513
+     - 14.2
+     - 0.510
      - 621
      - 10.3
      - 13.71
      - 114
-     - 0.956
-     - 0.493
+     - 1.043
+     - 0.015
+     - 0.55, 0.88
    * - fs_hot_nominal
-     - 13.7
-     - 0.805
+     - 13.9
+     - 0.804
      - 729
      - 10.5
      - 12.14
      - 100
-     - 0.824
-     - 5.144
+     - 0.913
+     - 0.251
+     - 0.65, 0.98
    * - ff_hot_1v62_passives_high
-     - 13.3
-     - 0.770
+     - 13.4
+     - 0.769
      - 855
      - 10.7
      - 10.04
      - 85
-     - 0.810
-     - 7.673
+     - 0.928
+     - 0.208
+     - 0.59, 0.93
    * - ff_hot_1v98_passives_high
-     - 13.6
-     - 0.760
+     - 13.7
+     - 0.758
      - 924
      - 11.4
      - 10.93
      - 58
-     - 0.742
-     - 16.301
+     - 0.896
+     - 0.322
+     - 0.59, 0.93
    * - ss_cold_1v98_passives_low
-     - 12.2
-     - 0.344
+     - 12.5
+     - 0.343
      - 1142
      - 9.9
      - 10.67
      - 55
-     - 1.189
+     - 1.242
      - 0.000
+     - 0.54, 0.78
 
-At code 8 the divider's ratio lies between 0.49981 and 0.49996 at every passive corner and both
+At code 8 the divider's ratio lies between 0.49981 and 0.49993 at every passive corner and both
 temperatures, its current runs from 8.4 uA (high passives, 125 C) to 11.3 uA (low passives,
-125 C), and a trim step is 4.60 to 4.74 mV at VOUT.
+125 C), and a trim step is 4.61 to 4.75 mV at VOUT.
 
 No crossing missed a row or stopped a block, so none is kept as a project row. The release
 boost's leakage at these crossings is in the design review.

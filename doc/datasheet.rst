@@ -189,14 +189,11 @@ and samples give their range.
 
 .. include:: datasheet_table.rst
 
-Every binding row is met at every corner. Two project rows are not, both with DISCH low and no
-load, and both for one cause: the Miller capacitor's cut GATE plate drifts towards VIN while the
-output is held (see Off state). disable_lift_hold reaches 32.5 mV at ff_hot and 38.2 mV at
-fs_hot against 20 mV, and reenable_drop 66.0 mV at ff_hot, 83.3 mV at fs_hot and 20.8 mV at
-ss_hot against 20 mV (signoff run, blocks extracted).
-reenable_drop is met with 0.1 mA of load at every corner. Four recorded attempts at the cause
-(doc/review, offstate_attempt_1.txt to offstate_attempt_4.txt, and the design review) did not
-meet them, and both stand in signoff/pending with their best figures. The stretch rows for
+Every binding row is met at every corner. One project row is not, reenable_drop, with DISCH
+low and no load: 27.5 mV at ff_hot and 25.4 mV at fs_hot against 20 mV (see Off state). It is
+met with 0.1 mA of load at every corner. Five recorded attempts at it (doc/review,
+offstate_attempt_1.txt to offstate_attempt_5.txt, and the design review) did not meet it, and it
+stands in signoff/pending with its best figure. The stretch rows for
 120 mV of deviation and for 20 dB of supply rejection at 1 MHz are missed.
 
 Quiescent current
@@ -369,18 +366,21 @@ in the 2 us after the edge less its value before it.
      - 1.215
      - 1.251
 
-A held output with no load drifts at the hot corners for two reasons. The pass array leaks
+A held output with no load stays within 2.4 mV of its value at ff_hot and fs_hot and within
+15.2 mV at every corner in the 2 us after the edge (row disable_lift_hold). The pass array leaks
 0.32 uA into it at ff_hot and 0.25 uA at fs_hot (L = 0.18 um), which charges 200 pF by about
-1.6 and 1.3 mV/us. The Miller capacitor's GATE plate, cut at GATE's operating level, leaks
-towards VIN through its open switch and returns about 7 pC into the output within 2 us, which
-sets the lift in the table. The hold state has no bleed, by choice. A bleed from VOUT that tracks
+1.6 and 1.3 mV/us, so a long hold with no load still drifts. The Miller capacitor's GATE plate
+is cut at GATE's operating level, and the switch's PMOS is regular-threshold so that it keeps
+the plate's charge while GATE stands at VIN (an lvt one returned about 7 pC into the output
+within 2 us). The hold state has no bleed, by choice. A bleed from VOUT that tracks
 the leakage must draw it from the output, where the hold state allows 1 uA (row
 off_core_current), and the one we tried, a scaled copy of a pass finger, drew three times the
 array's leakage because its drain sits higher, and pulled the held output down to 0.33 V at
 fs_hot (doc/review/offstate_attempt_2.txt). Hold is meant for a rail whose load draws more than
 the leakage while it is off, or for a short hold before a re-enable. Where neither applies,
-DISCH = 1 gives a defined output. For the same reason the rows disable_lift_hold and
-reenable_drop are missed with no load at the hot corners and stand in signoff/pending.
+DISCH = 1 gives a defined output. After a 1 us hold with no load, the output falls by up to
+27.5 mV at the enable (ff_hot) before the loop brings it back, so reenable_drop is missed at
+ff_hot and fs_hot and stands in signoff/pending.
 
 The current into each pin while off, with no load, is below, settled 1 ms after the disable
 edge (make review, offstate_corners.txt, extracted core; magnitudes). The controller's share is
@@ -648,7 +648,8 @@ The IP is one cell, flareg, of 272.1 by 403.8 um (109,881 um2, signoff run on
 signoff/flareg_ip.toml, figure flareg.area_um2), within the 110,000 um2 budgeted. The core
 stands at the top, 272 by 363 um (98,663 um2), and its 36 MIM units of 30 um take about
 41,000 um2 of it. Below it a routing channel of metal 3 joins the core's port columns to a strip
-holding the divider (98.9 by 31.1 um, 3,081 um2) at the left and the pass array (121.0 by
+holding the divider (123.4 by 31.1 um, 3,842 um2, with the input buffers of EN and TRIM0 to
+TRIM3 beside its upper switch) at the left and the pass array (121.0 by
 25.8 um, 3,122 um2) at the right (layout, figures flareg_divider.area_um2 and
 flareg_pass.area_um2 of the signoff runs on their own configurations). VIN and VOUT leave on the pass array's straps at the right edge,
 and the core's VIN and the VOUT that the divider and M1 sense are taken from those straps at the
@@ -692,7 +693,7 @@ The pins, from build/layout/flareg.lef (``make layout``; origin at the lower lef
    * - TRIM0 to TRIM3
      - bottom
      - met4
-     - y 0, x 73.7 to 74.1, 86.9 to 87.3, 93.5 to 93.9 and 98.1 to 98.5
+     - y 0, x 125.7 to 126.1, 130.3 to 130.7, 134.9 to 135.3 and 139.5 to 139.9
 
 Route capacitance, each net's capacitance in the whole IP's extraction less its capacitance in
 the three blocks' own extractions (``make routes``, doc/review/route_caps.txt), against the
@@ -705,18 +706,18 @@ estimated wire loads that the schematic top held before the IP was drawn:
      - Routes, extracted (fF)
      - Estimate before (fF)
    * - GATE
-     - 36.0
+     - 35.9
      - 200
    * - VOUT
-     - 62.9
+     - 62.8
      - 500
    * - VFB
      - 10.2
      - 30
 
 The estimates were larger than the routes because the pass array was expected to be fed across
-its length; the drawn array carries its own gate tree and straps, whose capacitance (148 fF on
-GATE and 459 fF on VOUT) is in its extraction. The controller block, 2,500 um2 routed, is placed
+its length; the drawn array carries its own gate tree and straps, whose capacitance (161 fF on
+GATE and 516 fF on VOUT) is in its extraction. The controller block, 2,500 um2 routed, is placed
 beside the IP on the chip and is not part of the cell.
 
 Curves

@@ -157,9 +157,9 @@ Findings
        nothing from VIN. In the hold state the Miller capacitor's GATE plate is cut, so
        GATE's return to VIN no longer drags VOUT (case 26).
      - Project row reenable_drop, with DISCH low: met with 0.1 mA at every corner and with
-       no load at tt and ss_cold, and missed with no load at ff_hot (66.0 mV), fs_hot
-       (83.3 mV) and ss_hot (20.8 mV), where the Miller capacitor's cut plate has drifted
-       towards VIN during the hold (signoff run). Out of reach after four recorded attempts
+       no load at tt, ss_cold and ss_hot, and missed with no load at ff_hot (27.5 mV) and
+       fs_hot (25.4 mV), where the output falls after the enable edge (signoff run). Out of
+       reach after five recorded attempts
        (case 27), in signoff/pending.
    * - 18
      - With EN low the soft-start switch shorted the amplifier's copy of VREF to VSS, so the
@@ -242,20 +242,19 @@ Findings
        Hold: a transmission gate cuts the Miller capacitor's GATE plate, M1's cascode gate
        goes to VIN, the release boost's gate to VOUT, the replica is cut and the divider is
        open. The controller drives DISCH from a register that resets to 1, and the power-down
-       bench counts the DISCH pin and runs in both states in make review. A held output with
-       no load still rises at ff_hot and fs_hot, now through the drift of the Miller
-       capacitor's cut plate (case 27), and the hold state has no bleed (datasheet, Off
-       state).
+       bench counts the DISCH pin and runs in both states in make review. The switch's PMOS
+       is regular-threshold, so the cut plate keeps its charge (case 27), and the hold state
+       has no bleed (datasheet, Off state).
      - Rows disable_lift_discharge (at most 1.0 mV), discharge_time (0.23 to 0.42 us),
        discharge_hold, off_core_current (at most 0.42 uA, at fs_hot), wakeup_hold_error
-       and wakeup_hold_time; disable_lift_hold met at tt, ss_cold and ss_hot and pending at
-       ff_hot and fs_hot. Fault cascode_gate_vss fails off_core_current. make review:
+       and wakeup_hold_time; disable_lift_hold met at every corner (15.2 mV at
+       worst, ss_cold). Fault cascode_gate_vss fails off_core_current. make review:
        offstate_corners.txt.
    * - 27
      - The re-enable record named three attempts, of which the second was the unchanged
        circuit and the third was dropped with no reason given.
      - moderate
-     - Four attempts, each aimed at the cause and recorded with its runs, figures and why it
+     - Five attempts, each aimed at the cause and recorded with its runs, figures and why it
        was kept or dropped: the defined hold state (kept, meets the row with 0.1 mA at every
        corner and with no load at tt, ss_cold and ss_hot), a bleed that tracks the pass
        array's leakage (dropped, it drew 47 uA from the held output), a longer pass
@@ -263,9 +262,11 @@ Findings
        and the same channel after a trace of the disable edge (kept, the leakage falls 50
        times). The trace put what is left on the Miller capacitor's cut GATE plate, which
        leaks towards VIN through its open switch and returns about 7 pC into a held output
-       within 2 us, and is joined to the falling GATE at the next enable.
-     - Rows reenable_drop and disable_lift_hold, pending with their figures.
-       doc/review/offstate_attempt_1.txt to offstate_attempt_4.txt, disable_trace.txt and
+       within 2 us, and is joined to the falling GATE at the next enable. The fifth made the
+       switch's PMOS regular-threshold and 160 um wide (kept): disable_lift_hold is met, and
+       reenable_drop falls to 27.5 mV at ff_hot but is still missed with no load.
+     - Row disable_lift_hold, met; row reenable_drop, pending with its figure.
+       doc/review/offstate_attempt_1.txt to offstate_attempt_5.txt, disable_trace.txt and
        disable_blocks.txt.
    * - 28
      - vout_dc ran its mismatch samples at tt alone, so mismatch and the other corners never
@@ -392,6 +393,29 @@ Findings
        Lowest VOUT -6.0 mV at worst (ss_hot, 0.1 mA). Cutting the Miller plate was not taken,
        because the plate would keep VIN against VOUT at VSS and give the same charge at the join.
      - Project row startup_lowest at every corner; doc/review/startup_dip.txt.
+   * - 40
+     - A held output with no load rose 13.8 mV within 200 ns of the disable edge at ff_hot,
+       and then the pass array's leakage charged it at 53 to 62 mV/us, which made the
+       hold-state lift 127.4 mV and the re-enable drop 74.5 mV.
+     - serious
+     - The pass array's channel is 0.18 um (12 units of 115 um), which cuts its leakage into
+       a held output from 16.3 to 0.32 uA at ff_hot for a third more gate charge and 4 degrees
+       of margin. A trace of the edge put the rest on the Miller capacitor's cut plate, which
+       the lvt switch PMOS leaked to VIN; that PMOS is now regular-threshold and 160 um wide.
+       Recorded as the fourth and fifth attempts at both rows.
+     - Row disable_lift_hold, met (15.2 mV at worst); row reenable_drop, 27.5 mV at ff_hot
+       with no load, pending. doc/review/offstate_attempt_4.txt, offstate_attempt_5.txt,
+       disable_trace.txt, pass_charge.txt; the loop, load step and supply rejection at five
+       corners and the loop at 1 mA with 30 samples in those records.
+   * - 41
+     - The README's results table stood after four paragraphs of description, and make
+       crossings had not run since the off state was added, so its loop record predated the
+       loop measure's repair.
+     - minor
+     - The README opens with what the IP is, its block diagram and its results. make
+       crossings ran again on the final circuit with the three blocks extracted, and
+       doc/crossings.rst gives its figures.
+     - README; doc/review/crossings.txt, crossings_loop.txt and crossings_divider.txt.
 
 Main loop, hand against simulated
 ---------------------------------

@@ -256,8 +256,12 @@ re-enable drop (83.3 mV at fs_hot). The longer pass channel made it worse becaus
 operating level further below VIN (Vsg 0.38 V against 0.19 V at ff_hot with no load). With the
 switch drawn as regular-threshold devices of L = 0.5 um in a scratch copy of the schematic, the
 lift fell to 0.05 mV and the re-enable drop to 8.6 mV at ff_hot and fs_hot, but that switch must
-still close at ss_cold, where GATE idles near 0.8 V, so the fix belongs to the Miller switch's
-own design. The switch is left as it is, and both rows stay in signoff/pending.
+still close at ss_cold, where GATE idles near 0.8 V. The switch's NMOS stays lvt for that, and
+only the PMOS, which sits at Vsg = 0 in the hold state, is now regular-threshold. At its old
+40 um the margin at 1 mA fell to 37.8 degrees at ss_hot, because the regular PMOS conducts less
+where GATE sits at 1 mA and the switch's resistance moved the Miller zero; at 160 um the margin
+is 56.2 degrees there. The lift is now 15.2 mV at worst (ss_cold) and 2.4 mV at ff_hot and
+fs_hot, and the re-enable drop 27.5 mV at ff_hot (doc/review/offstate_attempt_5.txt).
 
 Model case at ss_hot after the pass array change
 ------------------------------------------------

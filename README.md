@@ -38,36 +38,36 @@ fs_hot (1.62 V, 125 C, high R and C) and ss_hot (1.62 V, 125 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | From |
 |---|---|---|---|---|---|---|---|
-| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 103.0 | 96.1 | 113.0 | 113.3 | 122.5 | blocks |
-| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 137.0 | 142.6 | 136.6 | 159.0 | 121.0 | blocks |
-| recovery_up, within 12 mV (ns) | at most 300 | 66.6 | 85.9 | 60.1 | 155.3 | 59.9 | blocks |
-| recovery_down, within 12 mV (ns) | at most 300 | 97.3 | 144.3 | 198.9 | 150.4 | 69.2 | blocks |
-| pass_undershoot, signoff/flareg_pass.toml (mV) | at most 200 | 95.5 | 90.1 | 103.6 | 105.0 | 112.9 | pass array |
-| ip_overshoot, signoff/flareg_ip.toml (mV) | at most 200 | 137.3 | 142.9 | 136.9 | 159.3 | 121.5 | whole IP |
-| undershoot beside ip_overshoot (mV) | at most 200 | 103.1 | 96.1 | 113.0 | 113.2 | 122.6 | whole IP |
-| recovery_up and recovery_down beside ip_overshoot (ns) | at most 300 | 66.7, 97.4 | 86.0, 144.5 | 60.2, 200.0 | 154.7, 150.9 | 59.9, 69.3 | whole IP |
-| vout_dc, 30 mismatch samples at 1.62 and 1.98 V (V) | 1.17 to 1.23 | 1.1813 to 1.2114 | 1.1823 to 1.2128 | 1.1818 to 1.2113 | 1.1819 to 1.2111 | 1.1793 to 1.2103 | blocks |
+| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 102.9 | 96.2 | 113.5 | 110.7 | 121.4 | blocks |
+| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 132.1 | 142.8 | 142.1 | 134.7 | 107.7 | blocks |
+| recovery_up, within 12 mV (ns) | at most 300 | 66.8 | 86.1 | 61.3 | 166.3 | 60.9 | blocks |
+| recovery_down, within 12 mV (ns) | at most 300 | 111.8 | 144.5 | 189.3 | 163.8 | 82.3 | blocks |
+| pass_undershoot, signoff/flareg_pass.toml (mV) | at most 200 | 95.3 | 90.2 | 104.2 | 102.9 | 111.7 | pass array |
+| ip_overshoot, signoff/flareg_ip.toml (mV) | at most 200 | 132.4 | 143.0 | 142.4 | 135.1 | 108.4 | whole IP |
+| undershoot beside ip_overshoot (mV) | at most 200 | 102.9 | 96.2 | 113.5 | 110.7 | 121.5 | whole IP |
+| recovery_up and recovery_down beside ip_overshoot (ns) | at most 300 | 66.9, 111.9 | 86.1, 144.7 | 61.3, 190.4 | 166.1, 163.3 | 60.9, 82.2 | whole IP |
+| vout_dc, 30 mismatch samples at 1.62 and 1.98 V (V) | 1.17 to 1.23 | 1.183 to 1.212 | 1.183 to 1.215 | 1.184 to 1.211 | 1.184 to 1.213 | 1.182 to 1.209 | blocks |
 | load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.138 | 0.146 | 0.149 | 0.199 | 0.111 | blocks |
 | iq, no load (uA) | at most 300 | 224.8 | | | | | blocks |
-| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 69.0, 61.5, 82.7 | 64.6, 67.0, 87.0 | 73.6, 58.6, 76.8 | 69.8, 63.6, 81.4 | 66.6, 61.1, 78.4 | blocks |
-| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 68.6, 61.4, 82.8 | 64.3, 67.0, 87.1 | 73.0, 58.4, 77.0 | 69.4, 63.5, 81.7 | 66.3, 61.0, 78.7 | core |
-| divider_phase_margin, signoff/flareg_divider.toml (deg) | at least 45 | 70.1, 61.0, 80.4 | 65.8, 65.3, 86.1 | 74.4, 58.3, 73.5 | 70.9, 63.6, 79.1 | 68.1, 61.4, 74.6 | divider |
-| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 67.9, 81.2, 82.7 | 85.0, 94.5, 94.7 | 55.3, 70.6, 74.6 | 71.6, 84.5, 87.7 | 60.1, 78.2, 79.6 | blocks |
+| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 79.6, 64.1, 82.3 | 64.7, 66.9, 87.0 | 72.2, 55.7, 74.6 | 68.7, 63.8, 76.3 | 67.5, 56.2, 77.5 | blocks |
+| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 79.4, 64.1, 82.4 | 64.4, 66.9, 87.0 | 71.7, 55.4, 74.8 | 68.3, 63.8, 76.7 | 67.2, 56.6, 77.8 | core |
+| divider_phase_margin, signoff/flareg_divider.toml (deg) | at least 45 | 82.1, 64.4, 80.0 | 65.9, 65.2, 86.1 | 72.9, 55.0, 71.3 | 69.7, 63.9, 73.8 | 69.0, 55.7, 73.7 | divider |
+| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 73.0, 82.5, 82.8 | 85.0, 94.5, 94.7 | 54.3, 69.9, 74.8 | 70.9, 84.6, 88.3 | 60.4, 84.1, 79.7 | blocks |
 | psr_10k at 20 mA (dB) | at least 40 | 50.7 | 44.8 | 55.3 | 48.3 | 54.5 | blocks |
-| function_tt and function (mV) | at most 30 | 5.8 | 5.0 | 5.8 | 6.9 | 7.3 | blocks |
-| startup_time at 1 mA (us) | at most 10 | 5.03 | 6.59 | 3.95 | 6.54 | 4.01 | blocks |
+| function_tt and function (mV) | at most 30 | 5.8 | 5.1 | 5.8 | 6.9 | 7.3 | blocks |
+| startup_time at 1 mA (us) | at most 10 | 5.12 | 6.60 | 4.01 | 6.60 | 4.03 | blocks |
 | startup_peak at 1 mA (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | blocks |
 | bias_startup (us) | at most 5 | 0.069 | 0.090 | 0.062 | 0.097 | 0.133 | schematic |
-| stretch: undershoot_120 (mV) | at most 120 | 103.0 | 96.1 | 113.0 | 113.3 | 122.5, missed | blocks |
-| stretch: overshoot_120 (mV) | at most 120 | 137.0, missed | 142.6, missed | 136.6, missed | 159.0, missed | 121.0, missed | blocks |
-| stretch: psr_1m (dB) | at least 20 | 10.8, missed | 7.6, missed | 15.0, missed | 7.4, missed | 16.7, missed | blocks |
-| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 168 | 131 | 216 | 184 | 207 | blocks |
+| stretch: undershoot_120 (mV) | at most 120 | 102.9 | 96.2 | 113.5 | 110.7 | 121.4, missed | blocks |
+| stretch: overshoot_120 (mV) | at most 120 | 132.1, missed | 142.8, missed | 142.1, missed | 134.7, missed | 107.7 | blocks |
+| stretch: psr_1m (dB) | at least 20 | 10.8, missed | 7.6, missed | 15.0, missed | 7.5, missed | 16.7, missed | blocks |
+| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 168 | 132 | 215 | 183 | 207 | blocks |
 | stretch: core_area (um2) | none | 98,663 | | | | | layout |
-| model_undershoot, model against transistors at tt (mV) | at most 20 | 12.1 | | | | | model |
-| trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.120 to 1.918 | | | | | blocks |
+| model_undershoot, model against transistors at tt (mV) | at most 20 | 4.8 | | | | | model |
+| trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.108 to 2.262 | | | | | blocks |
 | powerdown_current, every pin, no load, DISCH at 1 (uA) | at most 1 | 0.741 | | | | | blocks, controller from Liberty |
 | wakeup_time, release to READY at 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 | blocks |
-| wakeup_error, VOUT at READY (mV) | at most 30 | 3.9 | 5.9 | 3.2 | 7.3 | 5.3 | blocks |
+| wakeup_error, VOUT at READY (mV) | at most 30 | 3.9 | 6.0 | 3.2 | 7.5 | 5.3 | blocks |
 | logic_bench and logic_reset, failures and unknown outputs | 0 | 0, 0 | | | | | RTL and model |
 | flow_setup and flow_hold at slow and fast with 5 % derate (ns), flow_violations | at least 0, 0 | 3.01, 0.15, 0 | | | | | routed controller |
 
@@ -81,34 +81,39 @@ unless a load is named:
 
 | Project row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot |
 |---|---|---|---|---|---|---|
-| startup_noload_time, startup_60ohm_time, restart_time at 1 mA (us) | at most 10 | 4.96, 5.14, 4.81 | 6.58, 6.63, 5.59 | 3.90, 4.03, 3.90 | 6.44, 6.67, 6.25 | 3.97, 4.09, 4.11 |
+| startup_noload_time, startup_60ohm_time, restart_time at 1 mA (us) | at most 10 | 5.10, 5.17, 4.96 | 6.60, 6.65, 5.83 | 4.00, 4.06, 4.00 | 6.58, 6.69, 6.42 | 4.01, 4.10, 4.15 |
 | startup_noload_peak, startup_60ohm_peak, restart_peak (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| reenable_drop, DISCH low, no load and 0.1 mA (mV) | at most 20 | 5.0, 2.4 | 13.5, 2.8 | 66.0 missed, 2.3 | 83.3 missed, 2.5 | 20.8 missed, 2.8 |
-| vref_disabled, VREF pin while EN is low (uA) | at most 0.1 | 0.0014 | 0.0005 | 0.0022 | 0.0014 | 0.0018 |
-| disable_lift_discharge (mV) | at most 20 | 1.3 | 1.5 | 1.2 | 1.5 | 1.3 |
-| disable_lift_hold (mV) | at most 20 | 5.2 | 14.3 | 32.5 missed | 38.2 missed | 2.0 |
-| discharge_time, below 0.1 V, 200 pF (us) | at most 2 | 0.23 | 0.27 | 0.21 | 0.36 | 0.35 |
-| discharge_hold, VOUT 20 us after the edge (V) | at most 0.1 | 0.000003 | 0.000002 | 0.0003 | 0.0002 | 0.00002 |
-| off_core_current, VOUT held at 1.2 V, 50 us after the edge (uA) | at most 1 | 0.013 | 0.0004 | 0.143 | 0.430 | 0.041 |
-| wakeup_hold_error, from a held output, at READY, 1 mA (mV) | at most 30 | 3.1 | 1.8 | 3.1 | 3.5 | 5.2 |
+| startup_lowest, enable from a discharged output, no load and 0.1 mA (mV) | at least -10 | -5.7 | -5.2 | -5.4 | -5.5 | -8.4 |
+| reenable_drop, DISCH low, no load and 0.1 mA (mV) | at most 20 | 4.7, 3.5 | 14.1, 4.1 | 27.5 missed, 3.3 | 25.4 missed, 3.9 | 17.6, 4.1 |
+| vref_disabled, VREF pin while EN is low (uA) | at most 0.1 | 0.0014 | 0.0005 | 0.0022 | 0.0015 | 0.0018 |
+| poweron_peak, VIN ramped in 1 and 10 us with EN already high, no load and 1 mA (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+| poweron_time, same cases (us) | at most 10 | 1.27 to 3.56 | 3.26 to 4.80 | 0 to 2.77 | 3.18 to 5.03 | 1.17 to 2.83 |
+| logic_vout_dc, logic high at 3.6 V less VIN, VIN 1.62 and 1.98 V, no load and 20 mA (V) | 1.17 to 1.23 | 1.194 to 1.199 | 1.195 to 1.200 | 1.194 to 1.199 | 1.193 to 1.201 | 1.193 to 1.196 |
+| disable_lift_discharge (mV) | at most 20 | 1.3 | 1.5 | 1.3 | 1.4 | 1.4 |
+| disable_lift_hold (mV) | at most 20 | 5.0 | 15.2 | 2.4 | 2.4 | 1.9 |
+| discharge_time, below 0.1 V, 200 pF (us) | at most 2 | 0.11 | 0.19 | 0.11 | 0.18 | 0.16 |
+| discharge_hold, VOUT 20 us after the edge (V) | at most 0.1 | 0.000001 | 0.000001 | 0.00009 | 0.00007 | 0.000007 |
+| off_core_current, VOUT held at 1.2 V, 50 us after the edge (uA) | at most 1 | 0.0006 | 0.0004 | 0.145 | 0.430 | 0.008 |
+| wakeup_hold_error, from a held output, at READY, 1 mA (mV) | at most 30 | 3.1 | 1.8 | 3.0 | 2.8 | 5.2 |
 | wakeup_hold_time, release to READY, 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 |
-| iq_mismatch, 30 samples (uA) | at most 300 | 185.3 to 256.4 | | | | |
-| model_dc_error, settled model at 1 mA (mV) | at most 2 | 0.18 | | | | |
-| model_brownout, 10 us after a 10 us dip to 1.0 V (mV) | at most 30 | 0.006 | | | | |
+| iq_mismatch, 30 samples (uA) | at most 300 | 182.1 to 277.0 | | | | |
+| model_dc_error, settled model at 1 mA (mV) | at most 2 | 0.20 | | | | |
+| model_brownout, 10 us after a 10 us dip to 1.0 V (mV) | at most 30 | 0.005 | | | | |
 | model_nonfinite and model_cases | 0 | 0, 0 | | | | |
 
-Two project rows are missed, both with no load and DISCH low, and both for one cause. When
-the output is held, the Miller capacitor's GATE plate is cut at GATE's operating level, and the
-open lvt switch then leaks it towards GATE, which stands at VIN. Within the 2 us that
-disable_lift_hold reads, the plate returns about 7 pC into the held output at ff_hot and fs_hot,
-and at the next enable the plate, now near VIN, is joined to GATE as GATE falls, which
-reenable_drop reads as a fall of VOUT. The edge itself adds at most 4.6 mV, and the pass array's
-leakage at L = 0.18 um about 1.6 mV/us (doc/review, disable_trace.txt and disable_blocks.txt).
-Both rows are met with 0.1 mA of load at every corner. Four recorded attempts at the cause
-(doc/review, offstate_attempt_1.txt to offstate_attempt_4.txt, and doc/design_review.rst) did
-not meet them, and both stand in signoff/pending with their best figures. A Miller switch that
-holds the plate met both at ff_hot and fs_hot in a scratch run on the schematic, but it must
-still close at ss_cold (doc/failures.rst).
+poweron_time reads 0 where VOUT has settled before VIN reaches 90 % of its final value (the
+10 us ramp at ff_hot). logic_vout_dc's bench prints the supply current that a logic high apart
+from VIN adds: at most 0.1 nA at any corner, against a logic high at VIN.
+
+One project row is missed, reenable_drop, with no load and DISCH low at ff_hot (27.5 mV) and
+fs_hot (25.4 mV) against 20 mV. After a 1 us hold the output falls from 1.197 to 1.169 V at
+the enable before the loop brings it to 1.199 V. It is met with 0.1 mA of load at every corner.
+The held output itself now stays within 2.4 mV at those corners: the pass array at L = 0.18 um
+leaks at most 0.32 uA into it, and the Miller switch's regular-threshold PMOS keeps the cut
+plate's charge, where the lvt one had leaked it to VIN (doc/review, disable_trace.txt and
+offstate_attempt_5.txt). Five recorded attempts at the row (doc/review, offstate_attempt_1.txt
+to offstate_attempt_5.txt, and doc/design_review.rst) did not meet it, and it stands in
+signoff/pending with its best figure.
 
 The model bench's own rows hold at tt against the extracted blocks: the settled output at 1 mA
 agrees within 0.18 mV, the output after the dip within 0.006 mV, and the model's cases (supply
@@ -140,16 +145,15 @@ amplifier's copy of VREF keeps the loop closed through start-up. For 0.55 to 1.0
 rises (TRACK, from the startup bench on the extracted blocks) the ramp follows VFB, so a
 re-enable starts from the present output.
 
-While the core is off, the DISCH pin (VSS or VIN, no clock) sets the output's state. With DISCH
+While the core is off, the DISCH pin (VSS or a logic high, no clock) sets the output's state. With DISCH
 high a 60 ohm switch discharges VOUT and holds it near VSS, and after the enable it stays on
 until the ramp's tracking window ends, so GATE's fall through the Miller capacitor cannot drag
 the output below VSS. With DISCH low the output is held:
 the Miller capacitor's GATE plate is cut, so the pass gate's return to VIN neither lifts VOUT nor
 drags it at the next enable, M1's cascode, release boost and replica are cut, and the divider is
 open, so the core and divider draw at most 0.42 uA from a held output. The pass array, at
-L = 0.18 um for this, leaks at most 0.32 uA into a held output (ff, 1.98 V, 125 C), but the cut
-Miller plate drifts towards VIN, so a held output with no load still rises by up to 38 mV within
-2 us at the hot corners.
+L = 0.18 um for this, leaks at most 0.32 uA into a held output (ff, 1.98 V, 125 C), and the
+Miller switch's PMOS is regular-threshold, so the cut plate keeps its charge.
 
 A controller (rtl/flareg_ctrl.sv, 50 MHz, asynchronous reset) holds a 4-bit trim code (reset
 value 8) that picks one of 16 divider taps through transmission gates, in steps of about 4.7 mV.
@@ -178,7 +182,7 @@ signoff run in CI.
 |---|---|---|---|---|
 | flareg_core | 271.5 x 363.4 | 98,663 | signoff/flareg_core.toml | core_phase_margin |
 | flareg_pass | 121.0 x 25.8 | 3,122 | signoff/flareg_pass.toml | pass_undershoot |
-| flareg_divider | 98.9 x 31.1 | 3,081 | signoff/flareg_divider.toml | divider_phase_margin |
+| flareg_divider | 123.4 x 31.1 | 3,842 | signoff/flareg_divider.toml | divider_phase_margin |
 | flareg (whole IP) | 272.1 x 403.8 | 109,881 | signoff/flareg_ip.toml | ip_overshoot |
 
 Each configuration is of kind analog and runs DRC (KLayout's deck and Magic's full rules), LVS
@@ -196,8 +200,9 @@ The pass array is one row of 12 units of 115 um at L = 0.18 um with two dummy fi
 end, its gate fed by an equal-length tree, and VIN and VOUT on 12 um straps of metal 3 and metal 4 sized for 20 mA
 at 125 C. The divider's two strings lie in fourteen rows of 1.41 um segments, top (A) and bottom (B)
 strings in the order A B B A A B B A A B B A with a dummy at each end, so both centroids fall on
-the middle row; the tap chain, the transmission-gate tree, the switches and the feedforward MIM
-stand beside them.
+the middle row; the tap chain, the transmission-gate tree, the switches, the feedforward MIM and the input
+buffers of EN and TRIM0 to TRIM3 stand beside them. The core's EN and DISCH buffers sit in its
+bias band.
 The planted layout faults (one unit of the core's input pair and one unit of the pass array with
 a drain on the wrong net) fail LVS.
 
@@ -276,6 +281,8 @@ below the table.
 | wakeup_hold | t_ready_us error_at_ready_mv held_error_mv release_dip_mv | 1 | 75 s |
 | ctrl_sim | unknown_outputs failures checks | 1 | 25 s |
 | ctrl_flow | setup_slack_ns hold_slack_ns violations | 1 | 54 s (timed as tclsh flow/run.tcl) |
+| logic | vout_dc_v vout_same_v added_ua | 4 | 24 s (three blocks extracted) |
+| poweron | peak_mv vmin_mv settle_us | 4 | 67 s (three blocks extracted) |
 
 `make layout` draws the three blocks and assembles the IP in 12 s, and `make extract` (which
 draws them again first) writes the merged pass array in 17 s. The whole CI run (.ci/run in a fresh
@@ -285,8 +292,8 @@ of wall time on 8 cores. `make signoff` prints each configuration's wall time; i
 
 | Configuration | What it runs | Wall time |
 |---|---|---|
-| signoff/flareg_core.toml | DRC, LVS, extraction, the loop at five corners and three loads, one fault | 44 s |
-| signoff/flareg_pass.toml | DRC, LVS, extraction, the load step at five corners, one fault | 76 s |
-| signoff/flareg_divider.toml | DRC, LVS, extraction, the loop at five corners and three loads | 6 s |
-| signoff/flareg_ip.toml | DRC, LVS, LEF, extraction of the whole IP, the load step at five corners | 108 s |
-| signoff/flareg.toml | every regulator row with 300 vout, 30 iq and 30 trim mismatch runs, the model bench, the off-state benches in both modes, the controller's flow and seven faults | 709 s |
+| signoff/flareg_core.toml | DRC, LVS, extraction, the loop at five corners and three loads, one fault | 31 s |
+| signoff/flareg_pass.toml | DRC, LVS, extraction, the load step at five corners, one fault | 59 s |
+| signoff/flareg_divider.toml | DRC, LVS, extraction, the loop at five corners and three loads | 5 s |
+| signoff/flareg_ip.toml | DRC, LVS, LEF, extraction of the whole IP, the load step at five corners | 83 s |
+| signoff/flareg.toml | every regulator row with 300 vout, 30 iq and 30 trim mismatch runs, the model bench, the off-state benches in both modes, the logic-rail and power-up benches, the controller's flow and eight faults | 649 s |
