@@ -343,7 +343,7 @@ Findings
      - serious
      - cells/flareg.spice holds its three instances only, the loop, auxloop and baseline
        benches lost their copies, and the model fit no longer looks for them. The route
-       capacitance comes from the whole IP's extraction: 36.0 fF on GATE, 62.9 fF on VOUT and
+       capacitance comes from the whole IP's extraction: 35.9 fF on GATE, 62.8 fF on VOUT and
        10.2 fF on VFB, against the 200, 500 and 30 fF estimated.
      - The whole IP's LVS in signoff/flareg_ip.toml; make routes (doc/review/route_caps.txt).
    * - 35
