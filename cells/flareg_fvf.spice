@@ -96,5 +96,5 @@ XMGU VCB EN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.2
 * While GATE falls to the pass array's threshold the Miller capacitor's current flows through it,
 * and its drop is how far VOUT dips below VSS. The pass array then drives a few mA into it until
 * TRACK ends.
-XDIS VOUT DOFF VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32   $ three times the width a discharge alone needs, 57 ohm at tt, for a dip within 7 mV
+XDIS VOUT DOFF VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32   $ three times the width a discharge alone needs, 57 ohm at tt, for a dip within 10 mV (8.4 mV at ss_hot)
 .ends flareg_fvf
