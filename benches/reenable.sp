@@ -16,8 +16,14 @@ CLOAD VOUT 0 200p
 BLOAD VOUT 0 I = {iload} * min(1, max(v(vout), 0) / 0.3)
 
 .control
-save v(vout) i(vrefs) i(vsup)
+save v(vout) v(xdut.vc) v(xdut.gate) i(vrefs) i(vsup)
 tran 2n 20u
+set wr_singlescale
+set wr_vecnames
+wrdata reenable.dat v(vout) v(xdut.vc) v(xdut.gate)
+
+* FALL BELOW THE RELEASE VALUE
+* The rise above the final value and the settling time are read from reenable.dat after the run.
 meas tran vout_release_v find v(vout) at=11u
 meas tran vout_min_v min v(vout) from=11u to=20u
 meas tran vout_end_v avg v(vout) from=19u to=20u

@@ -36,6 +36,9 @@ BLOAD VOUT 0 I = 1m * min(1, max(v(core_en), 0) / {vdd}) * min(1, max(v(vout), 0
 .control
 save v(vout) v(ready) v(pd) v(vin) v(disch_out)
 tran 2n 23.4u
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_hold.dat v(vout)
 
 * HELD STATE
 meas tran vin_level avg v(vin) from=9.8u to=10u
@@ -46,6 +49,7 @@ meas tran t_release when v(pd)=half fall=1 td=11u
 meas tran vout_release_v find v(vout) when v(pd)=half fall=1 td=11u
 
 * READY AFTER THE RELEASE
+* The rise above the final value is read from wakeup_hold.dat after the run.
 meas tran t_ready when v(ready)=half rise=1 td=11u
 meas tran vout_ready_v find v(vout) when v(ready)=half rise=1 td=11u
 meas tran vout_min_v min v(vout) from=15.01u to=23.4u
