@@ -1,4 +1,4 @@
-.subckt flareg_amp VIN VSS VREF VFB VC_AMP VOUT VBN VBP EN ENB TRACK HOLD
+.subckt flareg_amp VIN VSS VREF VFB VC_AMP VOUT VBN VBP EN ENB TRACK HOLD DOFF
 
 * SOFT START
 * The amplifier's copy of VREF rises with a 1 us time constant, so that the loop stays closed
@@ -43,14 +43,25 @@ XMNO VC_AMP DL VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64
 XMNF PD DR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=9.16 ps=18.32   $ copy of XMLR
 * The PMOS mirror runs from VOUT, not VIN: from VIN its drain-source change with the supply
 * cost 17 dB of supply rejection. Weak inversion keeps it saturated with VOUT - VC at 0.4 V.
-XMPD PD PD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=20.32 ps=30.48
-XMPO VC_AMP PD VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=20.32 ps=30.48   $ copy of XMPD
+XMPD PD PD PS VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=20.32 ps=30.48
+XMPO VC_AMP PD PS VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=20.32 ps=30.48   $ copy of XMPD
+* The mirror's sources are cut from VOUT while disabled. At Vsg = 0 the lvt pair still let a
+* held output lift VC from 0.72 V to VOUT within 6 us at ff, 125 C.
+XSPS PS ENB VOUT VOUT sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74   $ about 90 ohm, 2 mV at the standing 20 uA
 
 * RELEASE KICK
 * A rising VOUT lifts DL through 3.6 pF, so XMNO pulls VC down within a few ns of a load release
 * and M1 and the release boost turn on before the amplifier's own slewing would let them.
 XCK1 VOUT DL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XCK2 VOUT DL sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+
+* START BALANCE
+* DL must charge the kick capacitor before XMNO conducts, and alone it came up about 200 ns
+* after DR at an enable, while XMPO drove VC to VOUT and the low-I1 pull-down took GATE low.
+* One kick unit on DR while TRACK is high halves that lag. Both halves equal left GATE where
+* the reconnected Miller plate put it, about 45 mV high, and a held output fell 100 mV.
+XCB VSS KS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
+XSB KS TRACK DR VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT DAMPING
 * 50 kohm and 1 pF on VC. Without them the boost loop rang at 12 MHz while the soft start
@@ -72,11 +83,11 @@ XMX VC_AMP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6
 * DISABLE
 XSL DL ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSR DR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VC is held at VFB while disabled, near its regulated value whenever the output is charged.
-* Left to the replica it sat at VOUT, so M1 was off at the enable and the pull-downs drove
-* GATE low: with the pass array's leakage charging the idle output to 1.3 V at ff, 125 C,
-* VOUT then rose 257 mV above its final value.
-XSC VC_AMP ENB VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The feedback mirror's gate goes to VOUT while disabled, so that XMPO cannot leak from VOUT.
-XPU PD EN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* In the hold state nothing drives VC, which keeps its regulated value for the next enable.
+* With DISCH high VC is held at VFB, which follows the output to VSS, from the disable until
+* TRACK ends. VC held at VFB in the hold state too was 0.15 V above its regulated value at
+* ss, -40 C and 0.3 V below it at fs, 125 C, which set off the pull-down or raised GATE.
+XSC VC_AMP DOFF VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The mirror's gate goes to its cut sources while disabled, so that XMPO cannot conduct.
+XPU PD EN PS VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends flareg_amp

@@ -44,14 +44,14 @@ proc top_strap_over {net x ytop y} {
 # M1 REPLICA AND VOUT MIRROR
 # XMR follows its hold switch at the start of the bottom row, so it lies above M1 in the
 # FVF stage and in the same orientation, and RSRC joins the two without a track. XMPD and
-# XMPO in four units each, ABBA twice, then the mirror's pull-up.
+# XMPO in four units each, ABBA twice, then the mirror's pull-up and its source switch.
 set mirror {{XMRS pfet_01v8_lvt 4 0.35 1 RSRC HOLD VOUT} {XMR pfet_01v8_lvt 1 1.5 1 VC_AMP VC_AMP RSRC}}
 foreach {name index} {XMPD 1 XMPO 1 XMPO 2 XMPD 2 XMPD 3 XMPO 3 XMPO 4 XMPD 4} {
     set drain [expr {$name eq "XMPD" ? "PD" : "VC_AMP"}]
-    lappend mirror [list ${name}_$index pfet_01v8_lvt 8 1 1 $drain PD VOUT]
+    lappend mirror [list ${name}_$index pfet_01v8_lvt 8 1 1 $drain PD PS]
 }
-lappend mirror {XPU pfet_01v8_lvt 1 0.35 1 PD EN VOUT}
-set y [row amp_out p VOUT $x0 $y $mirror {} {RSRC}]
+lappend mirror {XPU pfet_01v8_lvt 1 0.35 1 PD EN PS}
+set y [row amp_out p VOUT $x0 $y [concat $mirror [units XSPS 5 pfet_01v8 8 0.15 PS ENB VOUT]] {} {RSRC}]
 
 # NMOS
 # Diodes and their copies in two units each, every pair centred on the middle of the group.
@@ -69,10 +69,11 @@ set y [row amp_n n VSS $x0 [expr {$y + 0.6}] [concat \
     {{XSL nfet_01v8 1 0.15 1 DL ENB VSS}} \
     $loads \
     {{XSR nfet_01v8 1 0.15 1 DR ENB VSS}
+     {XSB nfet_01v8 2 0.15 1 KS TRACK DR}
      {XMX nfet_01v8 3 8 1 VC_AMP VBN VSS}
      {XSV nfet_01v8 1 0.15 1 VREF EN RS0}
      {XSS nfet_01v8 1 0.15 1 VREFI TRACK VFB}
-     {XSC nfet_01v8 1 0.15 1 VC_AMP ENB VFB}}]]
+     {XSC nfet_01v8 1 0.15 1 VC_AMP DOFF VFB}}]]
 
 # INPUT PAIR
 # Six units each, ABBA three times, with a dummy at each end. The well is on TAIL.
@@ -122,7 +123,7 @@ guard_ring [expr {$x0 - 1.6}] 0.7 [expr {$block_right + 1.0}] $y
 # The soft start units take the second and third columns of the grid, and the kick units
 # the first and second columns above them. The soft start risers cross the first column
 # below the kick units, so every VREFI and VSS track must stay below the soft start units.
-set soft [mim_columns amp_cs [expr {$mim_x0 + $mim_pitch_x}] [expr {5.4 + $mim_pitch_y}] VREFI {
+set soft [mim_columns amp_cs [expr {$mim_x0 + $mim_pitch_x}] [expr {7.0 + $mim_pitch_y}] VREFI {
     {VSS 2} {VSS 1}
 }]
 foreach net {VREFI VSS} {
@@ -158,4 +159,36 @@ set riser_ends(RV3,[expr {$damping_x - 1.0}]) $damping_y
 lappend links(VSS) $bar_x
 set riser_ends(VSS,$bar_x) $damping_y
 
-block_end {VIN VSS VOUT VBN VBP EN ENB VREF VFB VC_AMP TRACK HOLD} 0 [expr {$y + 0.6}]
+# START BALANCE CAPACITOR
+# One unit in the first column, below the kick units, between the DL riser on its left and
+# the soft start's VSS riser on its right, and between the VSS track below it and the pair's
+# VREFI track above it, which both cross the column on m3. Its bottom plate, KS, drops on its
+# bar to the KS track, and its top plate runs over to the VSS riser.
+set vss_below $tracks(amp_n_s,VSS)
+set vrefi_above $tracks(amp_pair_n,VREFI)
+# The kick units' DL riser moves 1.4 um left, so that the DL tracks end far enough from the
+# unit's bottom plate (capm.11).
+set dl_riser [expr {$mim_x0 - 15.93 - 2.7}]
+set vss_riser [expr {$dl_riser + $mim_pitch_x}]
+set balance_x [snapped [expr {$dl_riser + $mim_pitch_x / 2.0}]]
+set dl_moved [expr {$dl_riser - 1.4}]
+set links(DL) [lsearch -all -inline -exact -not $links(DL) $dl_riser]
+lappend links(DL) $dl_moved
+set riser_ends(DL,$dl_moved) $riser_ends(DL,$dl_riser)
+unset riser_ends(DL,$dl_riser)
+rect m4 [expr {$dl_moved - 0.5}] [expr {$riser_ends(DL,$dl_moved) - 0.5}] [expr {$dl_riser + 0.5}] [expr {$riser_ends(DL,$dl_moved) + 0.5}]
+set balance_y [snapped [expr {($vss_below + $vrefi_above) / 2.0}]]
+set balance_half 15.2   ;# the generated unit's half height
+if {$balance_y - $balance_half < $vss_below + 0.5 || $balance_y + $balance_half > $vrefi_above - 0.5} {
+    fail "the balance capacitor does not fit between the VSS and VREFI tracks"
+}
+place sky130_fd_pr__cap_mim_m3_1 XCB $balance_x $balance_y w 30 l 30
+single_unit_stubs $balance_x $balance_y
+set balance_bar [expr {$balance_x + 15.67}]
+lappend links(KS) $balance_bar
+set riser_ends(KS,$balance_bar) [expr {$balance_y - $mim_pitch_y / 2.0}]
+set strap_y [expr {$balance_y + $mim_pitch_y / 2.0 + 0.1}]
+rect m4 [expr {$balance_x - 0.99}] [expr {$strap_y - 0.4}] [expr {$vss_riser + 0.2}] [expr {$strap_y + 0.4}]
+rect m4 [expr {$vss_riser - 0.2}] $vss_below [expr {$vss_riser + 0.2}] [expr {$strap_y + 0.4}]
+
+block_end {VIN VSS VOUT VBN VBP EN ENB VREF VFB VC_AMP TRACK HOLD DOFF} 0 [expr {$y + 0.6}]
