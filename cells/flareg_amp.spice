@@ -83,11 +83,12 @@ XMX VC_AMP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6
 * DISABLE
 XSL DL ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSR DR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* In the hold state nothing drives VC, which keeps its regulated value for the next enable.
-* With DISCH high VC is held at VFB, which follows the output to VSS, from the disable until
-* TRACK ends. VC held at VFB in the hold state too was 0.15 V above its regulated value at
-* ss, -40 C and 0.3 V below it at fs, 125 C, which set off the pull-down or raised GATE.
-XSC VC_AMP DOFF VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* With DISCH high VC is held at VFB while disabled, which follows the output to VSS. In the hold
+* state nothing drives VC, which keeps its regulated value for the next enable: held at VFB it
+* was 0.15 V above that at ss, -40 C and 0.3 V below it at fs, 125 C, which set off the
+* pull-down or raised GATE.
+XSC VC_AMP ENB SCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSCD SCM DOFF VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The mirror's gate goes to its cut sources while disabled, so that XMPO cannot conduct.
 XPU PD EN PS VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends flareg_amp

@@ -73,7 +73,8 @@ set y [row amp_n n VSS $x0 [expr {$y + 0.6}] [concat \
      {XMX nfet_01v8 3 8 1 VC_AMP VBN VSS}
      {XSV nfet_01v8 1 0.15 1 VREF EN RS0}
      {XSS nfet_01v8 1 0.15 1 VREFI TRACK VFB}
-     {XSC nfet_01v8 1 0.15 1 VC_AMP DOFF VFB}}]]
+     {XSCD nfet_01v8 1 0.15 1 SCM DOFF VFB}
+     {XSC nfet_01v8 1 0.15 1 VC_AMP ENB SCM}}] {} {SCM}]
 
 # INPUT PAIR
 # Six units each, ABBA three times, with a dummy at each end. The well is on TAIL.
@@ -123,7 +124,10 @@ guard_ring [expr {$x0 - 1.6}] 0.7 [expr {$block_right + 1.0}] $y
 # The soft start units take the second and third columns of the grid, and the kick units
 # the first and second columns above them. The soft start risers cross the first column
 # below the kick units, so every VREFI and VSS track must stay below the soft start units.
-set soft [mim_columns amp_cs [expr {$mim_x0 + $mim_pitch_x}] [expr {7.0 + $mim_pitch_y}] VREFI {
+# The soft start units stand 1.4 um right of the grid, which leaves room in the first column
+# for the start balance unit with capm.11's spacing to the DL tracks.
+set soft_x [expr {$mim_x0 + $mim_pitch_x + 1.4}]
+set soft [mim_columns amp_cs $soft_x [expr {7.0 + $mim_pitch_y}] VREFI {
     {VSS 2} {VSS 1}
 }]
 foreach net {VREFI VSS} {
@@ -139,7 +143,7 @@ set kick_y [expr {[lindex $soft 1] + 5.0 + $mim_pitch_y / 2.0}]
 set kick [mim_columns amp_ck $mim_x0 $kick_y VOUT {
     {DL 1} {DL 1}
 }]
-single_unit_stubs [expr {$mim_x0 + 2 * $mim_pitch_x}] [expr {[lindex $soft 0] + $mim_pitch_y / 2.0}]
+single_unit_stubs [expr {$soft_x + $mim_pitch_x}] [expr {[lindex $soft 0] + $mim_pitch_y / 2.0}]
 single_unit_stubs $mim_x0 $kick_y
 single_unit_stubs [expr {$mim_x0 + $mim_pitch_x}] $kick_y
 set y [expr {max($y, [lindex $kick 1] + 2.1) + 0.6}]
@@ -160,23 +164,19 @@ lappend links(VSS) $bar_x
 set riser_ends(VSS,$bar_x) $damping_y
 
 # START BALANCE CAPACITOR
-# One unit in the first column, below the kick units, between the DL riser on its left and
-# the soft start's VSS riser on its right, and between the VSS track below it and the pair's
-# VREFI track above it, which both cross the column on m3. Its bottom plate, KS, drops on its
-# bar to the KS track, and its top plate runs over to the VSS riser.
+# One unit in the first column, below the kick units, between the kick's DL riser on its left
+# and the soft start's VSS riser on its right, and between the VSS track below it and the
+# pair's VREFI track above it, which both cross the column on m3. Its left edge keeps 1.34 um
+# from the ends of the DL tracks. Its bottom plate, KS, drops on its bar to the KS track, and
+# its top plate runs over to the VSS riser.
 set vss_below $tracks(amp_n_s,VSS)
 set vrefi_above $tracks(amp_pair_n,VREFI)
-# The kick units' DL riser moves 1.4 um left, so that the DL tracks end far enough from the
-# unit's bottom plate (capm.11).
 set dl_riser [expr {$mim_x0 - 15.93 - 2.7}]
-set vss_riser [expr {$dl_riser + $mim_pitch_x}]
-set balance_x [snapped [expr {$dl_riser + $mim_pitch_x / 2.0}]]
-set dl_moved [expr {$dl_riser - 1.4}]
-set links(DL) [lsearch -all -inline -exact -not $links(DL) $dl_riser]
-lappend links(DL) $dl_moved
-set riser_ends(DL,$dl_moved) $riser_ends(DL,$dl_riser)
-unset riser_ends(DL,$dl_riser)
-rect m4 [expr {$dl_moved - 0.5}] [expr {$riser_ends(DL,$dl_moved) - 0.5}] [expr {$dl_riser + 0.5}] [expr {$riser_ends(DL,$dl_moved) + 0.5}]
+set vss_riser [expr {$soft_x - 15.93 - 2.7}]
+set balance_x [snapped [expr {$dl_riser + 0.5 + 1.34 + 15.93}]]
+if {$balance_x + 15.93 > $vss_riser - 0.5} {
+    fail "the balance capacitor does not fit between the DL and VSS risers"
+}
 set balance_y [snapped [expr {($vss_below + $vrefi_above) / 2.0}]]
 set balance_half 15.2   ;# the generated unit's half height
 if {$balance_y - $balance_half < $vss_below + 0.5 || $balance_y + $balance_half > $vrefi_above - 0.5} {
