@@ -9,7 +9,7 @@ VOUT VOUT 0 1.2
 VFB VFB 0 0.6
 
 XBIAS VIN 0 EN DISCH ENB TRACK HOLD HOLDB DOFF VBN VBP flareg_bias
-XAMP VIN 0 VREF VFB VC VOUT VBN VBP EN ENB TRACK HOLD DOFF flareg_amp
+XAMP VIN 0 VREF VFB VC VOUT VBN VBP EN ENB TRACK HOLD flareg_amp
 * M1's gate as the next stage
 XLOAD 0 VC VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 nf=2 ad=1.74 as=3.48 pd=7.16 ps=14.32
 

@@ -16,7 +16,7 @@ XBUFDISCH DISCH DISCH_BUF DISCH_BUFB VIN 0 flareg_inbuf
 XBIAS VIN 0 EN_BUF DISCH_BUF ENB TRACK HOLD HOLDB DOFF VBN VBP flareg_bias
 XFVF VIN 0 VFVF VC GATE VBN VBP EN_BUF ENB HOLD HOLDB DOFF flareg_fvf
 VFVFM VOUT VFVF 0
-XAMP VIN 0 VREF VFB VC VAMP VBN VBP EN_BUF ENB TRACK HOLD DOFF flareg_amp
+XAMP VIN 0 VREF VFB VC VAMP VBN VBP EN_BUF ENB TRACK HOLD flareg_amp
 VAMPM VOUT VAMP 0
 XSLEW VIN 0 VSLEW GATE VBN VBP EN_BUF ENB flareg_slew
 VSLEWM VOUT VSLEW 0

@@ -1,4 +1,4 @@
-.subckt flareg_amp VIN VSS VREF VFB VC_AMP VOUT VBN VBP EN ENB TRACK HOLD DOFF
+.subckt flareg_amp VIN VSS VREF VFB VC_AMP VOUT VBN VBP EN ENB TRACK HOLD
 
 * SOFT START
 * The amplifier's copy of VREF rises with a 1 us time constant, so that the loop stays closed
@@ -45,9 +45,9 @@ XMNF PD DR VSS VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=2 nf=2 ad=2.32 as=4.64 pd=
 * cost 17 dB of supply rejection. Weak inversion keeps it saturated with VOUT - VC at 0.4 V.
 XMPD PD PD PS VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=20.32 ps=30.48
 XMPO VC_AMP PD PS VOUT sky130_fd_pr__pfet_01v8_lvt W=32 L=1 nf=4 ad=4.64 as=6.96 pd=20.32 ps=30.48   $ copy of XMPD
-* The mirror's sources are cut from VOUT while disabled. At Vsg = 0 the lvt pair still let a
+* The mirror's sources are cut from VOUT in the hold state. At Vsg = 0 the lvt pair still let a
 * held output lift VC from 0.72 V to VOUT within 6 us at ff, 125 C.
-XSPS PS ENB VOUT VOUT sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74   $ about 90 ohm, 2 mV at the standing 20 uA
+XSPS PS HOLD VOUT VOUT sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74   $ about 90 ohm, 2 mV at the standing 20 uA
 
 * RELEASE KICK
 * A rising VOUT lifts DL through 3.6 pF, so XMNO pulls VC down within a few ns of a load release
@@ -83,12 +83,6 @@ XMX VC_AMP VBN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=8 nf=1 ad=0.87 as=0.87 pd=6
 * DISABLE
 XSL DL ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSR DR ENB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* With DISCH high VC is held at VFB while disabled, which follows the output to VSS. In the hold
-* state nothing drives VC, which keeps its regulated value for the next enable: held at VFB it
-* was 0.15 V above that at ss, -40 C and 0.3 V below it at fs, 125 C, which set off the
-* pull-down or raised GATE.
-XSC VC_AMP ENB SCM VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSCD SCM DOFF VFB VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The mirror's gate goes to its cut sources while disabled, so that XMPO cannot conduct.
+* The mirror's gate goes to its sources while disabled, so that XMPO cannot conduct.
 XPU PD EN PS VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends flareg_amp

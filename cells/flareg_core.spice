@@ -15,7 +15,7 @@ XBUFDISCH DISCH DISCH_BUF DISCH_BUFB VIN VSS flareg_inbuf
 
 XBIAS VIN VSS EN_BUF DISCH_BUF ENB TRACK HOLD HOLDB DOFF VBN VBP flareg_bias
 XFVF VIN VSS VOUT VC_M1 GATE VBN VBP EN_BUF ENB HOLD HOLDB DOFF flareg_fvf
-XAMP VIN VSS VREF VFB VC_AMP VOUT VBN VBP EN_BUF ENB TRACK HOLD DOFF flareg_amp
+XAMP VIN VSS VREF VFB VC_AMP VOUT VBN VBP EN_BUF ENB TRACK HOLD flareg_amp
 XSLEW VIN VSS VOUT GATE VBN VBP EN_BUF ENB flareg_slew
 
 .ends flareg_core

@@ -91,6 +91,13 @@ XMGN VC_M1 EN VCB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15 nf=1 ad=0.58 as=0.5
 XMGP VC_M1 ENB VCB VOUT sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGU VCB EN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* VC IN THE OFF STATE
+* With DISCH high VC goes to VSS with the output, from the disable until TRACK ends. In the hold
+* state nothing drives VC, which keeps its regulated value for the next enable: held at VFB as
+* before, it was 0.15 V above that at ss, -40 C and 0.3 V below it at fs, 125 C, which set off
+* the low-I1 pull-down or raised GATE.
+XSC VC_M1 DOFF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * OUTPUT DISCHARGE
 * DOFF holds the switch on through the TRACK window after an enable from the discharged state.
 * While GATE falls to the pass array's threshold the Miller capacitor's current flows through it,

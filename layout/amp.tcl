@@ -1,6 +1,7 @@
 block_begin flareg_amp
 set x0 $devices_x0
-set y 1.6
+# The first row's tracks start at the block's edge, 1.3 um above the fvf block's top tracks.
+set y 0.0
 
 # The row proc ties a well to its body net's port column. A well on an inner net borrows
 # a link of the block's own as its column for that one row.
@@ -51,7 +52,7 @@ foreach {name index} {XMPD 1 XMPO 1 XMPO 2 XMPD 2 XMPD 3 XMPO 3 XMPO 4 XMPD 4} {
     lappend mirror [list ${name}_$index pfet_01v8_lvt 8 1 1 $drain PD PS]
 }
 lappend mirror {XPU pfet_01v8_lvt 1 0.35 1 PD EN PS}
-set y [row amp_out p VOUT $x0 $y [concat $mirror [units XSPS 5 pfet_01v8 8 0.15 PS ENB VOUT]] {} {RSRC}]
+set y [row amp_out p VOUT $x0 $y [concat $mirror [units XSPS 5 pfet_01v8 8 0.15 PS HOLD VOUT]] {} {RSRC}]
 
 # NMOS
 # Diodes and their copies in two units each, every pair centred on the middle of the group.
@@ -72,9 +73,7 @@ set y [row amp_n n VSS $x0 [expr {$y + 0.6}] [concat \
      {XSB nfet_01v8 2 0.15 1 KS TRACK DR}
      {XMX nfet_01v8 3 8 1 VC_AMP VBN VSS}
      {XSV nfet_01v8 1 0.15 1 VREF EN RS0}
-     {XSS nfet_01v8 1 0.15 1 VREFI TRACK VFB}
-     {XSCD nfet_01v8 1 0.15 1 SCM DOFF VFB}
-     {XSC nfet_01v8 1 0.15 1 VC_AMP ENB SCM}}] {} {SCM}]
+     {XSS nfet_01v8 1 0.15 1 VREFI TRACK VFB}}]]
 
 # INPUT PAIR
 # Six units each, ABBA three times, with a dummy at each end. The well is on TAIL.
@@ -191,4 +190,4 @@ set strap_y [expr {$balance_y + $mim_pitch_y / 2.0 + 0.1}]
 rect m4 [expr {$balance_x - 0.99}] [expr {$strap_y - 0.4}] [expr {$vss_riser + 0.2}] [expr {$strap_y + 0.4}]
 rect m4 [expr {$vss_riser - 0.2}] $vss_below [expr {$vss_riser + 0.2}] [expr {$strap_y + 0.4}]
 
-block_end {VIN VSS VOUT VBN VBP EN ENB VREF VFB VC_AMP TRACK HOLD DOFF} 0 [expr {$y + 0.6}]
+block_end {VIN VSS VOUT VBN VBP EN ENB VREF VFB VC_AMP TRACK HOLD} 0 [expr {$y + 0.6}]

@@ -573,15 +573,17 @@ foreach net {EN DISCH} {
 # The columns run the full height of the core and into the first micrometre of the
 # amplifier's slot, where its own columns start. VC_M1 starts at the fvf block and VC_AMP
 # is only a stub below the amplifier, because every femtofarad on VC slows the release.
-# The off-state nets start at the fvf block, and HOLDB ends with it. The DISCH column
-# starts above the buffers, where it carries the buffered level.
+# The off-state nets start at the fvf block, and HOLDB and DOFF end with it. The DISCH
+# column starts above the buffers, where it carries the buffered level.
 set ports {VIN VSS VOUT VFB VREF GATE VC_AMP VC_M1}
 set column_bottom(VC_AMP) [expr {$amp_y - 2.0}]
 foreach net {VC_M1 TRACK HOLD HOLDB DOFF} {
     set column_bottom($net) $slew_height
 }
 set column_bottom(DISCH) [expr {$buffer_track(DISCH_BUF) - 0.2}]
-set column_top(HOLDB) [expr {$amp_y - 0.5}]
+foreach net {HOLDB DOFF} {
+    set column_top($net) [expr {$amp_y - 0.5}]
+}
 foreach net [array names columns] {
     if {$net eq "internal"} continue
     set bottom 0

@@ -21,6 +21,7 @@ set y [row fvf_n n VSS $x0 $y [concat $mirror {
     {XSN nfet_01v8 2 0.15 1 D2 ENB VSS}
 } [units XMWN 4 nfet_01v8_lvt 5 0.15 CMP HOLDB GATE] {
     {XMGN nfet_01v8_lvt 2 0.15 1 VC_M1 EN VCB}
+    {XSC nfet_01v8 1 0.15 1 VC_M1 DOFF VSS}
 } [units XDIS 6 nfet_01v8 2 0.15 VOUT DOFF VSS]] {VSS VOUT}]
 
 # PMOS ON VIN
