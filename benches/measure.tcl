@@ -502,7 +502,17 @@ proc measure::margins {frequency loop} {
         set p1 [lindex $phase_deg $k+1]
         set l0 [lindex $log_frequency $k]
         set l1 [lindex $log_frequency $k+1]
-        lappend crossings [list [expr {180 + $p0 + $x * ($p1 - $p0)}] [expr {$l0 + $x * ($l1 - $l0)}] $k]
+        set phase [expr {$p0 + $x * ($p1 - $p0)}]
+        set log_f [expr {$l0 + $x * ($l1 - $l0)}]
+        # A falling gain goes with a falling phase in a minimum-phase loop (Bode's
+        # gain-phase relation), so a phase above 0 where the gain falls through 1 has
+        # turned the other way round the circle: right-half-plane poles in the cut
+        # circuit, where the phase distance to -180 degrees is no margin.
+        if {$g0 >= 0 && $phase > 0} {
+            fail [format "the phase where |T| falls through 1 at %.4g Hz is %+.1f degrees: it rose from %.1f degrees at %.4g Hz, so the cut circuit has right-half-plane poles and no phase margin can be read" \
+                [expr {10 ** $log_f}] $phase [lindex $phase_deg 0] [lindex $frequency 0]]
+        }
+        lappend crossings [list [expr {180 + $phase}] $log_f $k]
     }
     if {![llength $crossings]} {
         fail [format "|T| never crosses 1 from %.4g Hz to %.4g Hz (%.1f dB to %.1f dB)" \

@@ -93,9 +93,9 @@ XMGU VCB EN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.2
 
 * VC IN THE OFF STATE
 * With DISCH high VC goes to VSS with the output, from the disable until TRACK ends. In the hold
-* state nothing drives VC, which keeps its regulated value for the next enable: held at VFB as
-* before, it was 0.15 V above that at ss, -40 C and 0.3 V below it at fs, 125 C, which set off
-* the low-I1 pull-down or raised GATE.
+* state nothing drives VC, which keeps its regulated value for the next enable. Held at VFB it
+* would be 0.15 V above that at ss, -40 C and 0.3 V below it at fs, 125 C, which sets off the
+* low-I1 pull-down or raises GATE at the enable.
 XSC VC_M1 DOFF VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT DISCHARGE

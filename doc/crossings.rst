@@ -10,7 +10,8 @@ run on the block schematics. ``make crossings`` makes the runs, and doc/review/c
 crossings_loop.txt and crossings_divider.txt keep their output. The corners are in
 review/crossings.toml, which CI does not run. Every figure below is from that run, made on the
 present circuit (pass array at L = 0.18 um, the Miller switch's regular-threshold PMOS, the
-input buffers and the held discharge switch).
+input buffers, the held discharge switch, and the off-state changes that keep VC through a hold:
+the mirror's source switch, the start balance unit and VC's switch to VSS).
 
 .. list-table::
    :header-rows: 1
@@ -68,8 +69,8 @@ Regulator
 ---------
 Every binding row holds at every crossing, and so do the start-up rows. The tightest are the
 margin at 1 mA at ff, 1.98 V, 125 C with high passives (56.8 degrees, against 45), the supply
-rejection at sf_cold (43.3 dB, against 40) and the overshoot at the same ff crossing
-(162.0 mV, against 200). The lowest VOUT after an enable from a discharged output is -6.9 mV
+rejection at sf_cold (43.5 dB, against 40) and the overshoot at the same ff crossing
+(161.7 mV, against 200). The lowest VOUT after an enable from a discharged output is -6.9 mV
 (sf_hot, against the project row's -10 mV).
 
 .. list-table::
@@ -91,85 +92,85 @@ rejection at sf_cold (43.3 dB, against 40) and the overshoot at the same ff cros
      - 83
      - 126
      - 64.1
-     - 43.3
-     - 1.1986
+     - 43.5
+     - 1.1983
      - 5.36
      - -4.2
    * - fs_cold
      - 95.4
-     - 143.1
+     - 142.8
      - 68
      - 130
      - 65.5
-     - 49.6
-     - 1.1939
-     - 5.22
-     - -5.3
+     - 49.7
+     - 1.1937
+     - 5.18
+     - -5.6
    * - tt_cold
      - 96.7
-     - 140.6
+     - 140.4
      - 75
      - 116
-     - 63.9
-     - 46.7
-     - 1.1958
-     - 5.28
+     - 63.8
+     - 46.8
+     - 1.1956
+     - 5.25
      - -4.9
    * - sf_hot
      - 123.2
-     - 122.8
-     - 86
+     - 122.5
+     - 85
      - 70
-     - 62.2
-     - 53.5
-     - 1.1935
-     - 4.10
+     - 62.1
+     - 53.8
+     - 1.1932
+     - 4.11
      - -6.9
    * - fs_hot_nominal
      - 112.5
-     - 126.3
-     - 130
+     - 125.9
+     - 133
      - 128
      - 62.9
-     - 49.1
-     - 1.1981
-     - 5.28
-     - -5.8
+     - 49.2
+     - 1.1977
+     - 5.30
+     - -6.3
    * - ff_hot_1v62_passives_high
-     - 114.0
-     - 148.0
-     - 124
+     - 113.9
+     - 147.7
+     - 128
      - 156
      - 64.6
      - 49.3
-     - 1.1945
-     - 6.77
-     - -4.4
+     - 1.1943
+     - 6.81
+     - -4.9
    * - ff_hot_1v98_passives_high
      - 108.8
-     - 162.0
-     - 94
+     - 161.7
+     - 95
      - 115
      - 56.8
      - 52.0
-     - 1.1950
-     - 6.58
-     - -4.9
+     - 1.1947
+     - 6.66
+     - -5.5
    * - ss_cold_1v98_passives_low
      - 92.4
      - 117.9
      - 52
      - 85
      - 60.0
-     - 50.1
-     - 1.2004
-     - 3.76
+     - 50.3
+     - 1.2001
+     - 3.74
      - -6.8
 
 Blocks
 ------
 Every block works at every crossing. The amplifier's balanced output moves from 0.32 to 0.80 V
-and its gain stays between 10.1 and 14.2. The slew boost's peak sink is lowest hot (621 uA at
+and its gain stays between 10.0 and 14.2. The slew boost's peak sink is lowest hot (621 uA at
 sf_hot), and the pass array's leakage with its gate at VIN is largest at ff, 1.98 V, 125 C
 (0.32 uA). The logic input buffer reads low below 0.50 V and high above 0.98 V at every
 crossing. The FVF block bench holds VC at its value at tt, so its VOUT shows the spread of Vsg1
@@ -189,8 +190,8 @@ and is not a regulation error.
      - Pass leakage (uA)
      - Input VIL, VIH (V)
    * - sf_cold
-     - 10.1
-     - 0.324
+     - 10.0
+     - 0.323
      - 1388
      - 9.3
      - 7.54
@@ -199,8 +200,8 @@ and is not a regulation error.
      - 0.000
      - 0.50, 0.74
    * - fs_cold
-     - 12.7
-     - 0.581
+     - 12.6
+     - 0.580
      - 1360
      - 9.3
      - 8.14
@@ -209,8 +210,8 @@ and is not a regulation error.
      - 0.000
      - 0.60, 0.84
    * - tt_cold
-     - 11.4
-     - 0.453
+     - 11.3
+     - 0.451
      - 1374
      - 9.3
      - 7.85
@@ -220,7 +221,7 @@ and is not a regulation error.
      - 0.55, 0.78
    * - sf_hot
      - 14.2
-     - 0.510
+     - 0.509
      - 621
      - 10.3
      - 13.71
@@ -229,8 +230,8 @@ and is not a regulation error.
      - 0.015
      - 0.55, 0.88
    * - fs_hot_nominal
-     - 13.9
-     - 0.804
+     - 13.8
+     - 0.802
      - 729
      - 10.5
      - 12.14
@@ -239,8 +240,8 @@ and is not a regulation error.
      - 0.251
      - 0.65, 0.98
    * - ff_hot_1v62_passives_high
-     - 13.4
-     - 0.769
+     - 13.3
+     - 0.768
      - 855
      - 10.7
      - 10.04
@@ -250,7 +251,7 @@ and is not a regulation error.
      - 0.59, 0.93
    * - ff_hot_1v98_passives_high
      - 13.7
-     - 0.758
+     - 0.757
      - 924
      - 11.4
      - 10.93
@@ -259,8 +260,8 @@ and is not a regulation error.
      - 0.322
      - 0.59, 0.93
    * - ss_cold_1v98_passives_low
-     - 12.5
-     - 0.343
+     - 12.3
+     - 0.341
      - 1142
      - 9.9
      - 10.67

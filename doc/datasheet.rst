@@ -16,8 +16,8 @@ and routed with the kit's OpenROAD flow on sky130hd.
 Figures in this sheet come from ``signoff run`` on signoff/flareg.toml and on the four analog
 configurations signoff/flareg_core.toml, flareg_pass.toml, flareg_divider.toml and
 flareg_ip.toml (the runs CI makes) unless another run is named. The make review records named
-here (for example iq_corners.txt and offstate_corners.txt) were made on the extracted core with
-the pass array and divider as schematics, before those two were drawn. In signoff/flareg.toml every
+here (for example iq_corners.txt and offstate_corners.txt) ran on the present circuit with the
+three blocks extracted, except where a record says it ran on the schematics. In signoff/flareg.toml every
 regulator bench simulates the three blocks extracted (capacitance only), joined as in
 cells/flareg.spice; this sheet calls these figures "blocks extracted". The routes between the
 blocks (section Layout) add 36 fF to GATE and 63 fF to VOUT, and only the whole IP's run sees
@@ -189,21 +189,17 @@ and samples give their range.
 
 .. include:: datasheet_table.rst
 
-Every binding row is met at every corner. One project row is not, reenable_drop, with DISCH
-low and no load: 27.5 mV at ff_hot and 25.4 mV at fs_hot against 20 mV (see Off state). It is
-met with 0.1 mA of load at every corner. Five recorded attempts at it (doc/review,
-offstate_attempt_1.txt to offstate_attempt_5.txt, and the design review) did not meet it, and it
-stands in signoff/pending with its best figure. The stretch rows for
+Every binding row and every project row is met at every corner. The stretch rows for
 120 mV of deviation and for 20 dB of supply rejection at 1 MHz are missed.
 
 Quiescent current
 -----------------
 
 The specification gives quiescent current at tt, 1.8 V, 27 C with no load: 224.8 uA against
-300 uA. Over 30 mismatch samples at tt it runs from 185.3 to 256.4 uA (row iq_mismatch). At the
-other corners (make review, iq_corners.txt, extracted core) it is 147.7 uA at ss_cold,
-396.4 uA at ff_hot, 247.5 uA at fs_hot and 328.9 uA at ss_hot. The bias is a beta multiplier on
-res_high_po, so its current follows the resistor and the temperature.
+300 uA. Over 30 mismatch samples at tt it runs from 188.6 to 254.7 uA (row iq_mismatch). At the
+other corners, one operating point each (make review, iq_corners.txt, blocks extracted), it is
+146.2 uA at ss_cold, 354.7 uA at ff_hot, 234.4 uA at fs_hot and 323.5 uA at ss_hot. The bias is
+a beta multiplier on res_high_po, so its current follows the resistor and the temperature.
 
 Output noise
 ------------
@@ -233,14 +229,14 @@ Code 8 (the reset value) is the untrimmed ratio, and a higher code gives a highe
      - -36.1 to -37.0 mV at code 0, +33.5 to +34.4 mV at code 15
      - make review, pass_leak.txt (divider bench)
    * - Untrimmed error at 1 mA, 30 samples at tt
-     - -20.1 to +18.6 mV
+     - -19.7 to +11.2 mV
      - signoff run, trim bench
    * - Residual after the search, 30 samples at tt
-     - 0.022 to 2.287 mV (limit 5 mV), codes 4 to 12
+     - 0.010 to 2.240 mV (limit 5 mV), codes 6 to 12
      - signoff run, trim_residual
 
-Without mismatch the untrimmed output at 1 mA is 1.1953 to 1.1993 V over the five corners and
-both supplies (make review, dc_corners.txt), and mismatch spreads it with a sigma of about 9 mV
+Without mismatch the untrimmed output at 1 mA is 1.1945 to 1.1983 V over the five corners and
+both supplies (make review, dc_corners.txt, blocks extracted), and mismatch spreads it with a sigma of about 8 mV
 at tt, so the trim range covers the systematic error and three sigma at every corner.
 
 Power-down and wake-up
@@ -279,17 +275,19 @@ The pass array still leaks in power-down, into whatever the load allows:
      - 20 nA
 
 After a power-down release with 1 mA (1.2 kohm) and 200 pF, VOUT comes within 30 mV of 1.2 V
-3.1 to 5.6 us after the release, and READY rises 7.995 us after it at every corner, with VOUT
-0.9 to 5.4 mV from 1.2 V (rows wakeup_time and wakeup_error; the controller runs in Icarus
-through d_cosim and drives the core through kit buffers).
+3.4 to 5.7 us after the release, and READY rises 7.995 us after it at every corner, with VOUT
+3.5 to 7.9 mV from 1.2 V (rows wakeup_time and wakeup_error, signoff run with the blocks
+extracted; the controller runs in Icarus through d_cosim and drives the core through kit
+buffers).
 
 Wake-up also runs from a held output: DISCH is written 0, PD is high for 5 us, and the 1 mA
 load is switched on with the core. READY rises 7.995 us after the release at every corner, with
-VOUT 0.7 to 4.7 mV from 1.2 V (rows wakeup_hold_time and wakeup_hold_error). At the release the
-held output has moved by 9 mV (tt) to 273 mV (ff_hot, the pass array's leakage). A load switched
-on at the release finds the core still starting, so VOUT dips within about 100 ns, to 1.12 V at
-tt, 1.01 V at ss_hot and 0.87 V at fs_hot, before the loop takes it. A load should wait for
-READY.
+VOUT 2.3 to 5.5 mV from 1.2 V (rows wakeup_hold_time and wakeup_hold_error). At the release the
+held output has moved by 12 to 35 mV (ss_cold). A load switched on at the release finds the core
+still starting, so VOUT first dips, by 57 to 113 mV below its value at the release within 170 ns
+(lowest 1.134 V at tt, 1.096 V at ss_hot), and then rises 120.0 to 148.6 mV above its final
+value (row wakeup_hold_peak, 200 mV allowed, highest at ff_hot) before it settles. The
+figures are from the signoff run with the blocks extracted. A load should wait for READY.
 
 Off state
 ---------
@@ -312,12 +310,13 @@ value is 1.
    * - 0
      - Hold
      - The Miller capacitor's GATE plate is cut, M1's cascode gate goes to VIN, the release
-       boost's gate to VOUT and the amplifier's replica is cut, and the divider is open. The
-       output keeps its charge less what its load draws, and gains the pass array's leakage.
+       boost's gate to VOUT, the amplifier's replica and PMOS mirror are cut, and the divider
+       is open. The output keeps its charge less what its load draws, and gains the pass
+       array's leakage. VC keeps its regulated level for the next enable.
 
 In both states the pass gate goes to VIN before the output moves, so the disable edge does not
 lift VOUT through the Miller capacitor. The table gives the output after the disable edge with no
-load and 200 pF (make review, offstate_corners.txt, extracted core). The lift is the highest VOUT
+load and 200 pF (make review, offstate_corners.txt, blocks extracted). The lift is the highest VOUT
 in the 2 us after the edge less its value before it.
 
 .. list-table:: Output after the disable edge, no load
@@ -331,43 +330,43 @@ in the 2 us after the edge less its value before it.
      - VOUT at 20 us, hold (V)
      - VOUT at 100 us, hold (V)
    * - tt
-     - 1.3
-     - 0.23
-     - 0.000
-     - 5.2
-     - 1.205
-     - 1.210
-   * - ss_cold
-     - 1.5
-     - 0.27
-     - 0.000
-     - 14.3
-     - 1.213
-     - 1.213
-   * - ff_hot
      - 1.2
-     - 0.21
+     - 0.11
      - 0.000
-     - 32.5
-     - 1.247
-     - 1.294
+     - 5.4
+     - 1.203
+     - 1.203
+   * - ss_cold
+     - 1.6
+     - 0.19
+     - 0.000
+     - 15.8
+     - 1.214
+     - 1.214
+   * - ff_hot
+     - 1.3
+     - 0.11
+     - 0.000
+     - 2.4
+     - 1.223
+     - 1.322
    * - fs_hot
      - 1.5
-     - 0.36
+     - 0.17
      - 0.000
-     - 38.2
-     - 1.222
-     - 1.171
-   * - ss_hot
-     - 1.3
-     - 0.35
-     - 0.000
-     - 2.0
-     - 1.215
+     - 2.4
+     - 1.212
      - 1.251
+   * - ss_hot
+     - 1.4
+     - 0.16
+     - 0.000
+     - 1.9
+     - 1.197
+     - 1.203
 
 A held output with no load stays within 2.4 mV of its value at ff_hot and fs_hot and within
-15.2 mV at every corner in the 2 us after the edge (row disable_lift_hold). The pass array leaks
+15.8 mV at every corner in the 2 us after the edge (row disable_lift_hold). The pass array leaks
 0.32 uA into it at ff_hot and 0.25 uA at fs_hot (L = 0.18 um), which charges 200 pF by about
 1.6 and 1.3 mV/us, so a long hold with no load still drifts. The Miller capacitor's GATE plate
 is cut at GATE's operating level, and the switch's PMOS is regular-threshold so that it keeps
@@ -378,12 +377,18 @@ off_core_current), and the one we tried, a scaled copy of a pass finger, drew th
 array's leakage because its drain sits higher, and pulled the held output down to 0.33 V at
 fs_hot (doc/review/offstate_attempt_2.txt). Hold is meant for a rail whose load draws more than
 the leakage while it is off, or for a short hold before a re-enable. Where neither applies,
-DISCH = 1 gives a defined output. After a 1 us hold with no load, the output falls by up to
-27.5 mV at the enable (ff_hot) before the loop brings it back, so reenable_drop is missed at
-ff_hot and fs_hot and stands in signoff/pending.
+DISCH = 1 gives a defined output.
+
+At an enable after a 1 us hold with no load, VOUT rises 109.1 to 143.8 mV above its final value
+(row reenable_peak, highest at ss_cold) and comes within 12 mV of it 1.2 to 3.3 us after the
+enable. It falls at most 14.8 mV below its value at the release (row reenable_drop, ss_cold),
+most of which is the disable lift going back. With 0.1 mA the output sags to 0.76 to 0.79 V in
+the hold and rises from there without passing its final value. The figures are from the signoff
+run with the blocks extracted. The rise is the boost amplifier's start, whose reference diode
+carries the release-kick capacitor and comes up after the feedback diode.
 
 The current into each pin while off, with no load, is below, settled 1 ms after the disable
-edge (make review, offstate_corners.txt, extracted core; magnitudes). The controller's share is
+edge (make review, offstate_corners.txt, blocks extracted; magnitudes). The controller's share is
 0.737 uA at every corner, from the kit's tt Liberty, and is added in the last column. At the hot
 corners most of the VIN current is the core's own leakage. The pass array adds 1.2 uA into the
 discharge switch at ff_hot.
@@ -400,45 +405,45 @@ discharge switch at ff_hot.
      - VOUT (uA)
      - With the controller (uA)
    * - tt
-     - 0.012
-     - 1.16
-     - 0.09
+     - 0.004
+     - 0.91
+     - 0.06
      - 0.01
-     - 0.00
-     - 0.007
-     - 0.756
+     - 0.01
+     - 0.000
+     - 0.741
    * - ss_cold
      - 0.000
-     - 1.23
-     - 0.44
+     - 0.84
+     - 0.43
      - 0.01
      - 0.01
      - 0.000
      - 0.737
    * - ff_hot
-     - 3.76
-     - 13.2
-     - 1.15
+     - 3.73
+     - 13.8
+     - 1.12
      - 0.00
-     - 0.05
-     - 0.023
-     - 4.52
+     - 0.00
+     - 0.000
+     - 4.47
    * - fs_hot
-     - 1.58
-     - 14.0
-     - 0.19
+     - 1.50
+     - 13.8
+     - 0.14
      - 0.00
-     - 0.04
-     - 0.023
-     - 2.34
+     - 0.00
+     - 0.000
+     - 2.23
    * - ss_hot
-     - 0.088
-     - 13.5
-     - 0.40
-     - 0.00
-     - 0.02
-     - 0.008
-     - 0.832
+     - 0.089
+     - 16.3
+     - 0.07
+     - 0.01
+     - 0.03
+     - 0.013
+     - 0.839
 
 .. list-table:: Pin currents while off, discharge state (DISCH = 1)
    :header-rows: 1
@@ -453,48 +458,48 @@ discharge switch at ff_hot.
      - With the controller (uA)
    * - tt
      - 0.004
-     - 1.10
-     - 0.10
+     - 0.96
      - 0.00
-     - 0.01
+     - 0.00
+     - 0.00
      - 0.000
      - 0.741
    * - ss_cold
      - 0.000
-     - 1.23
-     - 0.01
+     - 0.91
+     - 0.00
      - 0.00
      - 0.00
      - 0.000
      - 0.737
    * - ff_hot
      - 4.23
-     - 67.5
-     - 1.21
+     - 31.2
+     - 1.35
      - 0.00
-     - 0.00
+     - 0.01
      - 0.000
      - 4.96
    * - fs_hot
      - 1.91
-     - 17.3
-     - 0.17
+     - 14.7
+     - 0.14
      - 0.00
-     - 0.00
+     - 0.01
      - 0.000
      - 2.65
    * - ss_hot
      - 0.114
-     - 16.0
-     - 0.43
+     - 14.7
+     - 0.20
      - 0.00
-     - 0.00
+     - 0.01
      - 0.000
      - 0.851
 
-After 1 ms in the hold state the output stands at 1.55 V at ff_hot and 0.96 V at fs_hot, which
-sets the pass array's share of the VIN current there. At fs_hot the held output falls, because
-its junctions and the core's switches leak more from it than the pass array puts in.
+After 1 ms in the hold state with no load the output stands at 1.65 V at ff_hot, 1.27 V at fs_hot
+and 1.26 V at ss_hot, charged by the pass array's leakage, which sets the pass array's share of the
+VIN current there.
 
 Controller
 ----------
@@ -567,40 +572,40 @@ ipass.
      - Model
      - Transistors
    * - Undershoot, 1 to 20 mA (mV)
-     - 90.9
-     - 103.0
+     - 98.1
+     - 102.9
    * - Overshoot, 20 to 1 mA (mV)
-     - 186.5
-     - 137.0
+     - 186.8
+     - 131.8
    * - Recovery after the rising step (ns)
-     - 84.9
-     - 66.6
+     - 83.7
+     - 66.8
    * - Recovery after the falling step (ns)
-     - 248.4
-     - 97.3
+     - 249.2
+     - 111.7
    * - VOUT at 1 mA, settled (V)
-     - 1.19683
-     - 1.19665
+     - 1.19662
+     - 1.19642
    * - Supply current, no load (uA)
-     - 219.9
+     - 219.8
      - 224.8
    * - VOUT 10 us after a 10 us dip of VIN to 1.0 V (V)
-     - 1.196831
-     - 1.196825
+     - 1.196619
+     - 1.196615
 
-The undershoot agrees within 12.1 mV at tt (signoff run, pass array at L = 0.18 um; 3.7 mV at
-L = 0.15 um) and within 16.0 mV at worst (fs_hot) over the five corners (row model_undershoot,
-20 mV, at tt; make model, doc/review/model_corners.txt). In that run the model's own case of
-inputs known again fails at ss_hot (VOUT 1.274 V 1 us after, against 1.182 V before), so
-model/params still holds the fits made at L = 0.15 um. The settled output agrees within 1.4 mV at every corner
-(row model_dc_error, 2 mV). The overshoot is 34 to 95 mV too large and the recovery after the
-falling step 1.4 to 5.0 times too long (ten times at fs_hot), because the amplifier is first
-order. At fs_hot the recovery after the rising step is ten times too long as well (1733 against
-179 ns), and at the other corners it is 0.96 to 1.7 times the transistors' figure (make model,
-model_corners.txt). Use the model for the deviation of the rising step, DC, start-up and the off
-states, not for settling within 12 mV after a step. The supply current with no load is 2 to 11 %
-low (ss_cold), because the model keeps M1 at its 1 mA current while the transistors' rises with
-no load.
+The undershoot agrees within 4.8 mV at tt (signoff run; row model_undershoot, 20 mV, at tt)
+and within 14.8 mV at tt, ss_cold and ff_hot, but not at ss_hot (31.1 mV) or fs_hot (30.7 mV),
+where the model's undershoot is the larger (make model, doc/review/model_corners.txt); make
+model therefore fails and model/params still holds the fits made at L = 0.15 um. The settled
+output agrees within 1.7 mV at every corner (row model_dc_error, 2 mV). The overshoot is 32 to
+110 mV too large and the recovery after the falling step 1.8 to 4.4 times too long (8.5 times at
+fs_hot), because the amplifier is first order. At fs_hot the recovery after the rising step is
+8.8 times too long as well (1493 against 170 ns), and at the other corners it is 1.0 to 1.6
+times the transistors' figure (make model, model_corners.txt). Use the model for the deviation
+of the rising step at tt, ss_cold and ff_hot, DC, start-up and the off states, not for settling
+within 12 mV after a step. The supply current with no load is 2 to 10 % low at four corners
+(ss_cold the lowest), because the model keeps M1 at its 1 mA current while the transistors'
+rises with no load; the ss_hot fit gives 446.4 against 323.4 uA, 38 % high, not traced.
 
 Plain FVF baseline
 ------------------
@@ -646,8 +651,8 @@ Layout
 
 The IP is one cell, flareg, of 272.1 by 403.8 um (109,881 um2, signoff run on
 signoff/flareg_ip.toml, figure flareg.area_um2), within the 110,000 um2 budgeted. The core
-stands at the top, 272 by 363 um (98,663 um2), and its 36 MIM units of 30 um take about
-41,000 um2 of it. Below it a routing channel of metal 3 joins the core's port columns to a strip
+stands at the top, 272 by 363 um (98,663 um2), and its 37 MIM units of 30 um take about
+42,000 um2 of it. Below it a routing channel of metal 3 joins the core's port columns to a strip
 holding the divider (123.4 by 31.1 um, 3,842 um2, with the input buffers of EN and TRIM0 to
 TRIM3 beside its upper switch) at the left and the pass array (121.0 by
 25.8 um, 3,122 um2) at the right (layout, figures flareg_divider.area_um2 and
@@ -733,11 +738,11 @@ Curves
 
 .. figure:: plots/loop_tt.png
 
-   Main-loop gain and phase at 0.1, 1 and 20 mA at tt, extracted core (make plots).
+   Main-loop gain and phase at 0.1, 1 and 20 mA at tt, blocks extracted (make plots).
 
 .. figure:: plots/psr_tt.png
 
-   Supply rejection at 20 mA at tt, extracted core (make plots). It falls below 0 dB near
+   Supply rejection at 20 mA at tt, blocks extracted (make plots). It falls below 0 dB near
    20 MHz, where ripple on VIN reaches VOUT slightly amplified.
 
 .. figure:: plots/wakeup_tt.png

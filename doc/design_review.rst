@@ -123,9 +123,9 @@ Findings
      - serious
      - 50 kohm and 1 pF from VC to VSS (9 degrees at the same Miller capacitor), a PMOS
        mirror of 20 um and an NMOS mirror of L = 0.35 um in the FVF stage, 16 Miller units.
-     - Rows phase_margin and core_phase_margin at ss_hot: 62.3 degrees extracted (signoff run),
-       62.3 on the schematic (make review, loop_schematic.txt). make
-       crossings: 50.3 degrees at sf_hot.
+     - Rows phase_margin and core_phase_margin at ss_hot: 56.2 and 56.5 degrees extracted at
+       1 mA (signoff run), 55.4 on the schematic (make review, loop_schematic.txt). make
+       crossings: 62.1 degrees at sf_hot, 56.8 at worst (ff, 1.98 V, 125 C, high passives).
    * - 14
      - recovery_up at ff, 1.62 V, 125 C with high and nominal passives (787 and 349 ns).
      - serious
@@ -153,14 +153,12 @@ Findings
      - Re-enable after 1 us with a charged output drags VOUT from 1.22 to 0.81 V, because the
        soft start restarts from 0 V.
      - serious
-     - While EN is low the ramp and VC follow VFB, and D2 is held at VSS so that M1 draws
-       nothing from VIN. In the hold state the Miller capacitor's GATE plate is cut, so
-       GATE's return to VIN no longer drags VOUT (case 26).
-     - Project row reenable_drop, with DISCH low: met with 0.1 mA at every corner and with
-       no load at tt, ss_cold and ss_hot, and missed with no load at ff_hot (27.5 mV) and
-       fs_hot (25.4 mV), where the output falls after the enable edge (signoff run). Out of
-       reach after five recorded attempts
-       (case 27), in signoff/pending.
+     - While EN is low the ramp follows VFB, and D2 is held at VSS so that M1 draws nothing
+       from VIN. In the hold state the Miller capacitor's GATE plate is cut, so GATE's
+       return to VIN no longer drags VOUT (case 26), and VC keeps its regulated value
+       (case 42).
+     - Project row reenable_drop, with DISCH low, met at every corner with no load and with
+       0.1 mA, at most 14.8 mV (ss_cold, no load, signoff run).
    * - 18
      - With EN low the soft-start switch shorted the amplifier's copy of VREF to VSS, so the
        VREF pin sank 3.4 uA.
@@ -185,10 +183,11 @@ Findings
    * - 21
      - The release boost is held off only by Vsg below a regular PMOS threshold.
      - moderate
-     - Its current at the operating point is 0.07 to 24 uA over the corners and crossings
+     - Its current at the operating point is 0.06 to 22 uA over the corners and crossings
        (table below). VOUT falls by about 0.55 mV for each uA added, so vout_dc loses 5 mV
        at about 10 uA above the present figure. The loop gain does not suffer: load regulation
-       improves as the device conducts more.
+       improves as the device conducts more. At sf_cold the regulator loses its output at 70
+       times the device (below the table).
      - make review: release_corners.txt and release_crossings.txt, on the schematic.
    * - 22
      - Extracted overshoot at fs_hot 217 mV against 190 mV on the schematic.
@@ -219,10 +218,11 @@ Findings
      - The model's sink has three states of its own: the source node S on Ct1, the Ct2
        mirror's diode P, and the sink's gate G1 with its lag. Their devices come from DC
        sweeps with the nodes held, their capacitances from an .ac run, and G1's lag is fitted
-       at 4 and 16 mV/ns and checked at 8 mV/ns (error 9.6 % of the peak at the fitting
-       ramps, 7.6 % at the check). The low-I1 pull-down and the 1 ohm supply feed are in the
+       at 4 and 16 mV/ns and checked at 8 mV/ns (error 16.7 % of the peak at the fitting
+       ramps, 10.8 % at the check, tt, make model). The low-I1 pull-down and the 1 ohm supply feed are in the
        model too.
-     - Row model_undershoot: 12.1 mV at tt on the extracted blocks (model bench, signoff run).
+     - Row model_undershoot: 4.8 mV at tt on the extracted blocks (model bench, signoff run);
+       make model misses 20 mV at ss_hot (31.1 mV) and fs_hot (30.7 mV).
    * - 25
      - Power-down current measured at the VIN pin alone misses the reference, the enable,
        the trim pins and the output.
@@ -245,9 +245,9 @@ Findings
        bench counts the DISCH pin and runs in both states in make review. The switch's PMOS
        is regular-threshold, so the cut plate keeps its charge (case 27), and the hold state
        has no bleed (datasheet, Off state).
-     - Rows disable_lift_discharge (at most 1.0 mV), discharge_time (0.23 to 0.42 us),
-       discharge_hold, off_core_current (at most 0.42 uA, at fs_hot), wakeup_hold_error
-       and wakeup_hold_time; disable_lift_hold met at every corner (15.2 mV at
+     - Rows disable_lift_discharge (at most 1.6 mV), discharge_time (0.11 to 0.19 us),
+       discharge_hold, off_core_current (at most 0.07 uA, at fs_hot), wakeup_hold_error
+       and wakeup_hold_time; disable_lift_hold met at every corner (15.8 mV at
        worst, ss_cold). Fault cascode_gate_vss fails off_core_current. make review:
        offstate_corners.txt.
    * - 27
@@ -264,8 +264,9 @@ Findings
        leaks towards VIN through its open switch and returns about 7 pC into a held output
        within 2 us, and is joined to the falling GATE at the next enable. The fifth made the
        switch's PMOS regular-threshold and 160 um wide (kept): disable_lift_hold is met, and
-       reenable_drop falls to 27.5 mV at ff_hot but is still missed with no load.
-     - Row disable_lift_hold, met; row reenable_drop, pending with its figure.
+       reenable_drop fell to 27.5 mV at ff_hot. The amplifier's start change of case 42
+       took it to 2.4 mV there.
+     - Rows disable_lift_hold and reenable_drop, met.
        doc/review/offstate_attempt_1.txt to offstate_attempt_5.txt, disable_trace.txt and
        disable_blocks.txt.
    * - 28
@@ -287,7 +288,7 @@ Findings
        the supply feed stable, and never goes below VSS. benches/brownout.sp runs the transistors through a 10 us dip of VIN to
        1.0 V in one plain deck, and the model runs the same dip.
      - Rows model_nonfinite (no NaN or infinity in the ramp, the dip, a fixed 1.0 V or any
-       other case) and model_brownout (0.003 mV at tt, model bench); make model holds
+       other case) and model_brownout (0.004 mV at tt, model bench, signoff run); make model holds
        both at the five corners (model_corners.txt).
    * - 30
      - The model counted its supply current twice: the no-load operating point's total already
@@ -297,8 +298,8 @@ Findings
      - I_CORE is the core's own supply current beside the pass array (the no-load total less
        the pass array's share at the operating point), and the model adds its pass current
        once.
-     - The model bench prints model_iq_ua beside the iq bench's own deck: 223.4 against 228.6 uA at tt;
-       132.2 against 147.7 uA at ss_cold and 368.9 against 396.4 uA at ff_hot (make model).
+     - The model bench prints model_iq_ua beside the iq bench's own deck: 219.8 against 224.8 uA at tt;
+       131.5 against 146.2 uA at ss_cold and 347.1 against 354.7 uA at ff_hot (make model).
    * - 31
      - The model's slew sink was fitted while the slew block ran and then subtracted again, so
        the settled model sat at 1.2035 V against 1.1979 V at tt, 1 mA, with M1 at 53.5 against
@@ -306,7 +307,7 @@ Findings
      - serious
      - The standing sink on GATE (Ib and the bias sinks, SINK_BIAS) is fitted with the slew
        sink taken out, and M1's threshold is placed at the operating point.
-     - Row model_dc_error: 0.15 mV at tt (model bench); at most 1.4 mV at the five corners
+     - Row model_dc_error: 0.20 mV at tt (model bench, signoff run); at most 1.7 mV at the five corners
        (make model). The bench prints the model's VOUT and M1 current beside the operating
        point's.
    * - 32
@@ -403,8 +404,8 @@ Findings
        of margin. A trace of the edge put the rest on the Miller capacitor's cut plate, which
        the lvt switch PMOS leaked to VIN; that PMOS is now regular-threshold and 160 um wide.
        Recorded as the fourth and fifth attempts at both rows.
-     - Row disable_lift_hold, met (15.2 mV at worst); row reenable_drop, 27.5 mV at ff_hot
-       with no load, pending. doc/review/offstate_attempt_4.txt, offstate_attempt_5.txt,
+     - Row disable_lift_hold, met (15.8 mV at worst); row reenable_drop, met since case 42.
+       doc/review/offstate_attempt_4.txt, offstate_attempt_5.txt,
        disable_trace.txt, pass_charge.txt; the loop, load step and supply rejection at five
        corners and the loop at 1 mA with 30 samples in those records.
    * - 41
@@ -416,6 +417,12 @@ Findings
        crossings ran again on the final circuit with the three blocks extracted, and
        doc/crossings.rst gives its figures.
      - README; doc/review/crossings.txt, crossings_loop.txt and crossings_divider.txt.
+   * - 42
+     - A held output's re-enable rose up to 307 mV, as DL, loaded by the kick capacitor,
+       started 200 ns after DR.
+     - serious
+     - VC keeps its level through a hold, and DR carries one kick unit during TRACK.
+     - Rows reenable_peak, wakeup_hold_peak.
 
 Main loop, hand against simulated
 ---------------------------------
@@ -428,7 +435,8 @@ two nodes, GATE (1.4 pF) and VOUT (200 pF), joined by the Miller capacitor, with
 gm1 and gmP are taken from the operating point at tt, A0/2 = 7.6 from the auxiliary loop's
 low-frequency gain, and gG from the simulated DC loop gain. The output pole column is gmP/(2 pi CL).
 The model leaves out the amplifier's own pole and the mirror poles, which is why it is
-optimistic at 1 mA. Simulated figures are from make review (doc/review/loop.txt).
+optimistic at 1 mA. Simulated figures are from make review's loop run on that first circuit;
+doc/review/loop.txt now holds the present circuit's run, given below the table.
 
 .. list-table::
    :header-rows: 1
@@ -462,13 +470,19 @@ optimistic at 1 mA. Simulated figures are from make review (doc/review/loop.txt)
      - 95
      - 91
 
-For the present circuit on the extracted core, make review gives 70.8, 65.4 and 85.9 degrees
-at tt and 87.6, 62.1 and 79.0 degrees at ff_hot (loop.txt), and the sign-off run gives 62.1
-degrees at ff_hot, 1 mA, the worst case. 1 mA is still the worst load, as the plan expected.
+For the present circuit with the three blocks extracted, make review gives 79.6, 64.0 and 82.3
+degrees at tt and 72.1, 55.6 and 74.6 degrees at ff_hot (loop.txt), and the sign-off run gives
+55.6 degrees at ff_hot, 1 mA, the worst case. 1 mA is still the worst load, as the plan
+expected. The same loop bench on the schematic of the circuit before the start balance unit
+and the mirror's source switch gives the same 54.6 degrees at ff_hot, 1 mA, as the present
+schematic. The earlier records' 62 degrees came from runs before several later changes, among
+them the pass array at L = 0.18 um and the wider Miller switch; which of them moved the margin
+was not traced.
 
 DC output over temperature
 --------------------------
-make review, vout at tt without mismatch on the extracted core (doc/review/dc_temperature.txt).
+make review, vout at tt without mismatch with the three blocks extracted
+(doc/review/dc_temperature.txt).
 
 .. list-table::
    :header-rows: 1
@@ -478,22 +492,22 @@ make review, vout at tt without mismatch on the extracted core (doc/review/dc_te
      - VFB (V)
      - VC (V)
    * - -40 C
-     - 1.1969
-     - 0.5983
-     - 0.464
+     - 1.1960
+     - 0.5978
+     - 0.468
    * - 27 C
-     - 1.1977
-     - 0.5987
-     - 0.546
-   * - 125 C
      - 1.1966
      - 0.5982
-     - 0.679
+     - 0.551
+   * - 125 C
+     - 1.1953
+     - 0.5975
+     - 0.686
 
-VC moves by 215 mV over the range, following Vsg1, while VOUT moves by 1 mV. Over the five
-corners and both supplies VOUT lies between 1.1953 and 1.1993 V (dc_corners.txt). The row
-vout_dc holds 1.179 to 1.219 V over 30 mismatch samples at tt and both supplies (signoff run).
-That spread (sigma about 9 mV) is wider than the plan's offset budget (5 mV at VFB, three sigma),
+VC moves by 218 mV over the range, following Vsg1, while VOUT moves by 1.3 mV. Over the five
+corners and both supplies VOUT lies between 1.1945 and 1.1983 V (dc_corners.txt). The row
+vout_dc holds 1.180 to 1.211 V over 30 mismatch samples at tt and both supplies (signoff run).
+That spread (sigma about 8 mV) is wider than the plan's offset budget (5 mV at VFB, three sigma),
 because the folded amplifier adds two NMOS copies and a PMOS mirror to the pair and its diodes.
 The trim takes it out: after the trim search the 30 samples lie within 2.3 mV of 1.2 V (row
 trim_residual).
@@ -503,9 +517,9 @@ Slew boost and load step
 - The slew block alone, with VOUT falling 59 mV in 5 ns and GATE held at 0.5 V, sinks 1045 uA at
   tt and 651 uA at ff_hot, reaching 500 uA 4.0 and 4.8 ns after the ramp starts
   (slew_block.txt, schematic).
-- In the regulator's load step the common-gate sink peaks at 0.66 mA at tt, 0.77 mA at
-  ss_cold, 0.74 mA at ff_hot, 0.72 mA at fs_hot and 0.52 mA at ss_hot, and the low-I1 pull-down
-  at 53, 37, 74, 54 and 76 uA. GATE falls from 1.065 to 0.745 V at tt and settles at 0.746 V
+- In the regulator's load step the common-gate sink peaks at 0.64 mA at tt, 0.82 mA at
+  ss_cold, 0.82 mA at ff_hot, 0.51 mA at fs_hot and 0.41 mA at ss_hot, and the low-I1 pull-down
+  at 53, 37, 73, 53 and 75 uA. GATE falls from 0.973 to 0.668 V at tt and settles at 0.671 V
   (loadstep_trace.txt, schematic, since it reads device currents by name).
 - On the release the common-gate sink turns off while VOUT rises, so it does not work against
   the pull-up.
@@ -513,13 +527,15 @@ Slew boost and load step
 Start-up
 --------
 No enable start-up at 1 mA, with no load, into 60 ohm or after EN is held low for 200 ns rises
-more than 0.01 mV above its final value. The settling takes 3.8 to 6.6 us, the longest at
-ss_cold and fs_hot (startup_corners.txt). VC's peak through the start-up stays within 12 mV of
+more than 0.01 mV above its final value. The settling takes 4.0 to 6.7 us, the longest at
+ss_cold and fs_hot (startup_corners.txt). VC's peak through the start-up stays within 10 mV of
 its settled value at 1 mA (dc_corners.txt) at every corner.
 GATE peaks at VIN, where the disable switch holds it before the edge. From a discharged output
 the discharge switch stays on until TRACK falls, so GATE's fall through the Miller capacitor
-does not take VOUT below VSS. Row startup_lowest gives -6.0 mV at worst (ss_hot, 0.1 mA),
-against -92 mV at ss_cold before (signoff sim on the extracted blocks, startup_dip.txt).
+does not take VOUT below VSS. Row startup_lowest gives -8.7 mV at worst (ss_hot, 0.1 mA,
+signoff run; -8.4 mV in the sign-off before the start balance unit), against -92 mV at
+ss_cold before the discharge switch was held (signoff sim on the extracted blocks,
+startup_dip.txt).
 
 Along the soft start the loops keep their margin at fixed points (make review, ramp_margins.txt,
 VREF stepped from 0.3 to 0.55 V at tt and 1 mA):
@@ -531,34 +547,43 @@ VREF stepped from 0.3 to 0.55 V at tt and 1 mA):
      - Main loop (deg)
      - Boost loop (deg)
    * - 0.30
-     - 71.7
+     - 70.6
      - loop gain below one
    * - 0.40
-     - 69.8
+     - 68.6
      - loop gain below one
    * - 0.45
-     - 67.7
-     - 97.2
-   * - 0.50
      - 66.4
-     - 85.9
+     - 95.6
+   * - 0.50
+     - 65.0
+     - 85.4
    * - 0.55
-     - 65.7
-     - 83.6
+     - 64.3
+     - 83.4
 
 At 0.3 and 0.4 V the boost loop's gain stays below one at every frequency, so its measure
 reports no crossover and the run's exit status is 1.
 
 Divider
 -------
-At ss_cold, V(VFB)/V(VOUT) is -5.90 dB at 1 MHz and -3.95 dB at 40 MHz, with 5.2 degrees of lead
-at 10 MHz (divider_ac.txt), through the trim's switch tree. No pole is left in the loop's band.
+At ss_cold, V(VFB)/V(VOUT) is -5.90 dB at 1 MHz and -3.80 dB at 40 MHz, with 5.7 degrees of lead
+at 10 MHz (divider_ac.txt, the drawn divider), through the trim's switch tree. No pole is left in the loop's band.
 
 Mismatch
 --------
-make mismatch, 30 fixed-seed samples at tt on the extracted core (doc/review/mismatch.txt and
-mismatch_loop.txt). Every figure's spread stays more than three sigma from its limit, apart from
-iq, which has its own row over 30 samples, and vout_dc, whose row holds 30 samples itself.
+make mismatch, 30 fixed-seed samples at tt with the three blocks extracted
+(doc/review/mismatch.txt and mismatch_loop.txt). Every figure's spread stays more than three
+sigma from its limit, apart from iq, which has its own row over 30 samples, and vout_dc, whose
+row holds 30 samples itself. The phase margin has 29 samples: in sample 28 the loop gain, cut at
+the pass gate, keeps 65 dB to about 300 kHz and then falls at 40 dB a decade while its phase
+rises through +180 degrees, to +229 degrees where it crosses 1 at 16 MHz. That is a pair of
+right-half-plane poles in the cut circuit, so no Bode margin can be read, and the loop measure
+fails there (exit status 1 in mismatch_loop.txt). The same sample's load step recovers within
+12 mV in 69 and 110 ns (104.9 and 140.5 mV, the largest overshoot of the 30), and its supply
+rejection (20.7 dB at 1 MHz, the highest) and iq (188.6 uA, the lowest) runs complete
+(mismatch.txt), so its closed loop settles in the transient runs; what the cut circuit's poles
+belong to was not traced.
 
 .. list-table::
    :header-rows: 1
@@ -569,39 +594,39 @@ iq, which has its own row over 30 samples, and vout_dc, whose row holds 30 sampl
      - Sigma
      - Limit
    * - undershoot (mV)
-     - 104.0
-     - 100.4 to 110.4
-     - 1.9
+     - 102.9
+     - 100.2 to 105.7
+     - 1.5
      - 200
    * - overshoot (mV)
-     - 133.3
-     - 123.9 to 149.2
-     - 5.6
+     - 131.8
+     - 122.3 to 140.5
+     - 4.9
      - 200
    * - recovery_up (ns)
-     - 70.1
-     - 61.5 to 85.6
-     - 5.9
+     - 66.8
+     - 60.5 to 74.2
+     - 4.0
      - 300
    * - recovery_down (ns)
-     - 108.6
-     - 98.7 to 116.6
-     - 4.6
+     - 111.7
+     - 102.9 to 118.6
+     - 4.3
      - 300
    * - phase margin at 1 mA (deg)
-     - 65.4
-     - 56.3 to 67.0
-     - 2.0
+     - 64.0
+     - 63.0 to 64.9 (29 samples)
+     - 0.5
      - 45
    * - psr_10k (dB)
-     - 49.6
-     - 47.8 to 55.3
-     - 1.6
+     - 50.8
+     - 49.0 to 54.2
+     - 1.2
      - 40
    * - iq (uA)
-     - 228.6
-     - 170.6 to 262.4
-     - 20.6
+     - 224.8
+     - 188.6 to 254.7
+     - 15.5
      - 300
 
 The spread of iq is set by the beta multiplier. Over 30 samples of the schematic, its unit
@@ -614,7 +639,7 @@ Release boost leakage
 ---------------------
 make review, the release bench on the schematic at the five corners (release_corners.txt) and
 the crossings (release_crossings.txt). It reads the release boost's current at 1 mA, then raises
-the device's multiplier to 3 and 10 to see what more leakage would do.
+the device's multiplier to 3, 10, 30 and 100 to see what more leakage would do.
 
 .. list-table::
    :header-rows: 1
@@ -626,48 +651,67 @@ the device's multiplier to 3 and 10 to see what more leakage would do.
      - VOUT change, x10 (mV)
      - Load regulation, x1 and x10 (mV/mA)
    * - tt
-     - 2.5
-     - 38.2
-     - -1.9
-     - -5.7
-     - 0.151, 0.100
+     - 2.3
+     - 36.5
+     - -1.8
+     - -5.4
+     - 0.138, 0.093
    * - ss_cold
      - 0.7
-     - 25.8
-     - -0.9
-     - -3.1
-     - 0.152, 0.121
+     - 25.1
+     - -0.8
+     - -2.9
+     - 0.146, 0.117
    * - ff_hot
-     - 12.1
-     - 55.0
-     - -4.9
-     - -11.9
-     - 0.211, 0.129
+     - 9.6
+     - 49.9
+     - -4.4
+     - -11.1
+     - 0.150, 0.094
    * - fs_hot
-     - 3.7
-     - 37.5
-     - -3.1
-     - -9.0
-     - 0.233, 0.169
+     - 3.2
+     - 35.3
+     - -3.0
+     - -8.7
+     - 0.200, 0.149
    * - ss_hot
-     - 22.7
-     - 42.0
-     - -6.0
-     - -12.9
-     - 0.118, 0.063
+     - 21.5
+     - 40.9
+     - -5.9
+     - -12.7
+     - 0.111, 0.059
    * - sf_hot
-     - 23.8
-     - 37.9
-     - -6.4
-     - -13.4
-     - 0.120, 0.063
+     - 22.2
+     - 36.5
+     - -6.2
+     - -13.0
+     - 0.109, 0.058
+   * - sf_cold
+     - 1.3
+     - 27.1
+     - -1.3
+     - -4.4
+     - 0.150, 0.110
    * - fs_cold
-     - 0.07
-     - 30.0
+     - 0.06
+     - 28.8
      - -0.1
      - -0.3
-     - 0.128, 0.124
+     - 0.116, 0.112
 
 The other crossings lie between these. The loop takes the leakage out of M1's share of I1, so
 VOUT falls by about 0.55 mV for each microampere added while the boost holds it. vout_dc would
 lose 5 mV at about 10 uA above the present leakage, and the loop gain rises rather than falls.
+
+At 30 times VOUT is 1 to 19 mV low everywhere, and at 100 times 2 to 31 mV low except at
+sf_cold, where it sits at 0.83 V. There the operating point of the same deck holds at 60 times
+and falls to 0.87 V at 70 times (ngspice op at 40 to 90 times, one deck each). In that state VC
+is at 0.03 V, so the boost is on hard and takes M1's current, and the amplifier cannot lift VC
+because the mirror's source switch, a regular PMOS driven from VOUT with its gate at VSS, has
+lost its overdrive at -40 C: PS is 0.16 V below VOUT. With the switch shorted in a trial copy
+the same deck holds at 100, 150, 200 and 300 times, as the circuit before the switch did
+(1.184 V at 100 times). At the device's own size no second state showed: at sf_cold a current
+drawn from VOUT into M1's drain node, raised to 40 uA over 10 us and held for 8 us, pulled VOUT
+to -0.25 V, and 1 us after its removal VOUT was back at 1.194 V (1.195 V after 10 us, 1.198 V
+before). The switch therefore costs leakage margin only at a
+multiple the kit's corners do not reach (the most leakage at x1 is 22 uA, at sf_hot).

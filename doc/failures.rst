@@ -185,13 +185,15 @@ No-load enable overshoot at ff, 125 C
 -------------------------------------
 While disabled, the pass array's leakage charges an unloaded output to 1.31 V at ff_hot, and VC
 sat at VOUT through the replica. At the enable M1 was off, so Ib and the low-I1 pull-down drove
-GATE down and VOUT rose 257 mV above its final value. VC is now held at VFB while disabled, near
-its regulated value whenever the output is charged. That turns M1 on while disabled, and a
+GATE down and VOUT rose 257 mV above its final value. VC was then held at VFB while disabled,
+near its regulated value whenever the output is charged. That turned M1 on while disabled, and a
 charged output then drew 19 uA through M1 while the NMOS mirror pulled 14 uA from VIN through
 the disable switch on D3. Cutting M1 with its cascode gate on ENB stopped both, but VC then rose
 to 1.09 V at the enable at ff_hot and the no-load overshoot came back (138 mV). D2 is now held at
 VSS while disabled instead, which stops the mirror and leaves M1 to discharge the output: 4 nA
-from VIN at tt with the output held at 1.2 V, and no enable overshoot at ff_hot.
+from VIN at tt with the output held at 1.2 V, and no enable overshoot at ff_hot. VC is now held
+at VSS in the discharge state only and keeps its own value in the hold state (see Re-enable
+from a held output rising above its final value).
 
 Re-enable with a charged output
 -------------------------------
@@ -260,16 +262,22 @@ still close at ss_cold, where GATE idles near 0.8 V. The switch's NMOS stays lvt
 only the PMOS, which sits at Vsg = 0 in the hold state, is now regular-threshold. At its old
 40 um the margin at 1 mA fell to 37.8 degrees at ss_hot, because the regular PMOS conducts less
 where GATE sits at 1 mA and the switch's resistance moved the Miller zero; at 160 um the margin
-is 56.2 degrees there. The lift is now 15.2 mV at worst (ss_cold) and 2.4 mV at ff_hot and
-fs_hot, and the re-enable drop 27.5 mV at ff_hot (doc/review/offstate_attempt_5.txt).
+is 56.2 degrees there. The lift fell to 15.2 mV at worst (ss_cold) and 2.4 mV at ff_hot and
+fs_hot, and the re-enable drop to 27.5 mV at ff_hot (doc/review/offstate_attempt_5.txt), which
+the amplifier's start change under Re-enable from a held output rising above its final value
+took to 2.4 mV.
 
 Model case at ss_hot after the pass array change
 ------------------------------------------------
-With the pass array at L = 0.18 um, make model's fit at ss_hot fails the model's own check that
+With the pass array at L = 0.18 um, make model's fit at ss_hot failed the model's own check that
 the output comes back within 10 mV of its earlier value 1 us after unknown inputs are known again
-(1.274 V against 1.182 V). The other corners and every model row pass. The cause is not traced,
-so model/params keeps the fits made at L = 0.15 um and doc/review/model_corners.txt shows the
-failure.
+(1.274 V against 1.182 V). The cause was not traced, so model/params keeps the fits made at
+L = 0.15 um. In the latest make model that case passes at every corner, and the undershoot
+misses instead: the model's load-step undershoot is 31.1 mV from the transistors' at ss_hot
+(152.5 against 121.4 mV) and 30.7 mV at fs_hot, against 20 mV (doc/review/model_corners.txt).
+make model on the circuit before the start balance unit gave 31.1 and 30.65 mV, so the
+miss came with an earlier change; it is not traced either, and make model's gate keeps failing
+on it. At tt, where the specification sets the row, the undershoot agrees within 4.8 mV.
 
 Pass unit width truncated to whole microns
 ------------------------------------------
@@ -442,3 +450,87 @@ the switch until TRACK falls, and a restart after 200 ns off now starts from VSS
 to 0.23 us to restart_time. A first version took DOFF from TRACK alone, which rises some ns
 after the disable, and the disable lift grew from 1.5 to 8.8 mV at ss_cold. The runs are kept
 in the design-review record startup_dip.
+
+Re-enable from a held output rising above its final value
+---------------------------------------------------------
+After 1 us in the hold state with no load, a re-enable lifted VOUT 228.7 mV above its final
+value at tt and 306.8 mV at ss_cold (signoff sim, blocks extracted), and the wake-up from a held
+output through the controller rose 221.0 to 303.6 mV. The bias returns about 40 ns after the
+enable, and the boost amplifier's DL, which carries the 3.6 pF release-kick capacitor, then came
+up about 200 ns after DR. Meanwhile XMPO drove VC to VOUT, M1 cut off and the low-I1 pull-down
+took GATE low. Two more start errors lay under it. VC was held at VFB while disabled, 0.15 V
+above its regulated value at ss_cold and 0.3 V below it at fs_hot, and GATE comes back about
+45 mV high when the pass gate's charge joins the cut Miller plate. The imbalance's pull on GATE
+had hidden that second error at tt, ss_cold and ss_hot. Attempts, on the schematic after a 1 us
+hold with no load:
+
+- A switch joining DL and DR while TRACK is high. The peak fell to 10.1 mV at tt, but VOUT fell
+  95.5 mV at tt, 102.6 mV at ff_hot and 98.8 mV at fs_hot, because nothing pulled GATE down
+  while the ramp followed VFB. Dropped.
+- The kick capacitor's lower plate cut and held in the hold state, so that DL starts charged.
+  The peak was at most 89.6 mV, but the plate no longer took its charge out of the output at the
+  disable, so the hold-state lift rose to 21.1 mV at ss_cold and the fall after the enable to
+  21.1 mV at ss_cold and 30.9 mV at ss_hot. Dropped.
+- A quarter of the kick capacitance switched from DL to DR through TRACK, which halves the
+  imbalance, with VC left floating in the hold state. Every row held after 1 us, but after 5 us
+  the lvt PMOS mirror, at Vsg = 0, had lifted VC from 0.72 V to VOUT at ff_hot and the peak was
+  210.5 mV.
+
+VC is now tied to VSS only in the discharge state and left alone in the hold state, so it keeps
+its regulated value through a hold. The PMOS mirror's sources are cut from VOUT in the hold state
+and its gate goes to them, so nothing lifts VC. One 1.8 pF MIM unit joins DR while TRACK is high,
+which halves the start lag and leaves enough pull on GATE for the 45 mV. With the blocks
+extracted the re-enable peak is 109.1 to 143.8 mV and the wake-up peak 120.0 to 148.6 mV, and the
+fall after a re-enable with no load is at most 14.8 mV (ss_cold), so reenable_drop now holds at
+ff_hot and fs_hot as well (signoff run).
+
+Discharged start slowed by the VC switch
+----------------------------------------
+The first form of the hold-state change drove VC's switch to VFB from DOFF alone, which stays
+high through the tracking window after a start from a discharged output. The amplifier's sink
+then pulled VFB and the ramp to near 0 V through it, the ramp left from lower than before, and
+every start-up took about 0.3 us longer (startup_time 6.90 against 6.60 us at ss_cold, signoff
+run); make model's soft-start fit at ss_cold grew from 2.2 to 3.1 us, and the model's
+brown-out case at ss_cold read VOUT before it had settled. The switch now ties VC to VSS while
+DOFF is high. In the discharge state VFB follows the output to VSS anyway, and in the tracking
+window VC no longer reaches VFB, so the discharged start is as before (schematic, startup
+bench).
+
+Start balance unit and the amplifier's height
+---------------------------------------------
+The balance unit stands in the first MIM column between the kick units' DL riser and the soft
+start's risers, where the DL, VSS and VREFI tracks cross on metal 3. Drawn 0.4 um from the DL
+tracks' ends, it failed capm.11 and capm.2b_a (1.34 and 1.2 um from a MIM to unrelated metal 3)
+in Magic and KLayout. Moving the DL riser 1.4 um left cleared that, until one more device in the
+NMOS row moved the damping capacitor's VSS bar onto the moved riser and LVS found DL shorted to
+VSS. The DL riser is back in its place and the soft start units stand 1.4 um right of the grid
+instead. The mirror's source switch, the balance switch and the VC switch then added four tracks
+to the amplifier's rows, 2.6 um of height, and the IP grew to 110,752 um2 against the
+110,000 um2 budget. The source switch now takes HOLD, which has a track there already, the VC
+switch stands in the fvf block's NMOS row, whose tracks carry VC_M1 and DOFF, and the
+amplifier's rows start at its bottom edge instead of 1.6 um above it, so the IP is 272.1 by
+403.8 um again (DRC clean in Magic and KLayout).
+
+Mirror source switch and the release boost's leakage margin
+-----------------------------------------------------------
+make review's release bench scales the release boost's multiplier up to 100 to see what more
+leakage would do. With the mirror's source switch in place, sf_cold at 100 times settled at
+0.83 V, against 1.184 V before the switch: VC sat at 0.03 V, the boost took M1's current, and
+the switch, a regular PMOS from VOUT with its gate at VSS, had too little overdrive at -40 C and
+0.83 V to let the mirror lift VC (PS 0.16 V below VOUT). The operating point holds at 60 times
+and falls at 70 times; with the switch shorted in a trial copy it holds at 300 times. The switch
+must stay regular-Vt, because in the hold state the held output can rise towards VIN, where an
+lvt switch at Vsg near 0 leaks into VC again. The switch is kept: the most leakage at the
+device's own size is 22 uA (sf_hot) and the regulator holds there at 100 times, and at sf_cold
+at its own size the output came back after being pulled to -0.25 V (design review, release
+boost leakage).
+
+Loop measure reading a margin of 408 degrees
+--------------------------------------------
+In make mismatch, sample 28's main loop at 1 mA printed pm_deg = 408.5. Its loop gain, cut at
+the pass gate, falls at 40 dB a decade from about 300 kHz while the phase rises through +180
+degrees, and benches/measure.tcl, which unwraps the phase from the lowest frequency, took 180
+degrees plus the crossover's +228.5 as the margin. The measure now fails where the phase is above 0 at a
+falling crossing of |T| = 1, since a falling gain with a rising phase means right-half-plane
+poles in the cut circuit and no Bode margin (tests tian-18 and tian-19). The sample's transient
+runs settle; the design review's mismatch section has them.

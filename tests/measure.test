@@ -613,6 +613,18 @@ test tian-17 {missing current run} -body {
     measure::tian $voltage [file join $scratch absent_i.dat]
 } -returnCodes error -match glob -result {*absent_i.dat: no such file*}
 
+# The shape of a mismatch sample whose cut loop has a pair of right-half-plane poles: the gain
+# falls at 40 dB a decade while the phase rises through 180 degrees, and crosses 1 near +229.
+test tian-18 {phase rising through 180 degrees before the crossover} -body {
+    measure::tian {*}[synthetic_loop rising {0 65  5 65  5.25 68  5.5 66  6 43  7 0  8 -20} \
+        {0 0  5 15  5.5 111  6 170  7 229  8 240}]
+} -returnCodes error -match glob -result {*right-half-plane poles*}
+
+test tian-19 {phase lead where the gain rises through 1 is no error} -body {
+    set files [synthetic_loop lead_upward $triple_gain {0 0  4 -90  5 -140  5.5 -160  5.8 10  6 -110  7 -100  8 -205}]
+    format %.3f [dict get [measure::tian {*}$files] pm_deg]
+} -result 32.500
+
 # COMMAND LINE
 
 test cli-1 {loadstep} -body {

@@ -38,36 +38,36 @@ fs_hot (1.62 V, 125 C, high R and C) and ss_hot (1.62 V, 125 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot | From |
 |---|---|---|---|---|---|---|---|
-| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 102.9 | 96.2 | 113.5 | 110.7 | 121.4 | blocks |
-| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 132.1 | 142.8 | 142.1 | 134.7 | 107.7 | blocks |
-| recovery_up, within 12 mV (ns) | at most 300 | 66.8 | 86.1 | 61.3 | 166.3 | 60.9 | blocks |
-| recovery_down, within 12 mV (ns) | at most 300 | 111.8 | 144.5 | 189.3 | 163.8 | 82.3 | blocks |
-| pass_undershoot, signoff/flareg_pass.toml (mV) | at most 200 | 95.3 | 90.2 | 104.2 | 102.9 | 111.7 | pass array |
-| ip_overshoot, signoff/flareg_ip.toml (mV) | at most 200 | 132.4 | 143.0 | 142.4 | 135.1 | 108.4 | whole IP |
+| undershoot, 1 to 20 mA in 20 ns (mV) | at most 200 | 102.9 | 96.2 | 113.4 | 110.7 | 121.4 | blocks |
+| overshoot, 20 to 1 mA in 20 ns (mV) | at most 200 | 131.8 | 142.7 | 141.7 | 134.3 | 107.4 | blocks |
+| recovery_up, within 12 mV (ns) | at most 300 | 66.8 | 86.1 | 61.7 | 169.5 | 60.9 | blocks |
+| recovery_down, within 12 mV (ns) | at most 300 | 111.7 | 144.5 | 188.6 | 163.8 | 82.1 | blocks |
+| pass_undershoot, signoff/flareg_pass.toml (mV) | at most 200 | 95.3 | 90.2 | 104.3 | 102.9 | 111.7 | pass array |
+| ip_overshoot, signoff/flareg_ip.toml (mV) | at most 200 | 132.1 | 142.9 | 142.1 | 134.7 | 108.1 | whole IP |
 | undershoot beside ip_overshoot (mV) | at most 200 | 102.9 | 96.2 | 113.5 | 110.7 | 121.5 | whole IP |
-| recovery_up and recovery_down beside ip_overshoot (ns) | at most 300 | 66.9, 111.9 | 86.1, 144.7 | 61.3, 190.4 | 166.1, 163.3 | 60.9, 82.2 | whole IP |
-| vout_dc, 30 mismatch samples at 1.62 and 1.98 V (V) | 1.17 to 1.23 | 1.183 to 1.212 | 1.183 to 1.215 | 1.184 to 1.211 | 1.184 to 1.213 | 1.182 to 1.209 | blocks |
-| load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.138 | 0.146 | 0.149 | 0.199 | 0.111 | blocks |
+| recovery_up and recovery_down beside ip_overshoot (ns) | at most 300 | 66.9, 111.8 | 86.1, 144.7 | 61.8, 189.7 | 169.3, 163.3 | 60.9, 82.0 | whole IP |
+| vout_dc, 30 mismatch samples at 1.62 and 1.98 V (V) | 1.17 to 1.23 | 1.180 to 1.211 | 1.181 to 1.213 | 1.181 to 1.210 | 1.181 to 1.211 | 1.178 to 1.209 | blocks |
+| load_regulation, 1 to 20 mA (mV/mA) | at most 1 | 0.138 | 0.146 | 0.149 | 0.201 | 0.111 | blocks |
 | iq, no load (uA) | at most 300 | 224.8 | | | | | blocks |
-| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 79.6, 64.1, 82.3 | 64.7, 66.9, 87.0 | 72.2, 55.7, 74.6 | 68.7, 63.8, 76.3 | 67.5, 56.2, 77.5 | blocks |
-| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 79.4, 64.1, 82.4 | 64.4, 66.9, 87.0 | 71.7, 55.4, 74.8 | 68.3, 63.8, 76.7 | 67.2, 56.6, 77.8 | core |
-| divider_phase_margin, signoff/flareg_divider.toml (deg) | at least 45 | 82.1, 64.4, 80.0 | 65.9, 65.2, 86.1 | 72.9, 55.0, 71.3 | 69.7, 63.9, 73.8 | 69.0, 55.7, 73.7 | divider |
-| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 73.0, 82.5, 82.8 | 85.0, 94.5, 94.7 | 54.3, 69.9, 74.8 | 70.9, 84.6, 88.3 | 60.4, 84.1, 79.7 | blocks |
-| psr_10k at 20 mA (dB) | at least 40 | 50.7 | 44.8 | 55.3 | 48.3 | 54.5 | blocks |
-| function_tt and function (mV) | at most 30 | 5.8 | 5.1 | 5.8 | 6.9 | 7.3 | blocks |
-| startup_time at 1 mA (us) | at most 10 | 5.12 | 6.60 | 4.01 | 6.60 | 4.03 | blocks |
+| phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 79.6, 64.0, 82.3 | 64.7, 66.9, 87.0 | 72.1, 55.6, 74.6 | 68.7, 63.7, 76.3 | 67.4, 56.1, 77.5 | blocks |
+| core_phase_margin, signoff/flareg_core.toml (deg) | at least 45 | 79.4, 64.0, 82.4 | 64.4, 66.9, 87.0 | 71.6, 55.4, 74.9 | 68.2, 63.7, 76.7 | 67.1, 56.5, 77.8 | core |
+| divider_phase_margin, signoff/flareg_divider.toml (deg) | at least 45 | 82.1, 64.4, 80.0 | 65.9, 65.3, 86.1 | 72.9, 55.0, 71.3 | 69.7, 63.9, 73.8 | 69.0, 55.8, 73.7 | divider |
+| aux_phase_margin at 0.1, 1, 20 mA (deg) | at least 45 | 73.1, 82.6, 82.9 | 85.1, 94.7, 94.9 | 54.5, 70.2, 75.1 | 71.2, 84.9, 88.7 | 60.5, 84.3, 79.9 | blocks |
+| psr_10k at 20 mA (dB) | at least 40 | 50.8 | 44.9 | 55.4 | 48.3 | 54.7 | blocks |
+| function_tt and function (mV) | at most 30 | 6.0 | 5.3 | 6.1 | 7.2 | 7.6 | blocks |
+| startup_time at 1 mA (us) | at most 10 | 5.10 | 6.60 | 4.05 | 6.63 | 4.03 | blocks |
 | startup_peak at 1 mA (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | blocks |
 | bias_startup (us) | at most 5 | 0.069 | 0.090 | 0.062 | 0.097 | 0.133 | schematic |
-| stretch: undershoot_120 (mV) | at most 120 | 102.9 | 96.2 | 113.5 | 110.7 | 121.4, missed | blocks |
-| stretch: overshoot_120 (mV) | at most 120 | 132.1, missed | 142.8, missed | 142.1, missed | 134.7, missed | 107.7 | blocks |
-| stretch: psr_1m (dB) | at least 20 | 10.8, missed | 7.6, missed | 15.0, missed | 7.5, missed | 16.7, missed | blocks |
-| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 168 | 132 | 215 | 183 | 207 | blocks |
+| stretch: undershoot_120 (mV) | at most 120 | 102.9 | 96.2 | 113.4 | 110.7 | 121.4, missed | blocks |
+| stretch: overshoot_120 (mV) | at most 120 | 131.8, missed | 142.7, missed | 141.7, missed | 134.3, missed | 107.4 | blocks |
+| stretch: psr_1m (dB) | at least 20 | 10.8, missed | 7.6, missed | 15.0, missed | 7.5, missed | 16.8, missed | blocks |
+| stretch: noise, 10 Hz to 10 MHz, estimate from .noise (uV rms) | none | 167 | 131 | 215 | 183 | 206 | blocks |
 | stretch: core_area (um2) | none | 98,663 | | | | | layout |
 | model_undershoot, model against transistors at tt (mV) | at most 20 | 4.8 | | | | | model |
-| trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.108 to 2.262 | | | | | blocks |
+| trim_residual after the trim search, 30 samples (mV) | at most 5 | 0.010 to 2.240 | | | | | blocks |
 | powerdown_current, every pin, no load, DISCH at 1 (uA) | at most 1 | 0.741 | | | | | blocks, controller from Liberty |
 | wakeup_time, release to READY at 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 | blocks |
-| wakeup_error, VOUT at READY (mV) | at most 30 | 3.9 | 6.0 | 3.2 | 7.5 | 5.3 | blocks |
+| wakeup_error, VOUT at READY (mV) | at most 30 | 4.1 | 6.1 | 3.5 | 7.9 | 5.6 | blocks |
 | logic_bench and logic_reset, failures and unknown outputs | 0 | 0, 0 | | | | | RTL and model |
 | flow_setup and flow_hold at slow and fast with 5 % derate (ns), flow_violations | at least 0, 0 | 3.01, 0.15, 0 | | | | | routed controller |
 
@@ -81,47 +81,45 @@ unless a load is named:
 
 | Project row | Limit | tt | ss_cold | ff_hot | fs_hot | ss_hot |
 |---|---|---|---|---|---|---|
-| startup_noload_time, startup_60ohm_time, restart_time at 1 mA (us) | at most 10 | 5.10, 5.17, 4.96 | 6.60, 6.65, 5.83 | 4.00, 4.06, 4.00 | 6.58, 6.69, 6.42 | 4.01, 4.10, 4.15 |
+| startup_noload_time, startup_60ohm_time, restart_time at 1 mA (us) | at most 10 | 5.08, 5.15, 4.96 | 6.61, 6.64, 5.84 | 4.05, 4.09, 4.02 | 6.61, 6.70, 6.45 | 4.01, 4.10, 4.15 |
 | startup_noload_peak, startup_60ohm_peak, restart_peak (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| startup_lowest, enable from a discharged output, no load and 0.1 mA (mV) | at least -10 | -5.7 | -5.2 | -5.4 | -5.5 | -8.4 |
-| reenable_drop, DISCH low, no load and 0.1 mA (mV) | at most 20 | 4.7, 3.5 | 14.1, 4.1 | 27.5 missed, 3.3 | 25.4 missed, 3.9 | 17.6, 4.1 |
-| vref_disabled, VREF pin while EN is low (uA) | at most 0.1 | 0.0014 | 0.0005 | 0.0022 | 0.0015 | 0.0018 |
+| startup_lowest, enable from a discharged output, no load and 0.1 mA (mV) | at least -10 | -5.9 | -5.2 | -5.9 | -6.1 | -8.7 |
+| reenable_drop, DISCH low, no load and 0.1 mA (mV) | at most 20 | 5.2, 3.7 | 14.8, 4.4 | 2.4, 3.5 | 2.3, 4.1 | 6.9, 4.4 |
+| reenable_peak, DISCH low, no load and 0.1 mA (mV) | at most 200 | 128.2, 0.0 | 143.8, 0.0 | 120.8, 0.0 | 120.3, 0.0 | 109.1, 0.0 |
+| vref_disabled, VREF pin while EN is low (uA) | at most 0.1 | 0.0008 | 0.0004 | 0.0008 | 0.0006 | 0.0009 |
 | poweron_peak, VIN ramped in 1 and 10 us with EN already high, no load and 1 mA (mV) | at most 200 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
-| poweron_time, same cases (us) | at most 10 | 1.27 to 3.56 | 3.26 to 4.80 | 0 to 2.77 | 3.18 to 5.03 | 1.17 to 2.83 |
-| logic_vout_dc, logic high at 3.6 V less VIN, VIN 1.62 and 1.98 V, no load and 20 mA (V) | 1.17 to 1.23 | 1.194 to 1.199 | 1.195 to 1.200 | 1.194 to 1.199 | 1.193 to 1.201 | 1.193 to 1.196 |
-| disable_lift_discharge (mV) | at most 20 | 1.3 | 1.5 | 1.3 | 1.4 | 1.4 |
-| disable_lift_hold (mV) | at most 20 | 5.0 | 15.2 | 2.4 | 2.4 | 1.9 |
-| discharge_time, below 0.1 V, 200 pF (us) | at most 2 | 0.11 | 0.19 | 0.11 | 0.18 | 0.16 |
-| discharge_hold, VOUT 20 us after the edge (V) | at most 0.1 | 0.000001 | 0.000001 | 0.00009 | 0.00007 | 0.000007 |
-| off_core_current, VOUT held at 1.2 V, 50 us after the edge (uA) | at most 1 | 0.0006 | 0.0004 | 0.145 | 0.430 | 0.008 |
-| wakeup_hold_error, from a held output, at READY, 1 mA (mV) | at most 30 | 3.1 | 1.8 | 3.0 | 2.8 | 5.2 |
+| poweron_time, same cases (us) | at most 10 | 1.27 to 3.57 | 3.25 to 4.79 | 0 to 2.78 | 3.18 to 5.04 | 1.17 to 2.83 |
+| logic_vout_dc, logic high at 3.6 V less VIN, VIN 1.62 and 1.98 V, no load and 20 mA (V) | 1.17 to 1.23 | 1.194 to 1.199 | 1.195 to 1.200 | 1.193 to 1.199 | 1.193 to 1.200 | 1.192 to 1.196 |
+| disable_lift_discharge (mV) | at most 20 | 1.2 | 1.6 | 1.3 | 1.5 | 1.4 |
+| disable_lift_hold (mV) | at most 20 | 5.4 | 15.8 | 2.4 | 2.4 | 1.9 |
+| discharge_time, below 0.1 V, 200 pF (us) | at most 2 | 0.11 | 0.19 | 0.11 | 0.17 | 0.16 |
+| discharge_hold, VOUT 20 us after the edge (V) | at most 0.1 | 0.000000 | 0.000000 | 0.00009 | 0.00007 | 0.000006 |
+| off_core_current, VOUT held at 1.2 V, 50 us after the edge (uA) | at most 1 | 0.0004 | 0.0004 | 0.011 | 0.069 | 0.004 |
+| wakeup_hold_error, from a held output, at READY, 1 mA (mV) | at most 30 | 3.4 | 2.3 | 3.3 | 3.2 | 5.5 |
+| wakeup_hold_peak, from a held output, above the final value, 1 mA (mV) | at most 200 | 130.7 | 141.7 | 148.6 | 134.0 | 120.0 |
 | wakeup_hold_time, release to READY, 1 mA (us) | at most 10 | 7.995 | 7.995 | 7.995 | 7.995 | 7.995 |
-| iq_mismatch, 30 samples (uA) | at most 300 | 182.1 to 277.0 | | | | |
+| iq_mismatch, 30 samples (uA) | at most 300 | 188.6 to 254.7 | | | | |
 | model_dc_error, settled model at 1 mA (mV) | at most 2 | 0.20 | | | | |
-| model_brownout, 10 us after a 10 us dip to 1.0 V (mV) | at most 30 | 0.005 | | | | |
+| model_brownout, 10 us after a 10 us dip to 1.0 V (mV) | at most 30 | 0.004 | | | | |
 | model_nonfinite and model_cases | 0 | 0, 0 | | | | |
 
 poweron_time reads 0 where VOUT has settled before VIN reaches 90 % of its final value (the
 10 us ramp at ff_hot). logic_vout_dc's bench prints the supply current that a logic high apart
 from VIN adds: at most 0.1 nA at any corner, against a logic high at VIN.
 
-One project row is missed, reenable_drop, with no load and DISCH low at ff_hot (27.5 mV) and
-fs_hot (25.4 mV) against 20 mV. After a 1 us hold the output falls from 1.197 to 1.169 V at
-the enable before the loop brings it to 1.199 V. It is met with 0.1 mA of load at every corner.
-The held output itself now stays within 2.4 mV at those corners: the pass array at L = 0.18 um
-leaks at most 0.32 uA into it, and the Miller switch's regular-threshold PMOS keeps the cut
-plate's charge, where the lvt one had leaked it to VIN (doc/review, disable_trace.txt and
-offstate_attempt_5.txt). Five recorded attempts at the row (doc/review, offstate_attempt_1.txt
-to offstate_attempt_5.txt, and doc/design_review.rst) did not meet it, and it stands in
-signoff/pending with its best figure.
+Every project row is met. After 1 us in the hold state with no load, a re-enable lifts VOUT
+109 to 144 mV above its final value (reenable_peak) and takes it at most 14.8 mV below its value
+at the release (reenable_drop, ss_cold), most of which is the disable lift going back. The
+datasheet's Off state section gives the whole re-enable.
 
-The model bench's own rows hold at tt against the extracted blocks: the settled output at 1 mA
-agrees within 0.18 mV, the output after the dip within 0.006 mV, and the model's cases (supply
-ramp, low supply, brown-out, both off states, unknown inputs) give no failure and no NaN or
-infinite output. The model's no-load supply current is 219.9 uA against the iq bench's 224.8 uA.
-`make model` holds the same rows at the other four corners, except that the model's own case of
-inputs known again fails at ss_hot since the pass array moved to L = 0.18 um
-(doc/review/model_corners.txt, doc/failures.rst).
+The model bench's own rows hold at tt against the extracted blocks: the undershoot agrees
+within 4.8 mV, the settled output at 1 mA within 0.20 mV, the output after the dip within
+0.004 mV, and the model's cases (supply ramp, low supply, brown-out, both off states, unknown
+inputs) give no failure and no NaN or infinite output (signoff run). The model's no-load supply
+current is 219.8 uA against the iq bench's 224.8 uA. `make model` holds the same rows at the
+other four corners except the undershoot, which the model misses by 31.1 mV at ss_hot and
+30.7 mV at fs_hot against 20 mV; the cause is not traced, so model/params keeps the earlier
+fits (doc/review/model_corners.txt, doc/failures.rst).
 
 The crossings beyond the five corners are in doc/crossings.rst (every binding row holds there),
 the mismatch spreads and the design review with its runs in doc/design_review.rst, and the
@@ -151,9 +149,12 @@ until the ramp's tracking window ends, so GATE's fall through the Miller capacit
 the output below VSS. With DISCH low the output is held:
 the Miller capacitor's GATE plate is cut, so the pass gate's return to VIN neither lifts VOUT nor
 drags it at the next enable, M1's cascode, release boost and replica are cut, and the divider is
-open, so the core and divider draw at most 0.42 uA from a held output. The pass array, at
+open, so the core and divider draw at most 0.07 uA from a held output. The pass array, at
 L = 0.18 um for this, leaks at most 0.32 uA into a held output (ff, 1.98 V, 125 C), and the
-Miller switch's PMOS is regular-threshold, so the cut plate keeps its charge.
+Miller switch's PMOS is regular-threshold, so the cut plate keeps its charge. The amplifier's
+PMOS mirror is cut from VOUT too, so VC keeps its regulated value through a hold, and while TRACK
+is high a 1.8 pF unit hangs on the amplifier's feedback diode, so that at an enable it comes up
+closer in time to the reference diode, which carries the release-kick capacitor.
 
 A controller (rtl/flareg_ctrl.sv, 50 MHz, asynchronous reset) holds a 4-bit trim code (reset
 value 8) that picks one of 16 divider taps through transmission gates, in steps of about 4.7 mV.
@@ -193,9 +194,9 @@ extracted and joined as in cells/flareg.spice. The routes between them (36 fF on
 VOUT and 10 fF on VFB from `make routes`, against the 200, 500 and 30 fF once estimated) are seen
 by the whole IP's load step only, since no Tian probe fits inside the flat IP.
 
-The core's 36 MIM units of 30 um (16 Miller, 11 Ct1, 3 Ct2, 3 soft start, 2 release kick and the
-ramp tracking delay, about 67 pF with the damping capacitor) form its right-hand side and set its
-area; its devices stand in a band on the left, with the port columns on metal 4 at the left edge.
+The core's 37 MIM units of 30 um (16 Miller, 11 Ct1, 3 Ct2, 3 soft start, 2 release kick, the
+amplifier's start balance and the ramp tracking delay, about 69 pF with the damping capacitor)
+form its right-hand side and set its area; its devices stand in a band on the left, with the port columns on metal 4 at the left edge.
 The pass array is one row of 12 units of 115 um at L = 0.18 um with two dummy fingers at each
 end, its gate fed by an equal-length tree, and VIN and VOUT on 12 um straps of metal 3 and metal 4 sized for 20 mA
 at 125 C. The divider's two strings lie in fourteen rows of 1.41 um segments, top (A) and bottom (B)
@@ -236,12 +237,11 @@ installs the Debian packages it uses and calls `make test`.
 ![Load step at tt](doc/plots/loadstep_tt.png)
 
 The project needs the sign-off command `signoff`, installed on the machine. It judges every row
-at every corner. Only a last line of SIGNOFF PASS is signed off. The four analog
-configurations, signoff/flareg_core.toml, flareg_pass.toml, flareg_divider.toml and
-flareg_ip.toml, end with SIGNOFF PASS. signoff/flareg.toml ends with SIGNOFF OPEN: the two rows
-that fail, the re-enable drop and the hold-state disable lift, both with no load at ff_hot and
-fs_hot, are on signoff/pending as out of reach after three recorded attempts, each with its best
-figure, and nothing else is. .ci/run prints the list before the runs.
+at every corner. Only a last line of SIGNOFF PASS is signed off. All five configurations,
+signoff/flareg_core.toml, flareg_pass.toml, flareg_divider.toml, flareg_ip.toml and
+flareg.toml, end with SIGNOFF PASS. signoff/pending holds no row of signoff's: its one entry is
+the project's own, make model's fits at the other corners (see the Results above), and .ci/run
+prints the list before the runs.
 
 ## Benches
 
@@ -260,7 +260,7 @@ below the table.
 | Bench | What it prints | Runs at tt | CPU at tt |
 |---|---|---|---|
 | startup | t_start_us peak_mv vc_peak_v gate_peak_v vmin_mv doff_release_us vin_peak_ma | 3 | 34.3 s |
-| reenable | drop_mv vref_off_ua vin_off_ua | 2 | 32.3 s |
+| reenable | drop_mv vref_off_ua vin_off_ua t_start_us peak_mv vc_peak_v gate_peak_v | 2 | 32.3 s |
 | function | error_mv | 1 | 25.9 s |
 | loadstep | undershoot_mv overshoot_mv recovery_up_ns recovery_down_ns | 1 | 25.3 s |
 | restart | t_start_us peak_mv | 1 | 18.8 s |
@@ -278,7 +278,7 @@ below the table.
 | disable | lift_mv discharge_us vout_20us_v vout_100us_v | 2 | 195 s |
 | offcurrent | off_core_ua pass_into_vout_ua | 1 | 14 s |
 | wakeup | t_ready_us error_at_ready_mv t_near_us | 1 | 26 s |
-| wakeup_hold | t_ready_us error_at_ready_mv held_error_mv release_dip_mv | 1 | 75 s |
+| wakeup_hold | t_ready_us error_at_ready_mv held_error_mv release_dip_mv t_start_us peak_mv | 1 | 75 s |
 | ctrl_sim | unknown_outputs failures checks | 1 | 25 s |
 | ctrl_flow | setup_slack_ns hold_slack_ns violations | 1 | 54 s (timed as tclsh flow/run.tcl) |
 | logic | vout_dc_v vout_same_v added_ua | 4 | 24 s (three blocks extracted) |
