@@ -287,13 +287,13 @@ below the table.
 `make layout` draws the three blocks and assembles the IP in 12 s, and `make extract` (which
 draws them again first) writes the merged pass array in 17 s. The whole CI run (.ci/run in a fresh
 clone with an empty HOME: the Debian packages, the layout, the merged pass array and the
-controller's co-simulation image, the five sign-off runs, and the unit tests) took 17 min 17 s
+controller's co-simulation image, the five sign-off runs, and the unit tests) took 37 min 2 s
 of wall time on 8 cores. `make signoff` prints each configuration's wall time; in that run:
 
 | Configuration | What it runs | Wall time |
 |---|---|---|
-| signoff/flareg_core.toml | DRC, LVS, extraction, the loop at five corners and three loads, one fault | 32 s |
-| signoff/flareg_pass.toml | DRC, LVS, extraction, the load step at five corners, one fault | 65 s |
-| signoff/flareg_divider.toml | DRC, LVS, extraction, the loop at five corners and three loads | 5 s |
-| signoff/flareg_ip.toml | DRC, LVS, LEF, extraction of the whole IP, the load step at five corners | 102 s |
-| signoff/flareg.toml | every regulator row with 300 vout, 30 iq and 30 trim mismatch runs, the model bench, the off-state benches in both modes, the logic-rail and power-up benches, the controller's flow and eight faults | 772 s |
+| signoff/flareg_core.toml | DRC, LVS, extraction, the loop at five corners and three loads, one fault | 54 s |
+| signoff/flareg_pass.toml | DRC, LVS, extraction, the load step at five corners, one fault | 134 s |
+| signoff/flareg_divider.toml | DRC, LVS, extraction, the loop at five corners and three loads | 9 s |
+| signoff/flareg_ip.toml | DRC, LVS, LEF, extraction of the whole IP, the load step at five corners | 158 s |
+| signoff/flareg.toml | every regulator row with 300 vout, 30 iq and 30 trim mismatch runs, the model bench, the off-state benches in both modes, the logic-rail and power-up benches, the controller's flow and eight faults | 1726 s |
